@@ -1,0 +1,40 @@
+* okepor rising-trip drift from -40 to 105 C
+.include ../circuits/okepor.spice
+
+vsrc src 0 pwl(0 0 1m 1.32)
+rsupply src vdd 10
+xdut vdd 0 reset_n okepor
+cload reset_n 0 1p
+bhalf half 0 v=v(vdd)/2
+
+.save v(vdd) v(reset_n) v(half)
+
+.control
+let trips = vector(5)
+let temperatures = vector(5)
+let temperatures[0] = -40
+let temperatures[1] = 0
+let temperatures[2] = 27
+let temperatures[3] = 70
+let temperatures[4] = 105
+let index = 0
+while index < 5
+  let celsius = temperatures[index]
+  option temp = $&celsius
+  tran 0.5u 0.85m 0 1u
+  let t_release = -1
+  meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
+  if t_release < 0
+    echo "drift: no release at $&celsius C"
+    quit 1
+  end
+  meas tran trip_v find v(vdd) at=t_release
+  echo "trip at $&celsius C = $&trip_v"
+  let trips[index] = trip_v
+  destroy tran1
+  let index = index + 1
+end
+let drift_mv = (vecmax(trips) - vecmin(trips)) * 1000
+print drift_mv
+.endc
+.end

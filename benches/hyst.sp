@@ -1,0 +1,16 @@
+* okepor hysteresis on a 1 ms ramp up to 1.32 V and back
+.include ../circuits/okepor.spice
+
+vsrc src 0 pwl(0 0 1m 1.32 1.1m 1.32 2.1m 0)
+rsupply src vdd 10
+xdut vdd 0 reset_n okepor
+cload reset_n 0 1p
+bhalf half 0 v=v(vdd)/2
+
+.save v(vdd) v(reset_n) v(half)
+.tran 0.5u 1.7m 0 1u
+
+.meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
+.meas tran fall_v find v(vdd) when v(reset_n)=v(half) fall=1 td=1.1m
+.meas tran width_mv param='(rise_v-fall_v)*1000'
+.end

@@ -1,0 +1,15 @@
+* okepor idle supply current at vdd
+.include ../circuits/okepor.spice
+
+vsrc src 0 pwl(0 0 100u {vdd})
+rsupply src vdd 10
+xdut vdd 0 reset_n okepor
+cload reset_n 0 1p
+
+.save v(vdd) v(reset_n) i(vsrc)
+.tran 0.2u 300u 0 0.5u
+
+* mean over 100 us, long after the release
+.meas tran idd_mean avg i(vsrc) from=200u to=300u
+.meas tran idd_ua param='-idd_mean*1e6'
+.end

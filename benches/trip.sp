@@ -1,0 +1,18 @@
+* okepor rising trip on a 1 ms supply ramp
+.include ../circuits/okepor.spice
+
+* supply ramp 0 to 1.32 V in 1 ms through the supply line
+vsrc src 0 pwl(0 0 1m 1.32)
+rsupply src vdd 10
+xdut vdd 0 reset_n okepor
+cload reset_n 0 1p
+
+* half of the supply, the crossing reference
+bhalf half 0 v=v(vdd)/2
+
+.save v(vdd) v(reset_n) v(half)
+.tran 0.5u 0.85m 0 1u
+
+* VDD is 0.6 V at 0.455 ms; crossings before then are not the trip
+.meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
+.end
