@@ -1,0 +1,56 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/okepor.toml
+BENCHES := trip drift held release hyst idd function startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff pending char resistors devices divider divider-loads schmitt size clean
+
+# every bench once at the typical corner
+all:
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typical --samples 0 > build/typical/$$bench.log 2>&1 \
+	    || { echo "$$bench: signoff sim failed, see build/typical/$$bench.log"; exit 1; }; \
+	done
+	@$(PYTHON) design/typical_table.py $(BENCHES)
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# characterisation runs, recorded in doc/design_notes.rst
+char: resistors devices divider divider-loads schmitt
+
+resistors:
+	$(PYTHON) design/resistors.py
+
+devices:
+	$(PYTHON) design/devices.py
+
+divider:
+	$(PYTHON) design/divider.py sweep
+
+divider-loads:
+	$(PYTHON) design/divider.py loads
+
+schmitt:
+	$(PYTHON) design/schmitt.py
+
+size:
+	$(PYTHON) design/size.py
+
+clean:
+	rm -rf build spec

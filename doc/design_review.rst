@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, its locked rows and the plan. They worked concrete cases by hand
+(square-law and EKV estimates, no simulation), and every fault below was shown
+with its failing case. The plan was then fixed. No limit was eased. A second
+reading of the plan later added case 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 34 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Fast corner, -40 to 105 C, with rhigh loads: rhigh's -2300 ppm/K against
+       a tap current that rises only 840 to 1040 ppm/K leaves 23 to 53 mV of
+       drift; the slow corner errs the other way, so no choice of kN and kP
+       centres both.
+     - fatal
+     - Loads R3 and R6 are rppd (+170 ppm/K, sheet within 10 %), and M1 and M2
+       sit at their bare zero-TC bias. Gate dividers, RT and RH stay rhigh.
+     - drift bench at every corner; ``make divider-loads`` (rhigh against
+       rppd loads at three corners)
+   * - 2
+     - Typical and fast, 105 C, taps at 0.2 V: M1's overdrive grows by about
+       80 mV and M1 leaves saturation, so the slope of vp - vn falls from 4 to
+       about 1.3 V/V and every input-referred error triples when hot.
+     - serious
+     - Crossing between 0.2 and 0.35 V, M1's length chosen for kN near 0.8,
+       kN and kP tuned on the trip at three temperatures and three corners.
+     - drift bench; ``make divider`` prints the slope and M1's VDS - VDsat at
+       the crossing
+   * - 3
+     - Slow transistors with low sheet, fast with high: the trip leaves 0.78 to
+       1.02 V with rhigh loads.
+     - serious
+     - rppd loads cut the sheet term to about 20 mV; the typical trip is
+       centred between the crossing corners.
+     - trip and drift benches run at the crossings outside CI before the
+       corners close (not run yet)
+   * - 4
+     - Typical, ramp up and back: RH as 3 % of R1 gives about 5 mV of
+       hysteresis, under the 15 mV floor.
+     - minor
+     - RH is about 4 % of R1 + R2; MH's on-resistance at slow, -40 C is under
+       a tenth of RH.
+     - hyst bench
+   * - 5
+     - Fast, 105 C, 1.08 V: a long-channel output NMOS leaks 0.16 to 0.3 uA
+       against 0.35 uA sourced, so the comparator output stalls under the
+       Schmitt trigger's upper threshold.
+     - minor
+     - Output NMOS and its diode short enough for a normal threshold, or a
+       PMOS mirror gain of 2 or more.
+     - function bench at the fast corner (RESET_N above 0.8 VDD at vdd)
+   * - 6
+     - Any mismatch run: the kit draws rhigh's sheet, width and length
+       mismatch with a mean of one sigma, so a small unit reads about 1.6 %
+       high in every sample and the mean trip moves by 3 to 11 mV.
+     - minor (kit)
+     - Every rhigh resistor is a string of one unit of at least 20 um².
+       The mismatch mean is compared with the nominal trip and the shift is
+       recorded as a kit effect.
+     - trip bench, mismatch run against the nominal run (not run yet)
+   * - 7
+     - 270 trip runs of a 1 ms ramp take 11 minutes at 20 s a run.
+     - minor
+     - The trip deck saves only what it measures, stops at VDD 1.12 V and
+       limits its step by count; CI logs the time per trip run.
+     - CI log
+   * - 8
+     - 100 us ramp: the trip is read where RESET_N crosses VDD/2, so the
+       comparator and output delay (2 us typical, 5 us over corners) raises
+       the trip by 26 to 66 mV, while the model's inputs hold only the
+       dividers' lag and its agreement is checked on the 1 ms ramp alone.
+     - serious
+     - The model must take the comparator-to-RESET_N delay from block
+       transients at each corner, and be compared with the transistors on the
+       100 us and 10 us ramps as well as the 1 ms ramp.
+     - model bench (not built yet; listed in signoff/pending)
