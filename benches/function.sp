@@ -38,7 +38,10 @@ print releases asserts
 let held_up = reset_up lt 0.12
 let held_down = reset_down lt 0.12
 let high = reset_hold gt 0.8 * vdd_hold
-let ok = held_up and held_down and high and (releases eq 1) and (asserts eq 1)
+* the counts come from a mean times a length, so compare them with a margin
+let one_release = (releases gt 0.5) and (releases lt 1.5)
+let one_assert = (asserts gt 0.5) and (asserts lt 1.5)
+let ok = held_up and held_down and high and one_release and one_assert
 print ok
 .endc
 .end

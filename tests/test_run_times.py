@@ -6,32 +6,23 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
 import run_times  # noqa: E402
 
-LOG = "Doing analysis at TEMP = 27.000000\nTotal analysis time (seconds) = {0}\nTotal elapsed time (seconds) = {1}\n"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def make_run(folder, name, text):
-    (folder / name).mkdir()
-    (folder / name / "run.log").write_text(text)
+def test_mean_longest_and_total():
+    assert run_times.summary(CASES / "trip_runs") == (2, 2.0, 3.0, 4.0)
 
 
-def test_mean_and_longest(tmp_path):
-    make_run(tmp_path, "a", LOG.format(0.5, 1.0))
-    make_run(tmp_path, "b", LOG.format(2.0, 3.0))
-    count, mean, longest, total = run_times.summary(tmp_path)
-    assert (count, mean, longest, total) == (2, 2.0, 3.0, 4.0)
-
-
-def test_longest_in_either_order(tmp_path):
-    make_run(tmp_path, "a", LOG.format(2.0, 3.0))
-    make_run(tmp_path, "b", LOG.format(0.5, 1.0))
+def test_longest_whatever_the_order(tmp_path):
+    for name, source in (("a", "slow"), ("b", "fast")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text((CASES / "trip_runs" / source / "run.log").read_text())
     assert run_times.summary(tmp_path)[2] == 3.0
 
 
-def test_run_without_time_fails(tmp_path):
-    make_run(tmp_path, "a", LOG.format(0.5, 1.0))
-    make_run(tmp_path, "b", "doAnalyses: TRAN:  Timestep too small\n")
+def test_run_without_time_fails():
     with pytest.raises(ValueError, match="no elapsed time"):
-        run_times.summary(tmp_path)
+        run_times.summary(CASES / "trip_runs_broken")
 
 
 def test_empty_folder_fails(tmp_path):
