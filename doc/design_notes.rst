@@ -74,3 +74,327 @@ of thermal noise), so the band is kept above it.
 The temperature coefficients hold at every corner, so the loads' +170 ppm/K
 nominal (about +165 ppm/K measured over the range) is what the dividers'
 zero-TC bias must cancel, while rhigh would need 13 times as much.
+
+Transistors
+~~~~~~~~~~~
+
+``make devices`` (design/devices.py) fits threshold, threshold
+coefficient, mobility exponent and mu·Cox of sg13_lv devices at tt from
+transfer curves at -40, 27 and 105 C, and finds the gate drive at which the
+drain current is equal at -40 and 105 C (ZTC) and at which the current times
+an rppd load is (flat). It writes design/devices.toml, which design/size.py
+reads.
+
+.. list-table:: ``make devices``, selected lengths (W = 1 um unless sized)
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - VT (V)
+     - dVT/dT (mV/K)
+     - Mobility exponent
+     - ZTC gate (V)
+     - Flat gate with rppd (V)
+   * - nmos
+     - 1/0.13
+     - 0.448
+     - -0.735
+     - -0.76
+     - 0.964
+     - 0.990
+   * - nmos
+     - 1/1
+     - 0.243
+     - -0.874
+     - -1.89
+     - 0.513
+     - 0.521
+   * - nmos
+     - 1/20
+     - 0.183
+     - -0.891
+     - -2.09
+     - 0.430
+     - 0.436
+   * - nmos (M1)
+     - 0.5/17.5
+     - 0.182
+     - -0.905
+     - -2.03
+     - 0.441
+     - 0.448
+   * - pmos
+     - 1/0.13
+     - -0.398
+     - +0.729
+     - -0.69
+     - 0.997
+     - 1.040
+   * - pmos
+     - 1/1
+     - -0.334
+     - +0.634
+     - -1.10
+     - 0.671
+     - 0.688
+   * - pmos (M2)
+     - 0.7/15
+     - -0.326
+     - +0.621
+     - -1.14
+     - 0.643
+     - 0.658
+
+A long sg13_lv_nmos has a much lower threshold than a short one (0.18 V at
+17.5 um against 0.45 V at 0.13 um). The PMOS mobility exponent is near -1.1,
+not the -2 that the paper assumes, so size.py takes the measured exponent.
+
+Sizing
+~~~~~~
+
+``make size`` (design/size.py) solves equations 11 to 16 of the paper's
+section V with the measured devices and the rppd coefficient for a trip of
+0.90 V and taps of 0.32 V. Its first cut is kN 0.507, kP 0.743, R3 34 and
+R6 26.1 rppd units, VGS1 0.457 V and VSG2 0.669 V, ID1 335 nA and ID2 241 nA.
+The netlists round these to whole units and were then tuned on the trip
+itself (below).
+
+Dividers
+~~~~~~~~
+
+``make divider`` (design/divider.py sweep) sweeps VDD with both dividers as
+netlisted and hyst tied high, and prints at the crossing the trip, the tap,
+the slope of vp - vn against VDD, M1's VDS - VDsat (PSP's own vdss), the trip
+step with hyst low and MH's on-resistance against RH.
+
+.. list-table:: ``make divider``
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Crossing (V)
+     - Tap (V)
+     - Slope (V/V)
+     - M1 VDS - VDsat (mV)
+     - Hysteresis step (mV)
+   * - typical
+     - -40 / 27 / 105
+     - 0.9011 / 0.9053 / 0.9011
+     - 0.329 / 0.316 / 0.317
+     - 3.04 / 2.42 / 1.79
+     - 134 / 77 / 23
+     - 29.6 / 30.7 / 29.7
+   * - slow
+     - -40 / 27 / 105
+     - 0.9778 / 0.9835 / 0.9806
+     - 0.378 / 0.359 / 0.355
+     - 3.37 / 2.70 / 2.06
+     - 185 / 121 / 62
+     - 30.8 / 32.2 / 32.6
+   * - fast
+     - -40 / 27 / 105
+     - 0.8220 / 0.8253 / 0.8211
+     - 0.288 / 0.279 / 0.284
+     - 2.71 / 2.12 / 1.48
+     - 93 / 41 / -10
+     - 28.0 / 28.5 / 25.7
+
+The crossing drifts by 4.2, 5.6 and 4.2 mV at typical, slow and fast. At
+1.2 V, 27 C, typical, okepor_ndiv draws 0.725 uA and okepor_pdiv 0.874 uA. MH's
+on-resistance is at most 3.7 % of RH. One unit of 49 in the NMOS gate divider
+moves the trip by about 8 mV.
+
+``make divider-loads`` (design/divider.py loads) keeps the gate ratios and
+replaces R3 and R6 by rhigh of equal resistance at 27 C: the drift becomes
+142, 108 and 208 mV at typical, slow and fast, against 4.2, 5.6 and 4.2 mV
+with rppd.
+
+Comparator
+~~~~~~~~~~
+
+Runs of okepor_comp alone with the Schmitt trigger as its load, made with
+scratch decks on design/kit.py and not kept in the repository:
+
+* current at 1.2 V, 27 C, typical, both inputs at 0.3 V: 0.300 uA (0.345 uA
+  with the inputs at 0.45 and 0.15 V)
+* tail at slow, 0.75 V, inputs at 0.2 V: 217 mV across RT, about 43 nA
+* output high at fast, 105 C, 1.08 V, +10 mV input: 1.041 V, against the
+  Schmitt trigger's upper threshold of 0.584 V there
+* at VDD 0.5 and 0.6 V with inn at VDD and inp at 0 V the output stays under
+  3 mV at tt, ss and ff, -40, 27 and 105 C
+* resolve time, typical, 1.2 V, 0.3 V ± 5 mV through 1 Mohm: 1.30 us
+  falling, 1.06 us rising
+* input offset sigma: 1.27 mV (typical, 1.2 V, 100 seeds), 1.59 mV (slow,
+  0.75 V, 40 seeds), 1.41 mV (fast, 1.32 V, 40 seeds)
+* the start-up bench over 45 crossings of process (tt, ss, ff, sf, fs),
+  resistor corner and temperature gave a swing of at least 0.867 (ff, wcs,
+  105 C)
+
+Schmitt trigger and buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make schmitt`` (design/schmitt.py) drives the Schmitt trigger with a
+triangle through 1 Mohm, loads it with the buffer and the buffer with 1 pF.
+
+.. list-table:: ``make schmitt``
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - VIH (V)
+     - VIL (V)
+     - Peak current (uA)
+     - Leakage (nA)
+   * - typical
+     - 0.60 / 0.90 / 1.32
+     - 0.344 / 0.508 / 0.725
+     - 0.166 / 0.296 / 0.485
+     - 0.12 / 0.52 / 1.54
+     - 0.08 / 0.16 / 0.51
+   * - slow
+     - 0.60 / 0.90 / 1.32
+     - 0.386 / 0.539 / 0.762
+     - 0.129 / 0.271 / 0.467
+     - 0.06 / 0.46 / 1.76
+     - 0.00 / 0.02 / 0.10
+   * - fast
+     - 0.60 / 0.90 / 1.32
+     - 0.311 / 0.477 / 0.700
+     - 0.194 / 0.325 / 0.510
+     - 0.18 / 0.53 / 1.32
+     - 7.0 / 8.6 / 12.3
+
+RESET_N rises in 22 to 27 ns and falls in 25 to 35 ns into 1 pF at 0.9 V.
+
+Whole detector
+--------------
+
+The figures of the README come from ``signoff run signoff/okepor.toml`` on
+the schematic. Its mismatch runs also check the kit's rhigh mismatch bias
+(design review, case 6): the mean of 30 samples against the nominal trip,
+both from the trip bench at the same corner and temperature
+(``signoff sim signoff/okepor.toml trip --samples 0 --at temp=T`` for the
+nominal).
+
+.. list-table:: trip bench, 30 mismatch samples against the nominal run
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Nominal (V)
+     - Mean (V)
+     - Shift (mV)
+     - Sigma (mV)
+   * - typical
+     - -40 / 27 / 105
+     - 0.9053 / 0.9090 / 0.9044
+     - 0.9056 / 0.9093 / 0.9048
+     - +0.24 / +0.27 / +0.34
+     - 3.06 / 3.47 / 3.98
+   * - slow
+     - -40 / 27 / 105
+     - 0.9834 / 0.9877 / 0.9845
+     - 0.9837 / 0.9880 / 0.9849
+     - +0.27 / +0.31 / +0.38
+     - 3.07 / 3.49 / 4.02
+   * - fast
+     - -40 / 27 / 105
+     - 0.8253 / 0.8284 / 0.8237
+     - 0.8255 / 0.8286 / 0.8240
+     - +0.19 / +0.24 / +0.31
+     - 3.05 / 3.44 / 3.91
+
+The shift of 0.2 to 0.4 mV is the kit effect; the 20 um² rhigh unit keeps it
+far below the 3 to 11 mV that a small unit would give. The sigma grows when
+hot because the slope of vp - vn falls.
+
+The whole trip row (270 runs of the 1 ms ramp stopped at 1.12 V) took 1.4 s a
+run on average and 2.1 s at most, 6.5 minutes of CPU in all, about one minute
+on 7 cores (``python3 design/run_times.py build/signoff/okepor/spec/trip``
+after that run).
+
+Open targets of the plan
+------------------------
+
+These are targets of the plan, not rows of the specification. Each stands in
+signoff/pending under a key with no colon.
+
+Slope of vp - vn at the crossing
+   The plan asks for 3 V/V or more at every corner and temperature. The best
+   is 1.48 V/V (fast, 105 C) to 3.37 V/V (slow, -40 C). At the flat bias this
+   kit gives 10 to 20 uA per square at any length, so a 0.3 uA branch needs
+   W/L near 0.03, M1 is long, its flat gate sits near 0.44 V and kN near
+   0.49, not the 0.8 of the plan. The product kN·gm/ID is about 4 for every
+   M1 length from 0.3 to 20 um, so length buys no slope, and vn = VDD - R3·ID1
+   takes 1 from it. Attempts: M1 lengths of 0.3 to 20 um in the sizing sweep
+   (slope unchanged within 10 %); a tap target raised from 0.28 to 0.32 V
+   (slope at fast, 105 C from 1.2 to 1.48 V/V). The measured trip sigma is
+   3.1 to 4.0 mV, so the mismatch budget of the plan (15 mV at 3 sigma)
+   still holds with the lower slope.
+
+M1 saturation at fast, 105 C
+   M1's VDS - VDsat is -10 mV there. A 0.28 V tap gave -36 mV; raising the
+   tap to 0.32 V brought it to -10 mV. Clearing it needs a typical tap near
+   0.34 V, which puts the slow, -40 C tap near 0.40 V, against the
+   comparator's input range.
+
+Crossings of transistor and resistor corners
+   A scratch run of the divider sweep (not kept) gave trips of 1.037 to
+   1.078 V with 41 mV of drift at ss with bcs resistors, 0.733 to 0.769 V
+   with 35 mV at ff with wcs, 16.5 mV of drift at tt with wcs and 20.2 mV at
+   tt with bcs; sf and fs stay near 0.91 and 0.89 V. The rppd sheet corner
+   moves the trip without moving the flat point. These are the crossings that
+   the specification asks to run before the corners close. They are not run
+   on the whole detector yet.
+
+Design failures
+---------------
+
+Swapped PMOS gate divider
+   The first okepor_pdiv had R5 on top, so M2 never conducted and the taps
+   never crossed. R4, the kP share, now runs from vdd to the gate.
+
+Unit steps too coarse for the trip
+   With 27 units in a gate divider, one unit moved the trip by about 18 mV
+   and the drift by about 8 mV. The gate dividers now have 49 and 46 units,
+   and M1's length trims its flat point.
+
+First cut drift
+   The square law put M1's flat gate 9 mV too high, so the first cut as a
+   netlist drifted 6.9, 8.2 and 6.2 mV. Tuning kN and kP on the crossing at
+   three temperatures and three corners brought it to 4.2, 5.6 and 4.2 mV.
+
+Comparator too weak at fast, 105 C, 0.75 V
+   With diode loads alone, ±10 mV swung the output only 0.77 of VDD, because
+   10 mV splits the tail current only 1.25 to 1 there. A cross-coupled pair of
+   half the diode size across the loads (loop gain about 0.5) doubled the
+   gain and raised the swing to 0.88, with no measurable hysteresis.
+
+Systematic offset of wide NMOS mirrors
+   Mirror devices of W/L 1 or more let the diode sit within 3 UT of vss when
+   hot, so diode and output sink saw different VDS. The offset reached -6 to
+   -12 mV and the fast swing fell to 0.38 to 0.58. Units of 1/8 um fix both
+   and keep the leakage small.
+
+Comparator current with steered inputs
+   A 1:1 PMOS mirror branch drew 0.47 uA at typical, 1.2 V with the inputs at
+   0.45 and 0.15 V. A half-size NMOS into a PMOS mirror of gain 2 brought it
+   to 0.345 uA.
+
+Schmitt trigger crowbar current
+   The first pull-down foot of 0.5/8 um let 4.9 uA through at slow, 1.32 V at
+   the rising threshold. Feet and feedback devices of 0.3/10 um (NMOS) and
+   0.5/6 um (PMOS) hold the peak to 1.3 to 1.8 uA.
+
+Timestep too small at the release
+   Four of 270 trip runs (tt, ss and ff, mismatch samples) stopped with
+   'timestep too small' at node vdd as rst regenerated, with
+   method=gear reltol=1e-4. abstol=1e-13 alone still lost three. The
+   options now add cshunt=1e-16 (0.1 fF on every node, under 2 % of the
+   estimated wire loads) to abstol=1e-13, and all 270 runs finish; the trip
+   of the four rerun cases moved by under 0.1 mV between the working options.
+
+Edge count in the function bench
+   The bench counts RESET_N's edges as a mean times a length, which came out a
+   hair under 1 with the new options, so the run read ok = 0 although the
+   detector released once. The counts are now compared with 0.5 and 1.5.

@@ -83,3 +83,18 @@ reading of the plan later added case 8.
        transients at each corner, and be compared with the transistors on the
        100 us and 10 us ramps as well as the 1 ms ramp.
      - model bench (not built yet; listed in signoff/pending)
+
+Changes after the review
+------------------------
+
+The comparator's NMOS loads carry a cross-coupled pair of half the diode size.
+A current-mirror load alone gave a swing of only 0.77 of VDD for a 10 mV input
+at the fast corner, 105 C, 0.75 V, because the 10 mV split the tail current by
+only 1.25 to 1 there. The pair doubles the load's gain with a positive-feedback
+loop gain near 0.5, well short of latching. It was checked by simulation only:
+a DC sweep up and down gave the same crossing within 0.001 mV at four corners,
+and the start-up bench gave a swing of at least 0.867 over 45 crossings of
+process, resistor corner and temperature (design notes, comparator). The case
+that a reviewer would work, a loop gain pushed to 1 by mismatch of the pair
+against the diodes, is the risk to watch; with one unit against two it needs a
+50 % mismatch.
