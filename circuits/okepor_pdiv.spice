@@ -1,8 +1,8 @@
 .subckt okepor_pdiv vdd vss vp
-xm2 vp g2 vdd vdd sg13_lv_pmos w=0.7u l=15u ; W/L 1/21 sources about 0.27 uA at the trip, 10 um2 for matching
+xm2 vp g2 vdd vdd sg13_lv_pmos w=0.7u l=15u ; W/L 1/21 sources about 0.27 uA at the trip, 10 um2 for matching (size.py first cut 0.7/15 um)
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 35 of 46 set kP
+xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 35 of 46 set kP to 0.761 (size.py 0.743, tuned on the crossing)
 xr4_2 r4_1 r4_2 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_3 r4_2 r4_3 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_4 r4_3 r4_4 vss rhigh w=0.5u l=40u ; R4 unit
@@ -50,7 +50,7 @@ xr5_10 r5_9 r5_10 vss rhigh w=0.5u l=40u ; R5 unit
 xr5_11 r5_10 vss vss rhigh w=0.5u l=40u ; R5 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
-xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 23 centre the drift between the slow and fast corners
+xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 23 centre the drift between the slow and fast corners (size.py 26.1)
 xr6_2 r6_1 r6_2 vss rppd w=0.5u l=100u ; R6 unit
 xr6_3 r6_2 r6_3 vss rppd w=0.5u l=100u ; R6 unit
 xr6_4 r6_3 r6_4 vss rppd w=0.5u l=100u ; R6 unit
