@@ -39,8 +39,9 @@ def thermal_density(ohms, celsius):
     return math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohms)
 
 
-def measure(kind, corner, folder):
-    deck = SWEEP.format(kind=kind, header=kit.header(corner), size=UNITS[kind])
+def measure(kind, corner, folder, size=None):
+    """Resistance and noise density of one unit, the kind's default one unless size gives w and l."""
+    deck = SWEEP.format(kind=kind, header=kit.header(corner), size=size or UNITS[kind])
     return resistance(kit.run(deck, folder))
 
 
