@@ -1,5 +1,6 @@
 .subckt okepor_ndiv vdd vss hyst vn
-xm1 vn g1 vss vss sg13_lv_nmos w=0.5u l=17.5u ; length puts it near its flat bias at the trip, 0.3 uA, 9 um2 for matching (size.py first cut 0.5/17.5 um)
+xm1a vn g1 m1 vss sg13_lv_nmos w=0.5u l=8.75u ; upper half of M1, the stack keeps each device inside the model's 10 um and sits near its flat bias at the trip
+xm1b m1 g1 vss vss sg13_lv_nmos w=0.5u l=8.75u ; lower half of M1, 0.3 uA at the trip, 9 um2 in all for matching
 xmh rh hyst vdd vdd sg13_lv_pmos w=2u l=0.5u ; on-resistance about 1 % of RH at ss, -40 C
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end

@@ -1,5 +1,6 @@
 .subckt okepor_pdiv vdd vss vp
-xm2 vp g2 vdd vdd sg13_lv_pmos w=0.7u l=15u ; W/L 1/21 sources about 0.27 uA at the trip, 10 um2 for matching (size.py first cut 0.7/15 um)
+xm2a vp g2 m2 vdd sg13_lv_pmos w=0.7u l=7.5u ; lower half of M2, the stack keeps each device inside the model's 10 um
+xm2b m2 g2 vdd vdd sg13_lv_pmos w=0.7u l=7.5u ; upper half of M2, about 0.27 uA at the trip, 10 um2 in all for matching
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
 xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 35 of 46 set kP to 0.761 (size.py 0.743, tuned on the crossing)
