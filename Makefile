@@ -4,7 +4,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending char resistors devices divider divider-loads schmitt size clean
+.PHONY: all test pytest signoff pending lu char resistors devices divider divider-loads schmitt size clean
 
 # every bench once at the typical corner
 all:
@@ -30,6 +30,10 @@ signoff:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# LU.b at every point of the drawn core
+lu:
+	$(PYTHON) layout/lu_check.py build/gds/okepor.gds okepor
 
 # characterisation runs, recorded in doc/design_notes.rst
 char: resistors devices divider divider-loads schmitt

@@ -51,6 +51,8 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 `make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
 
+`make lu` measures the latch-up rule LU.b on build/gds/okepor.gds with layout/lu_check.py. Every point of an N+ active outside NWell must lie within 20 um of a substrate tie, and the script prints the number of areas that do not (lu_violations) with the largest of them and its distance beyond the 20 um. The kit's deck flags an N+ active only when no part of it lies within 20 um of a tie, so a long active with a tie at one end passes there and fails here.
+
 ## Tools
 
 | Tool | Use |
