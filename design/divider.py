@@ -83,8 +83,9 @@ def columns(ndivs, pdivs):
     names = []
     for variant in ndivs:
         name = variant.name
+        # M1 is a stack of two devices, and the upper one saturates first
         names += [f"v(vn_{name})", f"v(vnlow_{name})", f"i(vsense_{name})", f"v(x{name}.g1)", f"v(x{name}.rh)",
-                  f"@n.x{name}.xm1.nsg13_lv_nmos[vdss]", f"@n.x{name}.xm1.nsg13_lv_nmos[ids]",
+                  f"v(x{name}.m1)", f"@n.x{name}.xm1a.nsg13_lv_nmos[vdss]", f"@n.x{name}.xm1a.nsg13_lv_nmos[ids]",
                   f"@n.x{name}low.xmh.nsg13_lv_pmos[gds]"]
     for variant in pdivs:
         name = variant.name
@@ -116,7 +117,7 @@ def sweep_deck(corner, ndivs, pdivs, temperatures):
     return "\n".join(lines)
 
 
-NDIV_COLUMNS = ("vn", "vnlow", "current", "g1", "rh", "vdsat", "id1", "mh_gds")
+NDIV_COLUMNS = ("vn", "vnlow", "current", "g1", "rh", "m1", "vdsat", "id1", "mh_gds")
 PDIV_COLUMNS = ("vp", "current", "g2")
 
 
@@ -171,7 +172,7 @@ def evaluate(traces, ndiv, pdiv):
         "count": len(rising),
         "tap": at(n["vn"], index, fraction),
         "slope": slope,
-        "margin": at(n["vn"] - n["vdsat"], index, fraction),
+        "margin": at(n["vn"] - n["m1"] - n["vdsat"], index, fraction),
         "k_n": at(n["g1"] / np.maximum(supply, 1e-9), index, fraction),
         "k_p": at(1 - p["g2"] / np.maximum(supply, 1e-9), index, fraction),
         "ndiv_current": np.interp(CURRENT_SUPPLY, supply, n["current"]),
@@ -250,7 +251,7 @@ def sweep(args):
     curves = simulate("sweep", ndivs, pdivs, args.temperatures)
     pairs = list(itertools.product(range(len(ndivs)), range(len(pdivs))))
     tables = [((args.kn[i], args.kp[j]), results(curves, ndivs[i].name, pdivs[j].name)) for i, j in pairs]
-    print("hyst tied high; slope is d(vp - vn)/dVDD; VDsat is the PSP operating point vdss of M1; "
+    print("hyst tied high; slope is d(vp - vn)/dVDD; VDS - VDsat is that of the upper device of M1, from its PSP operating point vdss; "
           "hyst is the trip step with hyst tied low; Ron/RH is MH at that lower trip")
     if len(tables) == 1:
         print_detail("as netlisted", tables[0][1])
