@@ -4,7 +4,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending char resistors devices divider divider-loads schmitt size clean
+.PHONY: all test pytest signoff pending char resistors devices divider divider-loads schmitt crossings size clean
 
 # every bench once at the typical corner
 all:
@@ -48,6 +48,10 @@ divider-loads:
 
 schmitt:
 	$(PYTHON) design/schmitt.py
+
+# each block's shortest bench at the crossings of the corners, once, outside CI
+crossings:
+	$(PYTHON) design/crossings.py
 
 size:
 	$(PYTHON) design/size.py
