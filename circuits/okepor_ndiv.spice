@@ -4,7 +4,7 @@ xm1b m1 g1 vss vss sg13_lv_nmos w=0.5u l=8.75u ; lower half of M1, 0.3 uA at the
 xmh rh hyst vdd vdd sg13_lv_pmos w=2u l=0.5u ; on-resistance about 1 % of RH at ss, -40 C
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xrh_1 vdd rh_1 vss rhigh w=0.5u l=40u ; RH unit, 2 of 49 give about 30 mV of hysteresis (size.py 2.0 units)
+xrh_1 vdd rh_1 vss rhigh w=0.5u l=40u ; RH unit, 2 of 48 give about 30 mV of hysteresis (size.py 2.0 units)
 xrh_2 rh_1 rh vss rhigh w=0.5u l=40u ; RH unit
 xr1_1 rh r1_1 vss rhigh w=0.5u l=40u ; R1 unit, 20 um2 keeps the kit's mismatch bias under 1 %
 xr1_2 r1_1 r1_2 vss rhigh w=0.5u l=40u ; R1 unit
@@ -27,9 +27,8 @@ xr1_18 r1_17 r1_18 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_19 r1_18 r1_19 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_20 r1_19 r1_20 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_21 r1_20 r1_21 vss rhigh w=0.5u l=40u ; R1 unit
-xr1_22 r1_21 r1_22 vss rhigh w=0.5u l=40u ; R1 unit
-xr1_23 r1_22 g1 vss rhigh w=0.5u l=40u ; R1 unit
-xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 24 of 49 set kN to 0.490 (size.py 0.507, tuned on the crossing)
+xr1_22 r1_21 g1 vss rhigh w=0.5u l=40u ; R1 unit
+xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 24 of 48 set kN to 0.500 (size.py 0.520, tuned on the trip)
 xr2_2 r2_1 r2_2 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_3 r2_2 r2_3 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_4 r2_3 r2_4 vss rhigh w=0.5u l=40u ; R2 unit
@@ -55,7 +54,7 @@ xr2_23 r2_22 r2_23 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_24 r2_23 vss vss rhigh w=0.5u l=40u ; R2 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
-xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 38 put the tap near 0.32 V at the trip (size.py 34.0, tuned on the crossing)
+xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 39 put the tap near 0.31 V at the trip (size.py 34.0, tuned on the trip)
 xr3_2 r3_1 r3_2 vss rppd w=0.5u l=100u ; R3 unit
 xr3_3 r3_2 r3_3 vss rppd w=0.5u l=100u ; R3 unit
 xr3_4 r3_3 r3_4 vss rppd w=0.5u l=100u ; R3 unit
@@ -92,5 +91,6 @@ xr3_34 r3_33 r3_34 vss rppd w=0.5u l=100u ; R3 unit
 xr3_35 r3_34 r3_35 vss rppd w=0.5u l=100u ; R3 unit
 xr3_36 r3_35 r3_36 vss rppd w=0.5u l=100u ; R3 unit
 xr3_37 r3_36 r3_37 vss rppd w=0.5u l=100u ; R3 unit
-xr3_38 r3_37 vn vss rppd w=0.5u l=100u ; R3 unit
+xr3_38 r3_37 r3_38 vss rppd w=0.5u l=100u ; R3 unit
+xr3_39 r3_38 vn vss rppd w=0.5u l=100u ; R3 unit
 .ends okepor_ndiv

@@ -3,7 +3,7 @@ xm2a vp g2 m2 vdd sg13_lv_pmos w=0.7u l=7.5u ; lower half of M2, the stack keeps
 xm2b m2 g2 vdd vdd sg13_lv_pmos w=0.7u l=7.5u ; upper half of M2, about 0.27 uA at the trip, 10 um2 in all for matching
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 35 of 46 set kP to 0.761 (size.py 0.743, tuned on the crossing)
+xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 35 of 46 set kP to 0.761 (size.py 0.742, tuned on the trip)
 xr4_2 r4_1 r4_2 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_3 r4_2 r4_3 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_4 r4_3 r4_4 vss rhigh w=0.5u l=40u ; R4 unit
@@ -51,7 +51,7 @@ xr5_10 r5_9 r5_10 vss rhigh w=0.5u l=40u ; R5 unit
 xr5_11 r5_10 vss vss rhigh w=0.5u l=40u ; R5 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
-xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 23 centre the drift between the slow and fast corners (size.py 26.1)
+xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 22 centre the drift between the slow and fast corners (size.py 26.0)
 xr6_2 r6_1 r6_2 vss rppd w=0.5u l=100u ; R6 unit
 xr6_3 r6_2 r6_3 vss rppd w=0.5u l=100u ; R6 unit
 xr6_4 r6_3 r6_4 vss rppd w=0.5u l=100u ; R6 unit
@@ -72,6 +72,5 @@ xr6_18 r6_17 r6_18 vss rppd w=0.5u l=100u ; R6 unit
 xr6_19 r6_18 r6_19 vss rppd w=0.5u l=100u ; R6 unit
 xr6_20 r6_19 r6_20 vss rppd w=0.5u l=100u ; R6 unit
 xr6_21 r6_20 r6_21 vss rppd w=0.5u l=100u ; R6 unit
-xr6_22 r6_21 r6_22 vss rppd w=0.5u l=100u ; R6 unit
-xr6_23 r6_22 vss vss rppd w=0.5u l=100u ; R6 unit
+xr6_22 r6_21 vss vss rppd w=0.5u l=100u ; R6 unit
 .ends okepor_pdiv

@@ -15,7 +15,7 @@ import size
 OUTPUT = size.DEVICES
 FOLDER = kit.ROOT / "build" / "char" / "devices"
 TEMPERATURES = (-40.0, 27.0, 105.0)
-TABLE_LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+TABLE_LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
 TABLE_WIDTH = 1.0
 STEP = 0.001
 
@@ -31,9 +31,15 @@ def sized_geometry():
     def um(path):
         return size.quantity(targets, path, "length", source, "positive") * 1e6
 
+    def stack(path):
+        count = size.plain_number(targets, path, source, "positive")
+        if count != int(count):
+            raise SystemExit(f"devices.py: {path} must be a whole number of devices, got {count:g}")
+        return int(count)
+
     return {
-        "nmos": (um("ndiv.m1_width"), um("ndiv.m1_length")),
-        "pmos": (um("pdiv.m2_width"), um("pdiv.m2_length")),
+        "nmos": (um("ndiv.m1_width"), um("ndiv.m1_length"), stack("ndiv.m1_stack")),
+        "pmos": (um("pdiv.m2_width"), um("pdiv.m2_length"), stack("pdiv.m2_stack")),
         "rhigh": (um("units.rhigh_width"), um("units.rhigh_length")),
         "rppd": (um("units.rppd_width"), um("units.rppd_length")),
         "t0": size.quantity(targets, "target.reference_temperature", "temperature", source) - size.KELVIN,
@@ -41,12 +47,18 @@ def sized_geometry():
 
 
 def transistor_deck(polarity, geometries):
-    """Every geometry on one gate and one drain, swept at the three temperatures."""
+    """Every geometry on one gate and one drain, swept at the three temperatures.
+
+    A geometry of (width, length, stack) is that many devices of length/stack in
+    series with one gate, the device xm{index} on top at the drain."""
     cell = CELLS[polarity]
     sign = 1 if polarity == "nmos" else -1
     lines = [f"* {polarity} transfer curves", kit.header(kit.TYPICAL).rstrip()]
-    for index, (width, length) in enumerate(geometries):
-        lines.append(f"xm{index} drain gate 0 0 {cell} w={width:g}u l={length:g}u")
+    for index, (width, length, stack) in enumerate(geometries):
+        nodes = ["drain"] + [f"s{index}_{part}" for part in range(1, stack)] + ["0"]
+        names = [f"xm{index}"] + [f"xm{index}_{part}" for part in range(1, stack)]
+        for name, top, bottom in zip(names, nodes, nodes[1:]):
+            lines.append(f"{name} {top} gate {bottom} 0 {cell} w={width:g}u l={length / stack:g}u")
     lines += [f"vgate gate 0 0", f"vdrain drain 0 {sign * DRAIN_BIAS[polarity]:g}"]
     currents = " ".join(f"@n.xm{index}.n{cell}[ids]" for index in range(len(geometries)))
     lines += [f".save {currents}", ".control"]
@@ -85,7 +97,7 @@ def flat_point(drive, cold, hot, weight_cold=1.0, weight_hot=1.0):
     raise kit.SimulationError("the transfer curves at -40 and 105 C do not cross")
 
 
-def characterise(polarity, curves, index, width, length, load, t0):
+def characterise(polarity, curves, index, width, length, stack, load, t0):
     kelvin = np.array(TEMPERATURES) + size.KELVIN
     thresholds, betas = [], []
     for temperature in TEMPERATURES:
@@ -100,6 +112,7 @@ def characterise(polarity, curves, index, width, length, load, t0):
     return {
         "width": width,
         "length": length,
+        "stack": stack,
         "threshold": sign * thresholds[TEMPERATURES.index(t0)],
         "threshold_tc": sign * magnitude_tc,
         "mobility_exponent": np.polyfit(np.log(kelvin), np.log(betas), 1)[0],
@@ -141,6 +154,7 @@ def toml_text(t0, transistors, resistance):
             f"[{polarity}]",
             f'width = "{figure["width"]:g} um"',
             f'length = "{figure["length"]:g} um"',
+            f'stack = {figure["stack"]}',
             f'drain_bias = "{DRAIN_BIAS[polarity]:g} V"',
             f'threshold = "{figure["threshold"]:.4f} V"',
             f'threshold_tc = "{figure["threshold_tc"] * 1e3:+.4f} mV/K"',
@@ -177,7 +191,7 @@ def main(argv=None):
 
     # sized device last, after the length table
     def sweep(polarity):
-        geometries = [(TABLE_WIDTH, length) for length in TABLE_LENGTHS] + [geometry[polarity]]
+        geometries = [(TABLE_WIDTH, length, 1) for length in TABLE_LENGTHS] + [geometry[polarity]]
         folder = FOLDER / polarity
         kit.run(transistor_deck(polarity, geometries), folder)
         return polarity, geometries, read_curves(folder, len(geometries))
@@ -188,15 +202,16 @@ def main(argv=None):
     load = resistance["rppd"]["relative"]
     transistors = {}
     print(f"sg13_lv at tt, fits at {', '.join(f'{t:g}' for t in TEMPERATURES)} C, reference {t0:g} C")
-    print(f"{'device':<6} {'W/L um':>10} {'VT V':>8} {'aVT mV/K':>9} {'a_mu':>6} {'uCox uA/V2':>10} "
+    print(f"{'device':<6} {'W/L um':>18} {'VT V':>8} {'aVT mV/K':>9} {'a_mu':>6} {'uCox uA/V2':>10} "
           f"{'ZTC V':>7} {'flat V':>7}")
     for polarity, geometries, curves in sweeps:
-        for index, (width, length) in enumerate(geometries):
-            figure = characterise(polarity, curves, index, width, length, load, t0)
+        for index, (width, length, stack) in enumerate(geometries):
+            figure = characterise(polarity, curves, index, width, length, stack, load, t0)
             sized = index == len(geometries) - 1
             if sized:
                 transistors[polarity] = figure
-            print(f"{polarity:<6} {f'{width:g}/{length:g}':>10} {figure['threshold']:8.4f} "
+            shape = f"{width:g}/{length:g}" + (f" ({stack}x{length / stack:g})" if stack > 1 else "")
+            print(f"{polarity:<6} {shape:>18} {figure['threshold']:8.4f} "
                   f"{figure['threshold_tc'] * 1e3:9.3f} {figure['mobility_exponent']:6.2f} "
                   f"{figure['transconductance'] * 1e6:10.1f} {figure['ztc_gate']:7.4f} {figure['flat_gate']:7.4f}"
                   + ("  sized" if sized else ""))

@@ -398,3 +398,43 @@ Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
    hair under 1 with the new options, so the run read ok = 0 although the
    detector released once. The counts are now compared with 0.5 and 1.5.
+
+Dividers retuned for the stacked key devices
+--------------------------------------------
+
+M1 and M2 are series stacks of two devices with one gate (2 x 0.5/8.75 um
+and 2 x 0.7/7.5 um), so that each device stays inside the length range of
+the kit's MOS model. ``make devices`` now characterises the stacks
+themselves. The NMOS stack's flat gate with rppd is 0.459 V, 11 mV above the
+single 17.5 um device, while the PMOS stack's is unchanged at 0.659 V. With
+the old counts the trip rose from 0.909 to 0.927 V (trip bench, typical,
+27 C, nominal).
+
+The unit counts were tuned on the trip itself. One R1 unit less and one R3
+unit more set the NMOS divider back on its flat bias at a lower trip, and one
+R6 unit less centres the tilt between slow and fast. The counts are now
+R1 22, RH 2, R2 24 (kN 0.500), R3 39, R4 35, R5 11 (kP 0.761) and R6 22,
+with the unit geometry unchanged.
+
+.. list-table:: nominal runs, ``signoff sim signoff/okepor.toml trip --corner C --samples 0 --at temp=T`` and ``drift --corner C --samples 0``
+   :header-rows: 1
+
+   * - Corner
+     - Trip at -40 / 27 / 105 C (V)
+     - Drift (mV)
+   * - typical
+     - 0.9079 / 0.9111 / 0.9063
+     - 4.85
+   * - slow
+     - 0.9910 / 0.9952 / 0.9915
+     - 4.23
+   * - fast
+     - 0.8232 / 0.8258 / 0.8224
+     - 3.42
+
+Before the retune the same runs gave 0.9227 / 0.9270 / 0.9218 V and 5.21 mV
+at typical, 1.0059 / 1.0112 / 1.0080 V and 5.47 mV at slow, and
+0.8377 / 0.8411 / 0.8352 V and 5.87 mV at fast. The drift run at slow
+before the retune stopped with 'timestep too small' at node vdd (0.766 ms, as
+RESET_N was released at 27 C), and its figure comes from a copy of that deck
+with the transient's step capped at 0.1 us.
