@@ -1,10 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending lu char resistors devices divider divider-loads schmitt crossings size clean
+.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt crossings size clean
 
 # every bench once at the typical corner
 all:
@@ -20,7 +23,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -31,8 +34,17 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# the drawn core, one cell from the kit's PCells
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/okepor_layout.py
+
+# picture of the drawn core for the docs
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/okepor_png.py
+
 # LU.b at every point of the drawn core
-lu:
+lu: layout
 	$(PYTHON) layout/lu_check.py build/gds/okepor.gds okepor
 
 # characterisation runs, recorded in doc/design_notes.rst
