@@ -32,10 +32,12 @@ xrt27 rt26 tail vss rhigh w=0.5u l=40u ; RT unit
 xdummy2 vss vss vss rhigh w=0.5u l=40u ; end dummy of the string
 
 * input pair
+xmpd1 tail tail tail tail sg13_lv_pmos w=10u l=2u ; end dummy of the common centroid, off
 xmp1a left inp tail tail sg13_lv_pmos w=10u l=2u ; W/L 10 a side for weak inversion and 40 um2 a side for offset, bulk on tail to avoid body effect at 0.75 V
 xmp1b left inp tail tail sg13_lv_pmos w=10u l=2u ; second half of the common centroid
 xmp2a right inn tail tail sg13_lv_pmos w=10u l=2u ; matches xmp1a
 xmp2b right inn tail tail sg13_lv_pmos w=10u l=2u ; second half of the common centroid
+xmpd2 tail tail tail tail sg13_lv_pmos w=10u l=2u ; end dummy of the common centroid, off
 
 * diode loads
 xmn1a left left vss vss sg13_lv_nmos w=1u l=8u ; low W/L keeps the diode a few UT above vss when hot

@@ -55,6 +55,7 @@ xr2_23 r2_22 r2_23 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_24 r2_23 vss vss rhigh w=0.5u l=40u ; R2 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
+xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vdd end of the R3 row
 xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 38 put the tap near 0.32 V at the trip (size.py 34.0, tuned on the crossing)
 xr3_2 r3_1 r3_2 vss rppd w=0.5u l=100u ; R3 unit
 xr3_3 r3_2 r3_3 vss rppd w=0.5u l=100u ; R3 unit
@@ -93,4 +94,5 @@ xr3_35 r3_34 r3_35 vss rppd w=0.5u l=100u ; R3 unit
 xr3_36 r3_35 r3_36 vss rppd w=0.5u l=100u ; R3 unit
 xr3_37 r3_36 r3_37 vss rppd w=0.5u l=100u ; R3 unit
 xr3_38 r3_37 vn vss rppd w=0.5u l=100u ; R3 unit
+xrd_4 vss vss vss rppd w=0.5u l=100u ; dummy at the vn end of the R3 row
 .ends okepor_ndiv

@@ -51,6 +51,7 @@ xr5_10 r5_9 r5_10 vss rhigh w=0.5u l=40u ; R5 unit
 xr5_11 r5_10 vss vss rhigh w=0.5u l=40u ; R5 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
+xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vp end of the R6 row
 xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 23 centre the drift between the slow and fast corners (size.py 26.1)
 xr6_2 r6_1 r6_2 vss rppd w=0.5u l=100u ; R6 unit
 xr6_3 r6_2 r6_3 vss rppd w=0.5u l=100u ; R6 unit
@@ -74,4 +75,5 @@ xr6_20 r6_19 r6_20 vss rppd w=0.5u l=100u ; R6 unit
 xr6_21 r6_20 r6_21 vss rppd w=0.5u l=100u ; R6 unit
 xr6_22 r6_21 r6_22 vss rppd w=0.5u l=100u ; R6 unit
 xr6_23 r6_22 vss vss rppd w=0.5u l=100u ; R6 unit
+xrd_4 vss vss vss rppd w=0.5u l=100u ; dummy at the vss end of the R6 row
 .ends okepor_pdiv
