@@ -110,7 +110,10 @@ class Channel:
     def draw(self):
         for net in BUSES:
             if self.xs[net]:
-                hwire(METAL1, self.y[net], min(self.xs[net]), max(self.xs[net]), M1_WIDTH)
+                # a bus with one drop still needs the Metal1 area of M1.d
+                left = min(min(self.xs[net]), max(self.xs[net]) - 0.3)
+                right = max(max(self.xs[net]), left + 0.6)
+                hwire(METAL1, self.y[net], left, right, M1_WIDTH)
 
 
 # lanes that carry a row's edge taps out to its side
