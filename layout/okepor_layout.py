@@ -1,5 +1,4 @@
 import os
-import sys
 
 import klayout.db as db
 
@@ -20,9 +19,11 @@ BAR_WIDTH = 0.5
 # hysteresis switch gate, high while reset is asserted
 HYSTERESIS_GATE = "rst"
 
-OUTPUT = sys.argv[-1] if sys.argv[-1].endswith(".gds") else os.environ.get("OKEPOR_GDS", "build/gds/okepor.gds")
+OUTPUT = os.environ.get("OKEPOR_GDS", "build/gds/okepor.gds")
 
 GRID = 0.005
+# bars 0.86 um apart share their pSD, EXTBlock and SalBlock; 1 um left notches
+# in all three (pSD.b, EXTB.b, Sal.b)
 BAR_PITCH = 0.86
 TRACK_PITCH = 0.6
 BUS_PITCH = 0.6
@@ -32,7 +33,6 @@ M2_WIDTH = 0.3
 GROUP_GAP = 3.0
 BLOCK_GAP = 2.0
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -119,7 +119,8 @@ class Channel:
 # lanes that carry a row's edge taps out to its side
 
 def lanes(taps, edge, side, direction, first, channel, lane_offset=0):
-    """taps are (net, x, y) points on Metal2; edge is the lane level nearest the row."""
+    # the tap nearest the side takes the lane nearest the row, and the lanes
+    # turn down in an order that keeps every Metal2 crossing out
     order = sorted(taps, key=lambda tap: abs(side - tap[1]))
     count = len(order)
     for index, (net, x, y) in enumerate(order):
@@ -150,7 +151,7 @@ def other(end):
     return "top" if end == "bottom" else "bottom"
 
 
-def tie_dummy(cx, y0, length, channel):
+def tie_dummy(cx, y0, length):
     via1(cx, head_y(y0, length, "bottom"))
     via1(cx, head_y(y0, length, "top"))
     vwire(METAL2, cx, head_y(y0, length, "bottom"), head_y(y0, length, "top"), M2_WIDTH)
@@ -158,7 +159,6 @@ def tie_dummy(cx, y0, length, channel):
 
 
 def serpentine(kind, length, units, x0, y0, start_net, end_net, mirrored, channel):
-    """one string of units with a dummy at each end; returns the row's width"""
     count = units + 2
 
     def cx(position):
@@ -173,7 +173,7 @@ def serpentine(kind, length, units, x0, y0, start_net, end_net, mirrored, channe
         hwire(METAL1, y, cx(k), cx(k + 1), 0.26)
 
     for position in (0, count - 1):
-        net, x, y = tie_dummy(cx(position), y0, length, channel)
+        net, x, y = tie_dummy(cx(position), y0, length)
         channel.drop(net, x, y)
 
     start_y = head_y(y0, length, "bottom")
@@ -193,7 +193,6 @@ def serpentine(kind, length, units, x0, y0, start_net, end_net, mirrored, channe
 
 
 def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, channel):
-    """two strings interleaved in one row: the first on Metal1 links, the second on Metal2 links"""
     length = RHIGH_LENGTH
     start_net, junction_net, end_net = nets
     total = first_units + second_units
@@ -256,7 +255,7 @@ def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, channel
     edge_taps[end].append((end_net, cx(second[-1]), y))
 
     for position in (0, count - 1):
-        edge_taps["bottom"].append(tie_dummy(cx(position), y0, length, channel))
+        edge_taps["bottom"].append(tie_dummy(cx(position), y0, length))
 
     direction = -1 if mirrored else 1
     side = cx(count - 1) + direction * 1.0
@@ -267,6 +266,7 @@ def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, channel
 
 # transistor columns with Metal2 tracks at each side
 
+# a and b are the two diffusions, a at the left or, rotated, at the bottom
 class Mos:
     def __init__(self, name, kind, w, l, a, b, gate, gate_side="left", rotated=False):
         self.name, self.kind, self.w, self.l = name, kind, w, l
@@ -274,9 +274,6 @@ class Mos:
 
     def width(self):
         return self.w + 0.18 if self.rotated else self.l + 0.68
-
-    def height(self):
-        return self.l + 1.38 if self.rotated else self.w + 1.2
 
 
 class Tap:
@@ -286,9 +283,6 @@ class Tap:
 
     def width(self):
         return self.size
-
-    def height(self):
-        return self.size + 0.8
 
 
 class Group:
@@ -301,7 +295,6 @@ class Column:
         self.groups = groups
         self.local_nets = set(local_nets)
         self.tracks = {"left": {}, "right": {}}
-        self.stubs = []
 
     def device_width(self):
         return max(item.width() for group in self.groups for item in group.items)
@@ -346,6 +339,7 @@ class Column:
                     actives.append((x_device, ty, x_device + item.size, ty + item.size))
                     cursor = ty + item.size + 0.4
                 elif item.rotated:
+                    # 0.35 um either side keeps the pSD of stacked pmos 0.31 um apart (pSD.b)
                     my = cursor + 0.35
                     self.rotated(item, x_device, my)
                     actives.append((x_device, my, x_device + item.w, my + item.l + 0.68))
