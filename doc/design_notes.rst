@@ -398,3 +398,67 @@ Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
    hair under 1 with the new options, so the run read ok = 0 although the
    detector released once. The counts are now compared with 0.5 and 1.5.
+
+Layout of the core
+------------------
+
+The figures below come from ``signoff run signoff/okepor_layout.toml`` (DRC
+with the kit's deck, LVS and extraction) and ``make lu`` on the GDS that
+``make layout`` writes.
+
+Resistor bars 1 um apart
+   The first rows placed their bars at a 1 um pitch, which left gaps of 0.14
+   to 0.3 um between the bars' pSD, EXTBlock and SalBlock. The deck reported
+   569 pSD.b, 1316 EXTB.b, 376 EXTB.c and 188 Sal.b errors. At a 0.86 um
+   pitch the three layers of neighbouring bars touch and merge, and every
+   row is clean.
+
+Stacked input-pair PMOS
+   The 10/2 um pair devices, rotated and stacked with 0.3 um of margin, left
+   0.24 um between their pSD regions (pSD.b, five errors). The margin is now
+   0.35 um on each side.
+
+Well ties of the input pair
+   One ntap1 at the top of the pair's NWell left the lower dummy more than
+   20 um from a well tie (LU.a). The pair's NWell now has an ntap1 at each
+   end.
+
+Substrate ties beside vss drops
+   Two of the channel's ptap1 risers landed 0.15 um from the Metal1 pad of a
+   vss drop (M1.b). A tie now moves along until it is 0.8 um from every vss
+   drop.
+
+Bus with a single drop
+   With the hysteresis switch's gate moved to reset_n, the rst bus had one
+   drop only, and its Metal1 (a via pad and a stub) fell under the 0.09 um2
+   of M1.d. Every bus is now drawn at least 0.6 um long.
+
+Ideal elements in the schematic
+   LVS refused okepor.spice while it held the cparasitic wire loads, which no
+   layout can draw. They were removed, because the extracted netlist carries
+   the wiring capacitance (1686 fF in all).
+
+Dummies in both views
+   The rows' end bars and the pair's end devices must be in the netlists as
+   well as in the GDS. The rppd rows and the pair gained xrd_3, xrd_4, xmpd1
+   and xmpd2 with shorted terminals. ``signoff sim signoff/okepor.toml function
+   --corner typical --samples 0`` gave the same figures before and after.
+
+Unit counts and the hysteresis gate
+   In a scratch copy (not kept) every unit count was moved by one, so that
+   each string ended at the other edge of its row (RH 3, R1 22, R2 25, R3 37,
+   R4 36, R5 10, R6 24, RT 28), with netlists to match. DRC and LVS passed and
+   ``make lu`` gave 0. With the hysteresis gate moved to reset_n in the script
+   alone, LVS failed on the nets rst and out. With the same change in
+   okepor.spice as well, DRC and LVS passed.
+
+LU.b as a bench
+   signoff ran the ``lu`` command bench at every corner although it says
+   no_corners, and dropped its figure because the command reads no
+   $SIGNOFF_NETLIST. The row stays open with a 'tool:' reason in
+   signoff/pending, and ``make lu`` stands in (lu_violations = 0).
+
+Area row alone
+   With the area as its only row, the configuration's spec check failed
+   because no binding row was measured by a bench. The function bench now
+   runs on the extracted core at the three corners and gives 1 at each.

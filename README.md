@@ -22,11 +22,11 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 | okepor_comp | vdd vss inp inn out | PMOS pair with an rhigh tail resistor, NMOS diode loads with a half-size cross-coupled pair, mirrored rail-to-rail output |
 | okepor_schmitt | vdd vss in out | six-transistor Schmitt inverter; its output rst is high while reset is asserted |
 | okepor_buf | vdd vss in out | inverter that drives the reset line |
-| okepor | vdd vss reset_n | top cell; holds the estimated wire loads (kit cparasitic) of the nets between blocks until the core is drawn |
+| okepor | vdd vss reset_n | top cell, drawn as one layout cell (see Layout) |
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), made by `signoff run signoff/okepor.toml` on 2026-12-24 at the corners typical (tt, 1.2 V, 27 C), slow (ss, resistors and capacitors wcs, 1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 105 C). Nothing is extracted yet and the trip model is not built, so no figure comes from either.
+Every figure below is from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), made by `signoff run signoff/okepor.toml` on 2026-12-24 at the corners typical (tt, 1.2 V, 27 C), slow (ss, resistors and capacitors wcs, 1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 105 C). The estimated wire loads have since left the top cell, because the drawn core carries the real ones. No row of this table comes from the extracted core yet, and the trip model is not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -42,12 +42,46 @@ Every figure below is from the schematic (transistor netlists with the kit's jun
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
+## Layout
+
+![okepor core](doc/okepor_layout.png)
+
+The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds, and `make layout-png` renders the picture above from it. Every device reaches a channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss and reset_n are Metal2 stubs at the channel's left end, and the nets vn, vp, out and rst carry Metal2 labels so that the extracted netlist keeps their names.
+
+| Part | Drawn as |
+|---|---|
+| R3, R6 | a row of 0.5 x 100 um rppd bars each, at the left and right edges |
+| RH, R1, R2 | one row of 0.5 x 40 um rhigh bars, R2 spread evenly among RH and R1, above RT and the ndiv transistors |
+| R4, R5 | one row of rhigh bars, R5 spread evenly among R4, mirrored about the lanes between the two gate dividers |
+| RT | a row of its own beside the ndiv transistors |
+| xmp1a, xmp2a, xmp2b, xmp1b | 10/2 um PMOS stacked A B B A in one NWell on tail, with a dummy at each end and well ties at both ends |
+| NMOS loads | one column in the order xmn3a xmn1a xmx1 xmn2a xmn4 xmn2b xmx2 xmn1b xmn3b, under the PMOS mirror |
+| M1, M2 | series stacks xm1a/xm1b and xm2a/xm2b, each with one gate net, in columns on either side of the comparator |
+| xmh | in its own NWell above M1, with its gate on rst |
+
+Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Substrate ties (ptap1) lie along the channel and in every NMOS group, and every PMOS NWell has an ntap1 of 1 x 1 um.
+
+`signoff run signoff/okepor_layout.toml` (corners typical, slow and fast) gives:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's deck | no violation |
+| LVS | 224 devices and 3 ports match |
+| Area, bounding box of okepor | 20660 um² (limit 30000 um²) |
+| Wiring capacitance, extracted | 1686 fF |
+| Function on the extracted core | 1 at typical, slow and fast |
+| LU.b, `make lu` | 0 violations |
+
+signoff cannot take the LU.b figure from its command bench, so that row stays open in signoff/pending with a 'tool:' reason and `make lu` stands in.
+
 ## Commands
 
 ```
 make          # each bench once at the typical corner, and a table of its figures
 make test     # the unit tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
+
+`make layout` draws the core into build/gds/okepor.gds and `make layout-png` renders doc/okepor_layout.png from it.
 
 `make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
 
@@ -59,7 +93,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 |---|---|
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that fails is on signoff/pending. |
 | ngspice 45 | every simulation, with the kit's OSDI models |
-| KLayout | the layout, once the core is drawn |
+| KLayout 0.30 | the layout script, its picture and the LU.b measurement |
 | IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2) |
 | Python 3.11 with pytest | sizing, characterisation scripts and their tests |
 
