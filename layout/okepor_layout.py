@@ -547,7 +547,7 @@ def build():
     tier_top = max(tier_top, base + 0.5 + RHIGH_LENGTH + 2.0)
 
     # upper tier: the gate dividers, mirrored about the corridor
-    row_y = tier_top + 2.3 + 7 * LANE_PITCH
+    row_y = tier_top + 2.3 + (max(ndiv_lanes, pdiv_lanes) + 1) * LANE_PITCH
     taps = {RH_UNITS: "rh"} if RH_UNITS else {}
     interleaved(RH_UNITS + R1_UNITS, R2_UNITS, taps, ndiv_x0, row_y, ("vdd", "g1", "vss"), False, channel)
     interleaved(R4_UNITS, R5_UNITS, {}, pdiv_x0, row_y, ("vdd", "g2", "vss"), True, channel)
