@@ -110,19 +110,19 @@ reads.
      - 0.513
      - 0.521
    * - nmos
-     - 1/20
-     - 0.183
-     - -0.891
-     - -2.09
-     - 0.430
-     - 0.436
-   * - nmos (M1)
-     - 0.5/17.5
-     - 0.182
-     - -0.905
-     - -2.03
+     - 1/10
+     - 0.194
+     - -0.889
+     - -2.08
      - 0.441
      - 0.448
+   * - nmos (M1)
+     - 2 x 0.5/8.75
+     - 0.194
+     - -0.917
+     - -2.06
+     - 0.452
+     - 0.459
    * - pmos
      - 1/0.13
      - -0.398
@@ -138,24 +138,29 @@ reads.
      - 0.671
      - 0.688
    * - pmos (M2)
-     - 0.7/15
+     - 2 x 0.7/7.5
      - -0.326
-     - +0.621
-     - -1.14
-     - 0.643
-     - 0.658
+     - +0.632
+     - -1.16
+     - 0.644
+     - 0.659
 
-A long sg13_lv_nmos has a much lower threshold than a short one (0.18 V at
-17.5 um against 0.45 V at 0.13 um). The PMOS mobility exponent is near -1.1,
-not the -2 that the paper assumes, so size.py takes the measured exponent.
+A long sg13_lv_nmos has a much lower threshold than a short one (0.19 V at 10
+um against 0.45 V at 0.13 um). M1 and M2 are series stacks of two devices with
+one gate, because the kit's MOS model is stated valid only up to 10 um, and
+``make devices`` characterises each stack as drawn. Each device of a stack
+carries its own short-channel edges, so the NMOS stack has the threshold of a
+10 um device and a flat gate 11 mV above that of one 17.5 um device. The PMOS
+mobility exponent is near -1.1, not the -2 that the paper assumes, so size.py
+takes the measured exponent.
 
 Sizing
 ~~~~~~
 
 ``make size`` (design/size.py) solves equations 11 to 16 of the paper's
 section V with the measured devices and the rppd coefficient for a trip of
-0.90 V and taps of 0.32 V. Its first cut is kN 0.507, kP 0.743, R3 34 and
-R6 26.1 rppd units, VGS1 0.457 V and VSG2 0.669 V, ID1 335 nA and ID2 241 nA.
+0.90 V and taps of 0.32 V. Its first cut is kN 0.520, kP 0.742, R3 34.0 and
+R6 26.0 rppd units, VGS1 0.468 V and VSG2 0.668 V, ID1 335 nA and ID2 242 nA.
 The netlists round these to whole units and were then tuned on the trip
 itself (below).
 
@@ -179,34 +184,35 @@ step with hyst low and MH's on-resistance against RH.
      - Hysteresis step (mV)
    * - typical
      - -40 / 27 / 105
-     - 0.9011 / 0.9053 / 0.9011
-     - 0.329 / 0.316 / 0.317
-     - 3.04 / 2.42 / 1.79
-     - 134 / 77 / 23
-     - 29.6 / 30.7 / 29.7
+     - 0.9037 / 0.9075 / 0.9030
+     - 0.322 / 0.308 / 0.308
+     - 3.15 / 2.48 / 1.78
+     - 112 / 49 / -11
+     - 31.1 / 32.2 / 29.9
    * - slow
      - -40 / 27 / 105
-     - 0.9778 / 0.9835 / 0.9806
-     - 0.378 / 0.359 / 0.355
-     - 3.37 / 2.70 / 2.06
-     - 185 / 121 / 62
-     - 30.8 / 32.2 / 32.6
+     - 0.9856 / 0.9911 / 0.9877
+     - 0.380 / 0.357 / 0.352
+     - 3.50 / 2.78 / 2.12
+     - 171 / 99 / 34
+     - 32.4 / 34.0 / 34.1
    * - fast
      - -40 / 27 / 105
-     - 0.8220 / 0.8253 / 0.8211
-     - 0.288 / 0.279 / 0.284
-     - 2.71 / 2.12 / 1.48
-     - 93 / 41 / -10
-     - 28.0 / 28.5 / 25.7
+     - 0.8199 / 0.8227 / 0.8199
+     - 0.276 / 0.266 / 0.273
+     - 2.80 / 2.13 / 1.43
+     - 65 / 8 / -46
+     - 29.3 / 28.8 / 25.2
 
-The crossing drifts by 4.2, 5.6 and 4.2 mV at typical, slow and fast. At
-1.2 V, 27 C, typical, okepor_ndiv draws 0.725 uA and okepor_pdiv 0.874 uA. MH's
-on-resistance is at most 3.7 % of RH. One unit of 49 in the NMOS gate divider
-moves the trip by about 8 mV.
+The crossing drifts by 4.5, 5.5 and 2.9 mV at typical, slow and fast. At
+1.2 V, 27 C, typical, okepor_ndiv draws 0.718 uA and okepor_pdiv 0.888 uA. MH's
+on-resistance is at most 3.7 % of RH. M1's margin is that of the upper device
+of the stack, which leaves saturation first. One unit of 48 in the NMOS gate
+divider moves the trip by about 15 mV.
 
 ``make divider-loads`` (design/divider.py loads) keeps the gate ratios and
 replaces R3 and R6 by rhigh of equal resistance at 27 C: the drift becomes
-142, 108 and 208 mV at typical, slow and fast, against 4.2, 5.6 and 4.2 mV
+138, 105 and 204 mV at typical, slow and fast, against 4.5, 5.5 and 2.9 mV
 with rppd.
 
 Comparator
@@ -269,12 +275,12 @@ RESET_N rises in 22 to 27 ns and falls in 25 to 35 ns into 1 pF at 0.9 V.
 Whole detector
 --------------
 
-The figures of the README come from ``signoff run signoff/okepor.toml`` on
-the schematic. Its mismatch runs also check the kit's rhigh mismatch bias
-(design review, case 6): the mean of 30 samples against the nominal trip,
-both from the trip bench at the same corner and temperature
-(``signoff sim signoff/okepor.toml trip --samples 0 --at temp=T`` for the
-nominal).
+The figures of the README come from runs of each bench at each corner on
+the schematic (``signoff sim signoff/okepor.toml BENCH --corner C``). The
+mismatch runs also check the kit's rhigh mismatch bias (design review, case
+6): the mean of 30 samples against the nominal trip, both from the trip bench
+at the same corner and temperature (``signoff sim signoff/okepor.toml trip
+--samples 0 --at temp=T`` for the nominal).
 
 .. list-table:: trip bench, 30 mismatch samples against the nominal run
    :header-rows: 1
@@ -287,26 +293,31 @@ nominal).
      - Sigma (mV)
    * - typical
      - -40 / 27 / 105
-     - 0.9053 / 0.9090 / 0.9044
-     - 0.9056 / 0.9093 / 0.9048
-     - +0.24 / +0.27 / +0.34
-     - 3.06 / 3.47 / 3.98
+     - 0.9079 / 0.9111 / 0.9063
+     - 0.9079 / 0.9112 / 0.9063
+     - +0.08 / +0.04 / +0.01
+     - 2.84 / 3.14 / 3.41
    * - slow
      - -40 / 27 / 105
-     - 0.9834 / 0.9877 / 0.9845
-     - 0.9837 / 0.9880 / 0.9849
-     - +0.27 / +0.31 / +0.38
-     - 3.07 / 3.49 / 4.02
+     - 0.9910 / 0.9952 / 0.9915
+     - 0.9911 / 0.9953 / 0.9915
+     - +0.09 / +0.06 / +0.03
+     - 2.81 / 3.11 / 3.47
    * - fast
      - -40 / 27 / 105
-     - 0.8253 / 0.8284 / 0.8237
-     - 0.8255 / 0.8286 / 0.8240
-     - +0.19 / +0.24 / +0.31
-     - 3.05 / 3.44 / 3.91
+     - 0.8232 / 0.8258 / 0.8224
+     - 0.8232 / 0.8258 / 0.8224
+     - +0.06 / +0.03 / -0.03
+     - 2.88 / 3.14 / 3.28
 
-The shift of 0.2 to 0.4 mV is the kit effect; the 20 um² rhigh unit keeps it
-far below the 3 to 11 mV that a small unit would give. The sigma grows when
-hot because the slope of vp - vn falls.
+The mismatch runs are ``signoff sim signoff/okepor.toml trip --corner C``
+with 30 samples, and the nominal runs are those of the retuned dividers
+(below). The shift of under 0.1 mV is the kit effect, which the 20 um² rhigh
+unit keeps far below the 3 to 11 mV that a small unit would give. The sigma
+grows when hot because the slope of vp - vn falls. Two of the 90 runs at fast
+(27 C sample 8 and 105 C sample 7) stopped with 'timestep too small' at node
+vdd as RESET_N was released, and their trips (0.8221 and 0.8218 V) come from
+copies of their decks with the transient's step capped at 0.1 us.
 
 The whole trip row (270 runs of the 1 ms ramp stopped at 1.12 V) took 1.4 s a
 run on average and 2.1 s at most, 6.5 minutes of CPU in all, about one minute
@@ -356,7 +367,7 @@ Swapped PMOS gate divider
 
 Unit steps too coarse for the trip
    With 27 units in a gate divider, one unit moved the trip by about 18 mV
-   and the drift by about 8 mV. The gate dividers now have 49 and 46 units,
+   and the drift by about 8 mV. The gate dividers now have 48 and 46 units,
    and M1's length trims its flat point.
 
 First cut drift

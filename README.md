@@ -1,8 +1,8 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 5 mV from -40 to 105 C on the schematic, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V. It asserts RESET_N again at a falling trip 35 to 42 mV lower.
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 5 mV from -40 to 105 C on the schematic, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V. It asserts RESET_N again at a falling trip 34 to 43 mV lower.
 
-The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (Ko, Jun and Kong, 2009, section V), with the load resistors' temperature coefficient added to its equations.
+The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
 ```
               +--------------------- rst (hyst) <-------------------+
@@ -17,8 +17,8 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 | Cell | Ports | Contents |
 |---|---|---|
-| okepor_ndiv | vdd vss hyst vn | rhigh gate divider (R1 with hysteresis segment RH, R2), M1 sg13_lv_nmos 0.5/17.5 um, rppd load R3, hysteresis switch MH |
-| okepor_pdiv | vdd vss vp | rhigh gate divider (R4, R5), M2 sg13_lv_pmos 0.7/15 um, rppd load R6 |
+| okepor_ndiv | vdd vss hyst vn | rhigh gate divider (R1 with hysteresis segment RH, R2), M1 a stack of two sg13_lv_nmos 0.5/8.75 um, rppd load R3, hysteresis switch MH |
+| okepor_pdiv | vdd vss vp | rhigh gate divider (R4, R5), M2 a stack of two sg13_lv_pmos 0.7/7.5 um, rppd load R6 |
 | okepor_comp | vdd vss inp inn out | PMOS pair with an rhigh tail resistor, NMOS diode loads with a half-size cross-coupled pair, mirrored rail-to-rail output |
 | okepor_schmitt | vdd vss in out | six-transistor Schmitt inverter; its output rst is high while reset is asserted |
 | okepor_buf | vdd vss in out | inverter that drives the reset line |
@@ -26,16 +26,16 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), made by `signoff run signoff/okepor.toml` on 2026-12-24 at the corners typical (tt, 1.2 V, 27 C), slow (ss, resistors and capacitors wcs, 1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 105 C). Nothing is extracted yet and the trip model is not built, so no figure comes from either.
+Every figure below is from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), made by `signoff sim signoff/okepor.toml BENCH --corner C` for each bench at the corners typical (tt, 1.2 V, 27 C), slow (ss, resistors and capacitors wcs, 1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 105 C), with 30 mismatch samples for the trip and none for the other rows. The start-up figures come from the earlier whole run `signoff run signoff/okepor.toml`, since that bench drives the comparator alone, which the divider retune did not touch. Nothing is extracted yet and the trip model is not built, so no figure comes from either.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Rising trip, mean ± 3 sigma of 30 mismatch samples, -40 to 105 C | 0.78 to 1.02 V | 0.893 to 0.920 V | 0.973 to 0.998 V | 0.812 to 0.839 V | met, schematic |
-| Rising-trip drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.6 mV | 4.3 mV | 4.7 mV | met on the schematic; the specification holds it on the extracted layout |
+| Rising trip, mean ± 3 sigma of 30 mismatch samples, -40 to 105 C | 0.78 to 1.02 V | 0.896 to 0.921 V | 0.981 to 1.005 V | 0.813 to 0.835 V | met, schematic |
+| Rising-trip drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.85 mV | 4.23 mV | 3.42 mV | met on the schematic; the specification holds it on the extracted layout |
 | RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.5e-7 | 8.8e-8 | 5.3e-5 | met, schematic |
-| Release after the trip, 100 us ramp | 10 us | 1.88 us | 2.87 us | 1.41 us | met on the schematic; the specification holds it on the extracted layout |
-| Hysteresis | 15 to 60 mV | 39.6 mV | 41.9 mV | 34.3 mV | met, schematic |
-| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.96 uA | | | met, schematic |
+| Release after the trip, 100 us ramp | 10 us | 1.86 us | 2.82 us | 1.39 us | met on the schematic; the specification holds it on the extracted layout |
+| Hysteresis | 15 to 60 mV | 41.0 mV | 43.3 mV | 33.8 mV | met, schematic |
+| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.97 uA | | | met, schematic |
 | Whole detector asserts, releases once, asserts again | 1 | 1 | 1 | 1 | met, schematic |
 | Comparator start-up at 0.75 V, swing over VDD for ±10 mV | 0.8 | 0.950 | 0.976 | 0.880 | met, schematic |
 | Model trip against the extracted transistors | 8 mV | | | | open: no model yet |
@@ -67,4 +67,4 @@ The kit's KLayout DRC deck holds the latch-up rule LU.b and the wide-metal spaci
 
 ## Why R3 and R6 are rppd
 
-The specification names rhigh for the dividers. The gate dividers, the comparator's tail resistor and the hysteresis segment are rhigh, but the two load resistors R3 and R6 are rppd. The tap of each divider is R·ID, so the load's temperature coefficient must be cancelled by the transistor's. rhigh's is -2100 ppm/K and its sheet moves by ±25 % over the resistor corners, while rppd's is +170 ppm/K within ±10 %. With the netlisted gate ratios, `make divider-loads` (design/divider.py loads) gives a drift of 4.2, 5.6 and 4.2 mV at typical, slow and fast with rppd loads, and 142, 108 and 208 mV with rhigh loads of the same resistance. Retuning the gate ratios for rhigh loads cannot centre slow and fast together (doc/design_review.rst, case 1).
+The specification names rhigh for the dividers. The gate dividers, the comparator's tail resistor and the hysteresis segment are rhigh, but the two load resistors R3 and R6 are rppd. The tap of each divider is R·ID, so the load's temperature coefficient must be cancelled by the transistor's. rhigh's is -2100 ppm/K and its sheet moves by ±25 % over the resistor corners, while rppd's is +170 ppm/K within ±10 %. With the netlisted gate ratios, `make divider-loads` (design/divider.py loads) gives a drift of 4.5, 5.5 and 2.9 mV at typical, slow and fast with rppd loads, and 138, 105 and 204 mV with rhigh loads of the same resistance. Retuning the gate ratios for rhigh loads cannot centre slow and fast together (doc/design_review.rst, case 1).
