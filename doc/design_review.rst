@@ -98,3 +98,84 @@ process, resistor corner and temperature (design notes, comparator). The case
 that a reviewer would work, a loop gain pushed to 1 by mismatch of the pair
 against the diodes, is the risk to watch; with one unit against two it needs a
 50 % mismatch.
+
+Second round
+------------
+
+After the first whole-detector runs on the schematic, the revised plan was
+read again by one reviewer who had the specification, the plan, the locked
+rows, the tool notes and the first-cut circuits, working by reading and hand
+calculation. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 34 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9
+     - ss with low resistance at 1.08 V: trip 1.040 to 1.081 V and 40 mV of
+       drift. ff with high resistance at 1.08 V: 0.737 to 0.773 V and 37 mV.
+       The locked slow and fast corners pair the two shifts so that they
+       cancel.
+     - serious
+     - A second locked configuration, okepor_crossings, holds the
+       specification's rows at the two crossings. A row that the analysis and
+       three recorded attempts show out of reach stays unmet in the pending
+       list with its best figure.
+     - ``signoff/okepor_crossings.toml`` in CI
+   * - 10
+     - The slope of vp - vn at the crossing has a ceiling near 3.3 V/V at
+       27 C (kN·gm1/ID1 near 4, kP·gm2/ID2 near 4.7), so the plan's budget of
+       the crossed spread cannot close by slope alone.
+     - fatal for the budget
+     - Every budget divides by the local slope. The threshold weights (about
+       1/kN and 1/kP) are the lever left; the hand budget and three attempts
+       decide what is in reach.
+     - hand budget and attempts in the design notes (Trip spread at the
+       crossings); the crossing rows
+   * - 11
+     - ss with low resistance, 1.08 V, 105 C: the trip rises to within a few
+       millivolts of the supply, so a row run only at -40 C hides the worst
+       case.
+     - serious
+     - Crossing rows taken at one supply run at -40 and 105 C.
+     - function, reset_held, release, hysteresis and comparator_startup rows
+       of okepor_crossings
+   * - 12
+     - 'timestep too small' at the release or assertion in some mismatch runs
+       of trip and hyst; abstol and cshunt had been chosen until one sample
+       set finished.
+     - serious
+     - Options chosen on a sample set removed; the cause found at the named
+       node and moment and mended there (design notes, Timestep too small at
+       the release).
+     - trip and hyst benches with 30 samples at the five corners
+   * - 13
+     - M1 (0.5/17.5 um) and M2 (0.7/15 um) are longer than the 10 um for
+       which the kit's lv MOS model is stated to be valid.
+     - serious
+     - Series stacks of two in-range devices with one gate, characterised
+       again and the dividers retuned on the trip.
+     - ``make devices``; drift bench at the five corners
+   * - 14
+     - Once every row simulates the extracted netlist, a fault patched into
+       the schematic alone changes nothing that is simulated.
+     - serious
+     - A circuit fault is the same slip in the schematic and in the layout
+       script, with a build step that redraws the GDS. The R3 slip, rhigh of
+       the same resistance at 27 C, comes with the trip model and is not
+       built yet (pending list, fault_load_rhigh).
+     - ``[[fault]]`` entries of okepor.toml (hysteresis switch) and
+       okepor_layout.toml (common-centroid finger)
+   * - 15
+     - The kit's LU.b check passes an N+ active with any part within 20 um of
+       a tie, though its far end may lie much farther.
+     - serious
+     - ``layout/lu_check.py`` measures LU.b point by point. The wide-metal
+       spacing rules are judged by the kit's deck inside signoff's drc, as the
+       specification states them, so no second check of them is written.
+     - ``make lu`` in ``make test``; ``tests/test_lu_check.py``
