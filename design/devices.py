@@ -46,14 +46,14 @@ def sized_geometry():
     }
 
 
-def transistor_deck(polarity, geometries):
+def transistor_deck(polarity, geometries, corner=kit.TYPICAL):
     """Every geometry on one gate and one drain, swept at the three temperatures.
 
     A geometry of (width, length, stack) is that many devices of length/stack in
     series with one gate, the device xm{index} on top at the drain."""
     cell = CELLS[polarity]
     sign = 1 if polarity == "nmos" else -1
-    lines = [f"* {polarity} transfer curves", kit.header(kit.TYPICAL).rstrip()]
+    lines = [f"* {polarity} transfer curves", kit.header(corner).rstrip()]
     for index, (width, length, stack) in enumerate(geometries):
         nodes = ["drain"] + [f"s{index}_{part}" for part in range(1, stack)] + ["0"]
         names = [f"xm{index}"] + [f"xm{index}_{part}" for part in range(1, stack)]

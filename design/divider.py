@@ -189,14 +189,14 @@ def evaluate(traces, ndiv, pdiv):
     return result
 
 
-def simulate(case, ndivs, pdivs, temperatures=TEMPERATURES):
+def simulate(case, ndivs, pdivs, temperatures=TEMPERATURES, corners=CORNERS):
     def one(corner):
         folder = FOLDER / case / corner.name
         kit.run(sweep_deck(corner, ndivs, pdivs, temperatures), folder)
         return corner.name, read_sweep(folder, ndivs, pdivs, temperatures)
 
     with ThreadPoolExecutor(2) as pool:
-        return dict(pool.map(one, CORNERS))
+        return dict(pool.map(one, corners))
 
 
 def results(curves, ndiv, pdiv):

@@ -12,6 +12,10 @@ R5_UNITS = 11
 R6_UNITS = 22
 RT_UNITS = 27
 
+# key device stacks as (devices, w, l), which must equal the netlists
+M1_STACK = (2, 0.5, 8.75)
+M2_STACK = (2, 0.7, 7.5)
+
 RHIGH_LENGTH = 40.0
 RPPD_LENGTH = 100.0
 BAR_WIDTH = 0.5
@@ -397,28 +401,35 @@ class Column:
 
 # blocks
 
+def stack(name, kind, size, outer, inner, gate):
+    """Series devices from the inner rail up to the tap, each joint shared on one side with the next."""
+    count, w, l = size
+    joints = [name] + [f"{name}_{index}" for index in range(2, count)]
+    nodes = [inner] + joints[::-1] + [outer]
+    devices = []
+    for index in range(count):
+        lower, upper = nodes[index], nodes[index + 1]
+        a, b = (lower, upper) if index % 2 == 0 else (upper, lower)
+        devices.append(Mos(f"x{name}_{count - index}", kind, w, l, a=a, b=b, gate=gate))
+    return devices, joints
+
+
 def ndiv_column():
+    devices, joints = stack("m1", "nmos", M1_STACK, "vn", "vss", "g1")
     return Column([
-        Group(None, [
-            Tap("ptap1", "vss", "left"),
-            Mos("xm1b", "nmos", 0.5, 8.75, a="vss", b="m1", gate="g1"),
-            Mos("xm1a", "nmos", 0.5, 8.75, a="vn", b="m1", gate="g1"),
-        ]),
+        Group(None, [Tap("ptap1", "vss", "left")] + devices),
         Group("vdd", [
             Mos("xmh", "pmos", 2.0, 0.5, a="vdd", b="rh", gate=HYSTERESIS_GATE),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["m1"])
+    ], local_nets=joints)
 
 
 def pdiv_column():
+    devices, joints = stack("m2", "pmos", M2_STACK, "vp", "vdd", "g2")
     return Column([
-        Group("vdd", [
-            Tap("ntap1", "vdd", "left"),
-            Mos("xm2b", "pmos", 0.7, 7.5, a="vdd", b="m2", gate="g2"),
-            Mos("xm2a", "pmos", 0.7, 7.5, a="vp", b="m2", gate="g2"),
-        ]),
-    ], local_nets=["m2"])
+        Group("vdd", [Tap("ntap1", "vdd", "left")] + devices),
+    ], local_nets=joints)
 
 
 def pair_column():
