@@ -7,7 +7,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt crossings size clean
+.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt crossings budget size clean
 
 # every bench once at the typical corner
 all:
@@ -68,6 +68,10 @@ schmitt:
 # each block's shortest bench at the crossings of the corners, once, outside CI
 crossings:
 	$(PYTHON) design/crossings.py
+
+# trip shift at the crossings of the corners, term by term
+budget:
+	$(PYTHON) design/budget.py
 
 size:
 	$(PYTHON) design/size.py
