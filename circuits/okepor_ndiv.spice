@@ -1,6 +1,8 @@
 .subckt okepor_ndiv vdd vss hyst vn
-xm1a vn g1 m1 vss sg13_lv_nmos w=0.5u l=8.75u ; upper half of M1, the stack keeps each device inside the model's 10 um and sits near its flat bias at the trip
-xm1b m1 g1 vss vss sg13_lv_nmos w=0.5u l=8.75u ; lower half of M1, 0.3 uA at the trip, 9 um2 in all for matching
+xm1a vn g1 m1 vss sg13_lv_nmos w=1u l=8.75u ; top of M1, four 1 um wide devices keep the narrow-width share of the corner threshold shift down
+xm1b m1 g1 m1_2 vss sg13_lv_nmos w=1u l=8.75u ; M1, 1/35 um in all keeps 0.3 uA at the trip and 35 um2 for matching
+xm1c m1_2 g1 m1_3 vss sg13_lv_nmos w=1u l=8.75u ; M1, each device inside the model's 10 um
+xm1d m1_3 g1 vss vss sg13_lv_nmos w=1u l=8.75u ; bottom of M1
 xmh rh hyst vdd vdd sg13_lv_pmos w=2u l=0.5u ; on-resistance about 1 % of RH at ss, -40 C
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
@@ -55,7 +57,7 @@ xr2_24 r2_23 vss vss rhigh w=0.5u l=40u ; R2 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vdd end of the R3 row
-xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 39 put the tap near 0.31 V at the trip (size.py 34.0, tuned on the trip)
+xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 41 put the tap near 0.30 V at the trip (size.py 34.0, tuned on the trip)
 xr3_2 r3_1 r3_2 vss rppd w=0.5u l=100u ; R3 unit
 xr3_3 r3_2 r3_3 vss rppd w=0.5u l=100u ; R3 unit
 xr3_4 r3_3 r3_4 vss rppd w=0.5u l=100u ; R3 unit
@@ -93,6 +95,8 @@ xr3_35 r3_34 r3_35 vss rppd w=0.5u l=100u ; R3 unit
 xr3_36 r3_35 r3_36 vss rppd w=0.5u l=100u ; R3 unit
 xr3_37 r3_36 r3_37 vss rppd w=0.5u l=100u ; R3 unit
 xr3_38 r3_37 r3_38 vss rppd w=0.5u l=100u ; R3 unit
-xr3_39 r3_38 vn vss rppd w=0.5u l=100u ; R3 unit
+xr3_39 r3_38 r3_39 vss rppd w=0.5u l=100u ; R3 unit
+xr3_40 r3_39 r3_40 vss rppd w=0.5u l=100u ; R3 unit
+xr3_41 r3_40 vn vss rppd w=0.5u l=100u ; R3 unit
 xrd_4 vss vss vss rppd w=0.5u l=100u ; dummy at the vn end of the R3 row
 .ends okepor_ndiv

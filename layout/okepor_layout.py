@@ -6,14 +6,14 @@ import klayout.db as db
 RH_UNITS = 2
 R1_UNITS = 22
 R2_UNITS = 24
-R3_UNITS = 39
-R4_UNITS = 35
+R3_UNITS = 41
+R4_UNITS = 34
 R5_UNITS = 11
 R6_UNITS = 22
 RT_UNITS = 27
 
 # key device stacks as (devices, w, l), which must equal the netlists
-M1_STACK = (2, 0.5, 8.75)
+M1_STACK = (4, 1.0, 8.75)
 M2_STACK = (2, 0.7, 7.5)
 
 RHIGH_LENGTH = 40.0
