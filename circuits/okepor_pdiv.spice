@@ -1,9 +1,11 @@
 .subckt okepor_pdiv vdd vss vp
-xm2a vp g2 m2 vdd sg13_lv_pmos w=0.7u l=7.5u ; lower half of M2, the stack keeps each device inside the model's 10 um
-xm2b m2 g2 vdd vdd sg13_lv_pmos w=0.7u l=7.5u ; upper half of M2, about 0.27 uA at the trip, 10 um2 in all for matching
+xm2a vp g2 m2 vdd sg13_lv_pmos w=1.4u l=7.5u ; lower end of M2, 1.4 um wide devices hold down the narrow-width part of the corner threshold shift
+xm2b m2 g2 m2_2 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, 1.4/30 um in all keeps about 0.26 uA at the trip, 42 um2 for matching
+xm2c m2_2 g2 m2_3 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, each device inside the model's 10 um
+xm2d m2_3 g2 vdd vdd sg13_lv_pmos w=1.4u l=7.5u ; upper end of M2
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 34 of 45 set kP to 0.756 (size.py 0.742, tuned on the trip)
+xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 37 of 48 set kP to 0.771 (size.py 0.742, tuned on the trip)
 xr4_2 r4_1 r4_2 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_3 r4_2 r4_3 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_4 r4_3 r4_4 vss rhigh w=0.5u l=40u ; R4 unit
@@ -36,7 +38,10 @@ xr4_30 r4_29 r4_30 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_31 r4_30 r4_31 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_32 r4_31 r4_32 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_33 r4_32 r4_33 vss rhigh w=0.5u l=40u ; R4 unit
-xr4_34 r4_33 g2 vss rhigh w=0.5u l=40u ; R4 unit
+xr4_34 r4_33 r4_34 vss rhigh w=0.5u l=40u ; R4 unit
+xr4_35 r4_34 r4_35 vss rhigh w=0.5u l=40u ; R4 unit
+xr4_36 r4_35 r4_36 vss rhigh w=0.5u l=40u ; R4 unit
+xr4_37 r4_36 g2 vss rhigh w=0.5u l=40u ; R4 unit
 xr5_1 g2 r5_1 vss rhigh w=0.5u l=40u ; R5 unit, 20 um2 keeps the kit's mismatch bias under 1 %
 xr5_2 r5_1 r5_2 vss rhigh w=0.5u l=40u ; R5 unit
 xr5_3 r5_2 r5_3 vss rhigh w=0.5u l=40u ; R5 unit

@@ -4,17 +4,17 @@ import klayout.db as db
 
 # unit counts, which must equal the netlists' strings
 RH_UNITS = 2
-R1_UNITS = 22
+R1_UNITS = 23
 R2_UNITS = 24
-R3_UNITS = 41
-R4_UNITS = 34
+R3_UNITS = 44
+R4_UNITS = 37
 R5_UNITS = 11
 R6_UNITS = 22
 RT_UNITS = 27
 
 # key device stacks as (devices, w, l), which must equal the netlists
-M1_STACK = (4, 1.0, 8.75)
-M2_STACK = (2, 0.7, 7.5)
+M1_STACK = (8, 2, 8.75)
+M2_STACK = (4, 1.4, 7.5)
 
 RHIGH_LENGTH = 40.0
 RPPD_LENGTH = 100.0
