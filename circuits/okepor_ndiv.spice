@@ -10,7 +10,7 @@ xm1h m1_7 g1 vss vss sg13_lv_nmos w=2u l=8.75u ; bottom of M1
 xmh rh hyst vdd vdd sg13_lv_pmos w=2u l=0.5u ; on-resistance about 1 % of RH at ss, -40 C
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xrh_1 vdd rh_1 vss rhigh w=0.5u l=40u ; RH unit, 2 of 48 give about 30 mV of hysteresis (size.py 2.0 units)
+xrh_1 vdd rh_1 vss rhigh w=0.5u l=40u ; RH unit, 2 of 49 give about 30 mV of hysteresis (size.py 2.0 units)
 xrh_2 rh_1 rh vss rhigh w=0.5u l=40u ; RH unit
 xr1_1 rh r1_1 vss rhigh w=0.5u l=40u ; R1 unit, 20 um2 keeps the kit's mismatch bias under 1 %
 xr1_2 r1_1 r1_2 vss rhigh w=0.5u l=40u ; R1 unit
@@ -35,7 +35,7 @@ xr1_20 r1_19 r1_20 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_21 r1_20 r1_21 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_22 r1_21 r1_22 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_23 r1_22 g1 vss rhigh w=0.5u l=40u ; R1 unit
-xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 23 of 48 set kN to 0.479 for the wider M1 (size.py 0.520, tuned on the trip)
+xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 24 of 49 set kN to 0.490 for the wider M1 (size.py 0.520, tuned on the trip)
 xr2_2 r2_1 r2_2 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_3 r2_2 r2_3 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_4 r2_3 r2_4 vss rhigh w=0.5u l=40u ; R2 unit
@@ -57,11 +57,12 @@ xr2_19 r2_18 r2_19 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_20 r2_19 r2_20 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_21 r2_20 r2_21 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_22 r2_21 r2_22 vss rhigh w=0.5u l=40u ; R2 unit
-xr2_23 r2_22 vss vss rhigh w=0.5u l=40u ; R2 unit
+xr2_23 r2_22 r2_23 vss rhigh w=0.5u l=40u ; R2 unit
+xr2_24 r2_23 vss vss rhigh w=0.5u l=40u ; R2 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vdd end of the R3 row
-xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 38 leave the tap near 0.39 V at the trip, so that M1 stays saturated at fast, 105 C
+xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 44 put the tap near 0.29 V at the trip (size.py 34.0, tuned on the trip)
 xr3_2 r3_1 r3_2 vss rppd w=0.5u l=100u ; R3 unit
 xr3_3 r3_2 r3_3 vss rppd w=0.5u l=100u ; R3 unit
 xr3_4 r3_3 r3_4 vss rppd w=0.5u l=100u ; R3 unit
@@ -98,6 +99,12 @@ xr3_34 r3_33 r3_34 vss rppd w=0.5u l=100u ; R3 unit
 xr3_35 r3_34 r3_35 vss rppd w=0.5u l=100u ; R3 unit
 xr3_36 r3_35 r3_36 vss rppd w=0.5u l=100u ; R3 unit
 xr3_37 r3_36 r3_37 vss rppd w=0.5u l=100u ; R3 unit
-xr3_38 r3_37 vn vss rppd w=0.5u l=100u ; R3 unit
+xr3_38 r3_37 r3_38 vss rppd w=0.5u l=100u ; R3 unit
+xr3_39 r3_38 r3_39 vss rppd w=0.5u l=100u ; R3 unit
+xr3_40 r3_39 r3_40 vss rppd w=0.5u l=100u ; R3 unit
+xr3_41 r3_40 r3_41 vss rppd w=0.5u l=100u ; R3 unit
+xr3_42 r3_41 r3_42 vss rppd w=0.5u l=100u ; R3 unit
+xr3_43 r3_42 r3_43 vss rppd w=0.5u l=100u ; R3 unit
+xr3_44 r3_43 vn vss rppd w=0.5u l=100u ; R3 unit
 xrd_4 vss vss vss rppd w=0.5u l=100u ; dummy at the vn end of the R3 row
 .ends okepor_ndiv

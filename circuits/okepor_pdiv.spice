@@ -1,11 +1,11 @@
 .subckt okepor_pdiv vdd vss vp
 xm2a vp g2 m2 vdd sg13_lv_pmos w=1.4u l=7.5u ; lower end of M2, 1.4 um wide devices hold down the narrow-width part of the corner threshold shift
-xm2b m2 g2 m2_2 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, 1.4/30 um in all keeps about 0.25 uA at the trip, 42 um2 for matching
+xm2b m2 g2 m2_2 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, 1.4/30 um in all keeps about 0.26 uA at the trip, 42 um2 for matching
 xm2c m2_2 g2 m2_3 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, each device inside the model's 10 um
 xm2d m2_3 g2 vdd vdd sg13_lv_pmos w=1.4u l=7.5u ; upper end of M2
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 38 of 49 set kP to 0.776 (size.py 0.742, tuned on the trip)
+xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 37 of 48 set kP to 0.771 (size.py 0.742, tuned on the trip)
 xr4_2 r4_1 r4_2 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_3 r4_2 r4_3 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_4 r4_3 r4_4 vss rhigh w=0.5u l=40u ; R4 unit
@@ -41,8 +41,7 @@ xr4_33 r4_32 r4_33 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_34 r4_33 r4_34 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_35 r4_34 r4_35 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_36 r4_35 r4_36 vss rhigh w=0.5u l=40u ; R4 unit
-xr4_37 r4_36 r4_37 vss rhigh w=0.5u l=40u ; R4 unit
-xr4_38 r4_37 g2 vss rhigh w=0.5u l=40u ; R4 unit
+xr4_37 r4_36 g2 vss rhigh w=0.5u l=40u ; R4 unit
 xr5_1 g2 r5_1 vss rhigh w=0.5u l=40u ; R5 unit, 20 um2 keeps the kit's mismatch bias under 1 %
 xr5_2 r5_1 r5_2 vss rhigh w=0.5u l=40u ; R5 unit
 xr5_3 r5_2 r5_3 vss rhigh w=0.5u l=40u ; R5 unit
@@ -57,7 +56,7 @@ xr5_11 r5_10 vss vss rhigh w=0.5u l=40u ; R5 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vp end of the R6 row
-xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 28 carry more of the trip on the PMOS tap, whose threshold weighs less (size.py 26.0)
+xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 22 centre the drift between the slow and fast corners (size.py 26.0)
 xr6_2 r6_1 r6_2 vss rppd w=0.5u l=100u ; R6 unit
 xr6_3 r6_2 r6_3 vss rppd w=0.5u l=100u ; R6 unit
 xr6_4 r6_3 r6_4 vss rppd w=0.5u l=100u ; R6 unit
@@ -78,12 +77,6 @@ xr6_18 r6_17 r6_18 vss rppd w=0.5u l=100u ; R6 unit
 xr6_19 r6_18 r6_19 vss rppd w=0.5u l=100u ; R6 unit
 xr6_20 r6_19 r6_20 vss rppd w=0.5u l=100u ; R6 unit
 xr6_21 r6_20 r6_21 vss rppd w=0.5u l=100u ; R6 unit
-xr6_22 r6_21 r6_22 vss rppd w=0.5u l=100u ; R6 unit
-xr6_23 r6_22 r6_23 vss rppd w=0.5u l=100u ; R6 unit
-xr6_24 r6_23 r6_24 vss rppd w=0.5u l=100u ; R6 unit
-xr6_25 r6_24 r6_25 vss rppd w=0.5u l=100u ; R6 unit
-xr6_26 r6_25 r6_26 vss rppd w=0.5u l=100u ; R6 unit
-xr6_27 r6_26 r6_27 vss rppd w=0.5u l=100u ; R6 unit
-xr6_28 r6_27 vss vss rppd w=0.5u l=100u ; R6 unit
+xr6_22 r6_21 vss vss rppd w=0.5u l=100u ; R6 unit
 xrd_4 vss vss vss rppd w=0.5u l=100u ; dummy at the vss end of the R6 row
 .ends okepor_pdiv

@@ -5,11 +5,11 @@ import klayout.db as db
 # unit counts, which must equal the netlists' strings
 RH_UNITS = 2
 R1_UNITS = 23
-R2_UNITS = 23
-R3_UNITS = 38
-R4_UNITS = 38
+R2_UNITS = 24
+R3_UNITS = 44
+R4_UNITS = 37
 R5_UNITS = 11
-R6_UNITS = 28
+R6_UNITS = 22
 RT_UNITS = 27
 
 # key device stacks as (devices, w, l), which must equal the netlists
