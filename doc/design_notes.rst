@@ -117,12 +117,12 @@ reads.
      - 0.441
      - 0.448
    * - nmos (M1)
-     - 2 x 0.5/8.75
-     - 0.194
-     - -0.917
-     - -2.06
-     - 0.452
-     - 0.459
+     - 8 x 2/8.75
+     - 0.195
+     - -0.912
+     - -2.20
+     - 0.435
+     - 0.441
    * - pmos
      - 1/0.13
      - -0.398
@@ -138,19 +138,23 @@ reads.
      - 0.671
      - 0.688
    * - pmos (M2)
-     - 2 x 0.7/7.5
-     - -0.326
-     - +0.632
-     - -1.16
-     - 0.644
-     - 0.659
+     - 4 x 1.4/7.5
+     - -0.327
+     - +0.640
+     - -1.15
+     - 0.652
+     - 0.667
 
 A long sg13_lv_nmos has a much lower threshold than a short one (0.19 V at 10
-um against 0.45 V at 0.13 um). M1 and M2 are series stacks of two devices with
+um against 0.45 V at 0.13 um). M1 and M2 are series stacks of devices with
 one gate, because the kit's MOS model is stated valid only up to 10 um, and
 ``make devices`` characterises each stack as drawn. Each device of a stack
-carries its own short-channel edges, so the NMOS stack has the threshold of a
-10 um device and a flat gate 11 mV above that of one 17.5 um device. The PMOS
+carries its own short-channel edges, so the first NMOS stack (2 x 0.5/8.75 um)
+had the threshold of a 10 um device and a flat gate 11 mV above that of one
+17.5 um device. The stacks are 2 um and 1.4 um wide since the attempts
+against the crossings (Trip spread at the crossings), which lowers the NMOS
+flat gate by 18 mV. The table rows of M1 and M2 are from ``make devices`` on
+2026-12-24 with the present stacks. The PMOS
 mobility exponent is near -1.1, not the -2 that the paper assumes, so size.py
 takes the measured exponent.
 
@@ -159,8 +163,9 @@ Sizing
 
 ``make size`` (design/size.py) solves equations 11 to 16 of the paper's
 section V with the measured devices and the rppd coefficient for a trip of
-0.90 V and taps of 0.32 V. Its first cut is kN 0.520, kP 0.742, R3 34.0 and
-R6 26.0 rppd units, VGS1 0.468 V and VSG2 0.668 V, ID1 335 nA and ID2 242 nA.
+0.90 V and taps of 0.32 V. With the present stacks its first cut is kN 0.500,
+kP 0.751, R3 38.1 and R6 26.6 rppd units, VGS1 0.450 V and VSG2 0.676 V, ID1
+299 nA and ID2 236 nA (kN 0.520 and R3 34.0 with the first stacks).
 The netlists round these to whole units and were then tuned on the trip
 itself (below).
 
@@ -170,7 +175,9 @@ Dividers
 ``make divider`` (design/divider.py sweep) sweeps VDD with both dividers as
 netlisted and hyst tied high, and prints at the crossing the trip, the tap,
 the slope of vp - vn against VDD, M1's VDS - VDsat (PSP's own vdss), the trip
-step with hyst low and MH's on-resistance against RH.
+step with hyst low and MH's on-resistance against RH. The table is of the
+first stacks and counts (R1 22, R2 24, R3 39, R4 35, R6 22). The present
+netlists are under Trip spread at the crossings.
 
 .. list-table:: ``make divider``
    :header-rows: 1
@@ -327,36 +334,41 @@ after that run).
 Open targets of the plan
 ------------------------
 
-These are targets of the plan, not rows of the specification. Each stands in
-signoff/pending under a key with no colon.
+The slope and M1's saturation are targets of the plan, not rows of the
+specification, and stand in signoff/pending under keys with no colon. The
+crossings are rows of the okepor_crossings configuration.
 
 Slope of vp - vn at the crossing
-   The plan asks for 3 V/V or more at every corner and temperature. The best
-   is 1.48 V/V (fast, 105 C) to 3.37 V/V (slow, -40 C). At the flat bias this
-   kit gives 10 to 20 uA per square at any length, so a 0.3 uA branch needs
-   W/L near 0.03, M1 is long, its flat gate sits near 0.44 V and kN near
-   0.49, not the 0.8 of the plan. The product kN·gm/ID is about 4 for every
-   M1 length from 0.3 to 20 um, so length buys no slope, and vn = VDD - R3·ID1
-   takes 1 from it. Attempts: M1 lengths of 0.3 to 20 um in the sizing sweep
-   (slope unchanged within 10 %); a tap target raised from 0.28 to 0.32 V
-   (slope at fast, 105 C from 1.2 to 1.48 V/V). The measured trip sigma is
-   3.1 to 4.0 mV, so the mismatch budget of the plan (15 mV at 3 sigma)
-   still holds with the lower slope.
+   The plan asks for 3 V/V or more at every corner and temperature. The kept
+   design gives 1.47 V/V at fast, 105 C and 3.65 V/V at slow, -40 C
+   (``make divider``, 2026-12-24). At the flat bias this kit gives 10 to 20 uA
+   per square at any length, so a 0.3 uA branch needs W/L near 0.03, M1 is
+   long, its flat gate sits near 0.44 V and kN near 0.49. The product
+   kN·gm/ID is about 4 for every M1 length from 0.3 to 20 um, so length buys
+   no slope, and vn = VDD - R3·ID1 takes 1 from it. At 105 C even a trip
+   carried wholly on the PMOS tap would give about 2.6 V/V (Trip spread at
+   the crossings, Ceilings), so the target is out of reach at fast, 105 C.
+   Attempts: M1 lengths of 0.3 to 20 um in the sizing sweep (slope unchanged
+   within 10 %), a tap target raised from 0.28 to 0.32 V (1.2 to 1.48 V/V at
+   fast, 105 C), and a tap raised to 0.39 V in attempt 3 against the
+   crossings (1.75 V/V). The measured trip sigma is 3.1 to 4.0 mV, so the
+   mismatch budget of the plan (15 mV at 3 sigma) still holds with the lower
+   slope.
 
 M1 saturation at fast, 105 C
-   M1's VDS - VDsat is -10 mV there. A 0.28 V tap gave -36 mV; raising the
-   tap to 0.32 V brought it to -10 mV. Clearing it needs a typical tap near
-   0.34 V, which puts the slow, -40 C tap near 0.40 V, against the
-   comparator's input range.
+   M1's VDS - VDsat at the crossing is -81 mV there in the kept design,
+   against -46 mV before the stacks were widened, because the wider stack has
+   a lower threshold and flat gate. A 0.28 V tap gave -36 mV on the first
+   stacks and a 0.32 V tap -10 mV. Attempt 3 raised the typical tap to
+   0.39 V and gave +5 mV, with the slow, -40 C tap at 0.453 V and the
+   comparator still resolving there, but its typical drift was 7.8 mV and
+   its crossing spread no smaller, so it was not kept.
 
 Crossings of transistor and resistor corners
-   A scratch run of the divider sweep (not kept) gave trips of 1.037 to
-   1.078 V with 41 mV of drift at ss with bcs resistors, 0.733 to 0.769 V
-   with 35 mV at ff with wcs, 16.5 mV of drift at tt with wcs and 20.2 mV at
-   tt with bcs; sf and fs stay near 0.91 and 0.89 V. The rppd sheet corner
-   moves the trip without moving the flat point. These are the crossings that
-   the specification asks to run before the corners close. They are not run
-   on the whole detector yet.
+   The okepor_crossings rows rise_trip and drift are unmet. The kept design
+   gives 1.018 to 1.055 V with 36.9 mV of drift at slow_rlow and 0.753 to
+   0.786 V with 33.0 mV at fast_rhigh (nominal, extracted). The budget, its
+   ceilings and three recorded attempts are in Trip spread at the crossings.
 
 Design failures
 ---------------
@@ -449,6 +461,359 @@ at typical, 1.0059 / 1.0112 / 1.0080 V and 5.47 mV at slow, and
 before the retune stopped with 'timestep too small' at node vdd (0.766 ms, as
 RESET_N was released at 27 C), and its figure comes from a copy of that deck
 with the transient's step capped at 0.1 us.
+
+Trip spread at the crossings
+----------------------------
+
+The trip rests on the absolute product R·ID, so the rppd sheet and the
+transistor corners move it. ``make budget`` (design/budget.py) splits the
+shift of the crossing of the taps against typical at the same temperature
+into first-order terms::
+
+    dVt = (-Vt·dR/R - (Vt - tap)·dβn/βn - tap·dβp/βp + (a/kN)·dVTn + (b/kP)·d|VTp|) / S
+
+Here a = 1 - dvn/dVDD, b = dvp/dVDD and S = a + b - 1 are read at the
+corner's own crossing from the divider sweep, with the netlists as they stood
+before the attempts below (M1 2 x 0.5/8.75 um, M2 2 x 0.7/7.5 um). The rppd
+sheet comes from the kit's resistor corner library (260 ohm/sq typical, 234
+at bcs and 286 at wcs). The kit's MOS corner sections scale PSP parameters
+rather than give volts (toxo 1.04 at ss and 0.96 at ff, with flat-band,
+threshold-offset and mobility factors beside it), so the threshold and
+current-factor shifts of the M1 and M2 stacks are taken from their transfer
+curves at tt, ss and ff, extrapolated from the steepest point of sqrt(ID).
+The rhigh sheet (±25 %) cancels in the gate-divider ratios and reaches the
+trip only through RT and RH, so it has no term.
+
+.. list-table:: ``make budget``, 2026-12-24, inputs at the crossing
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - dVTn (mV)
+     - dβn/βn (%)
+     - d|VTp| (mV)
+     - dβp/βp (%)
+     - Tap (V)
+     - a
+     - b
+     - S
+   * - slow_rlow
+     - -40 / 27 / 105
+     - +43.2 / +43.0 / +42.9
+     - -3.9 / -3.6 / -3.4
+     - +52.2 / +52.7 / +52.9
+     - +0.8 / -0.4 / -1.6
+     - 0.398 / 0.386 / 0.395
+     - 2.65 / 2.23 / 1.80
+     - 1.59 / 1.36 / 1.20
+     - 3.24 / 2.59 / 1.99
+   * - fast_rhigh
+     - -40 / 27 / 105
+     - -42.4 / -42.1 / -41.8
+     - +4.2 / +3.9 / +3.8
+     - -55.3 / -55.7 / -56.1
+     - +0.2 / +1.1 / +1.9
+     - 0.258 / 0.240 / 0.235
+     - 2.59 / 2.05 / 1.41
+     - 1.41 / 1.19 / 1.04
+     - 3.01 / 2.24 / 1.45
+
+kN is 0.500 and kP 0.761 at every corner. The terms, their sum and the
+simulated shifts are:
+
+.. list-table:: trip shift against typical at the same temperature (mV)
+   :header-rows: 1
+
+   * - Term
+     - slow_rlow -40 / 27 / 105 C
+     - fast_rhigh -40 / 27 / 105 C
+   * - rppd sheet, -Vt·dR/R/S
+     - +32 / +41 / +54
+     - -26 / -34 / -51
+   * - NMOS current factor
+     - +8 / +10 / +12
+     - -7 / -9 / -13
+   * - PMOS current factor
+     - -1 / +1 / +3
+     - 0 / -1 / -3
+   * - NMOS threshold, (a/kN)·dVTn/S
+     - +71 / +74 / +77
+     - -73 / -77 / -82
+   * - PMOS threshold, (b/kP)·d|VTp|/S
+     - +34 / +36 / +42
+     - -34 / -39 / -53
+   * - Sum
+     - +144 / +162 / +188
+     - -140 / -160 / -201
+   * - Divider sweep, schematic (``make budget``)
+     - +140 / +157 / +181
+     - -136 / -151 / -169
+   * - Trip bench, extracted (run base below)
+     - +139 / +156 / +180
+     - -135 / -150 / -169
+
+The sum holds to 6 % except at fast_rhigh, 105 C, where M1 is in triode and
+the corner's own S (1.45) is well under its mean over the shift, so the
+first-order sum overshoots by 32 mV. M1's threshold is the largest term,
+because it enters with the weight a/(kN·S), about 1.7. The rppd sheet, M2's
+threshold and M1's current factor follow. Every term grows when hot as S
+falls, so the crossing drift is the change of the sum over temperature and
+grows with the shift itself.
+
+Ceilings
+~~~~~~~~
+
+The window of 0.78 to 1.02 V around a typical trip of 0.907 to 0.912 V
+leaves each crossing a shift of about 100 mV once 3 sigma (10 to 12 mV) is
+taken off, and both crossings together about 215 mV. The budget sums to 320
+to 390 mV. Two bounds limit what sizing can take from it:
+
+* S cannot pass about 3.3 at 27 C (architecture, Trip spread), so the rppd
+  term stays above 32 mV at slow_rlow, 27 C and above 40 mV when hot.
+* As S grows, the threshold terms tend to (a·dVTn/kN + b·d|VTp|/kP)/(a + b),
+  which is 80 mV at slow_rlow, 27 C with the present stacks.
+
+With S at 3.3 and the present stacks the slow_rlow shift at 27 C is still
+about 140 mV. The lever left is the corner shift of each threshold over the
+key device's flat gate, which is what the weight 1/kN measures. The same run
+gives it for other stacks:
+
+.. list-table:: ``make budget``, candidate stacks at tt, 27 C (weight = corner threshold shift x 0.9 V / flat gate)
+   :header-rows: 1
+
+   * - Device
+     - W/L in all (devices)
+     - VT (V)
+     - Flat gate (V)
+     - uA per square
+     - dVT ss / ff (mV)
+     - Weight ss / ff (mV)
+   * - nmos
+     - 0.5/17.5 (2), netlisted
+     - 0.194
+     - 0.459
+     - 10.98
+     - +43.0 / -42.1
+     - 84.4 / -82.6
+   * - nmos
+     - 1/35 (4)
+     - 0.198
+     - 0.450
+     - 10.16
+     - +36.6 / -35.5
+     - 73.2 / -71.0
+   * - nmos
+     - 2/70 (8)
+     - 0.195
+     - 0.441
+     - 9.75
+     - +33.1 / -31.9
+     - 67.6 / -65.2
+   * - nmos
+     - 5/80 (8)
+     - 0.180
+     - 0.422
+     - 9.59
+     - +29.9 / -28.8
+     - 63.8 / -61.4
+   * - nmos
+     - 0.15/5 (5)
+     - 0.224
+     - 0.552
+     - 15.91
+     - +82.6 / -81.0
+     - 134.7 / -132.1
+   * - nmos
+     - 0.5/5 (10)
+     - 0.288
+     - 0.595
+     - 13.23
+     - +60.7 / -58.9
+     - 91.8 / -89.0
+   * - nmos
+     - 0.15/1.3 (10)
+     - 0.468
+     - 0.942
+     - 34.53
+     - +84.3 / -84.9
+     - 80.5 / -81.1
+   * - pmos
+     - 0.7/15 (2), netlisted
+     - 0.326
+     - 0.659
+     - 4.90
+     - +52.7 / -55.7
+     - 72.0 / -76.1
+   * - pmos
+     - 1.4/30 (4)
+     - 0.327
+     - 0.667
+     - 4.79
+     - +51.0 / -52.6
+     - 68.8 / -70.9
+   * - pmos
+     - 5/80 (8)
+     - 0.329
+     - 0.673
+     - 4.55
+     - +50.0 / -50.5
+     - 66.8 / -67.6
+   * - pmos
+     - 0.15/4 (4)
+     - 0.352
+     - 0.620
+     - 3.82
+     - +66.9 / -83.6
+     - 97.1 / -121.4
+   * - pmos
+     - 1/10 (10)
+     - 0.339
+     - 0.701
+     - 5.52
+     - +50.1 / -52.2
+     - 64.4 / -67.1
+
+In this kit a stack of short devices does raise the flat gate, but the
+corner shift of their thresholds grows faster, so the higher gate voltage
+costs weight instead of saving it (nmos 0.5/5 in ten devices: 91.8 mV against
+84.4 mV). Ten 0.13 um devices would need a flat gate of 0.94 V, above the
+trip, and 35 uA per square. Width is what pays: the kit's corners shift the
+threshold of a narrow device more (the width terms of the corner sections),
+and a 2 um wide M1 takes 20 % off its threshold term. Even a 5 um wide M1 and
+M2 would leave the slow_rlow shift near 125 mV at 27 C with S at its
+ceiling, so the crossing rows are out of reach of sizing in this topology.
+
+The same figures bound the two open targets of the plan. The slope is
+kN·(gm1/ID1)·(Vt - tap) + kP·(gm2/ID2)·tap - 1, and at 105 C the kit gives
+kP·gm2/ID2 of 4.4 and kN·gm1/ID1 of 2.8 at the crossing (fast_rhigh above),
+so even with the whole trip on the PMOS tap S could not pass 4.4 x 0.82 - 1 =
+2.6 V/V at fast, 105 C, short of 3 V/V. With a tap of 0.3 to 0.37 V it stays
+near 1.5 to 1.8 V/V there. M1 leaves saturation at fast, 105 C because its
+overdrive grows by about 80 mV from 27 C while the tap stays put. A
+saturated M1 there needs the tap about 60 mV higher, which puts the slow,
+-40 C tap near 0.43 V (attempt 3 below).
+
+Attempts against the crossing rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three changes were aimed at the largest terms of the budget. Each was
+retuned on the divider sweep (scratch decks on design/divider.py, not kept)
+so that the typical drift stayed near 5 mV, drawn with ``make layout``, and
+passed LVS (``signoff run signoff/okepor_layout.toml --only lvs``). Every
+figure below comes from the extracted core of that attempt, from
+``signoff sim signoff/okepor.toml trip --corner C --samples 0 --at
+temp=-40,27,105`` and ``drift --corner C --samples 0`` for typical, slow and
+fast, and the same commands on signoff/okepor_crossings.toml for slow_rlow and
+fast_rhigh, all run on 2026-12-24. The base run is the design before the
+attempts, whose typical trip bench was run first.
+
+Attempt 1, a wider M1
+   M1 became four 1/8.75 um devices in series (1/35 um in all, the same W/L
+   and current, 35 um² instead of 8.75 um²). The budget puts M1's threshold
+   first, and the candidate table shows that a 1 um wide stack takes 13 % off
+   its corner weight. The flat gate fell by 9 mV with the width, and R3 41
+   and R4 34 (kP 0.756) put the tilt back between the slow and fast corners.
+
+Attempt 2, M1 and M2 wider still
+   M1 became eight 2/8.75 um devices (2/70 um, 140 um²) and M2 four
+   1.4/7.5 um devices (1.4/30 um, 42 um²), again at the same W/L. M1's corner
+   weight falls by 20 % and M2's by 4 %. The flat gate of the NMOS stack is
+   18 mV lower than the base, so the NMOS gate divider became R1 23, R2 24 of
+   49 (kN 0.490), with R3 44 and R4 37 (kP 0.771).
+
+Attempt 3, attempt 2 with the trip carried more on the PMOS tap
+   R3 38 and R6 28 raise the tap from 0.29 to 0.39 V at typical, and R2 23 of
+   48 (kN 0.479) with R4 38 of 49 (kP 0.776) retune the tilt. The aim was to
+   move part of the trip from M1's threshold, weighted by about 1/kN, to M2's,
+   weighted by about 1/kP, and to bring M1 back into saturation at fast,
+   105 C. The budget expects little of the first, because kP·gm2/ID2 exceeds
+   kN·gm1/ID1, so S rises about as much as the NMOS share falls.
+
+.. list-table:: nominal trip at -40 / 27 / 105 C (V) and drift (mV), extracted, 2026-12-24
+   :header-rows: 1
+
+   * - Corner
+     - Base
+     - Attempt 1
+     - Attempt 2 (kept)
+     - Attempt 3
+   * - typical
+     - 0.9088 / 0.9120 / 0.9071, 4.86
+     - 0.9024 / 0.9070 / 0.9044, 4.56
+     - 0.8990 / 0.9022 / 0.8982, 4.06
+     - 0.9107 / 0.9153 / 0.9076, 7.75
+   * - slow
+     - 0.9920 / 0.9962 / 0.9924, 4.25
+     - 0.9761 / 0.9810 / 0.9782, 5.03
+     - 0.9665 / 0.9695 / 0.9644, 5.07
+     - 0.9776 / 0.9820 / 0.9754, 6.60
+   * - fast
+     - 0.8239 / 0.8265 / 0.8231, 3.40
+     - 0.8286 / 0.8332 / 0.8319, 5.32
+     - 0.8325 / 0.8368 / 0.8348, 4.72
+     - 0.8440 / 0.8494 / 0.8411, 8.24
+   * - slow_rlow
+     - 1.0475 / 1.0681 / 1.0869, 39.4
+     - 1.0292 / 1.0506 / 1.0703, 41.1
+     - 1.0177 / 1.0373 / 1.0547, 36.9
+     - 1.0296 / 1.0507 / 1.0658, 36.3
+   * - fast_rhigh
+     - 0.7736 / 0.7617 / 0.7384, 35.2
+     - 0.7800 / 0.7700 / 0.7484, 31.6
+     - 0.7855 / 0.7750 / 0.7525, 33.0
+     - 0.7959 / 0.7865 / 0.7581, 37.7
+   * - Spread of the crossings (mV)
+     - 349
+     - 322
+     - 302
+     - 308
+
+The spread is the highest slow_rlow trip less the lowest fast_rhigh trip,
+against about 215 mV that the window allows with 3 sigma. Each attempt's
+"before" is the column to its left. Widening M1 and M2 took 47 mV off the
+spread, somewhat more than the 35 mV that the 20 % and 4 % of the candidate
+table give for the two threshold terms, and moved the locked slow and fast
+trips 27 mV and 9 mV further inside the window. The crossing drift stays at
+33 to 41 mV, because it is the change of the whole shift over temperature
+and the shift fell by only about 14 %. Attempt 3 moved the tap as intended
+but left the spread where it was, as the budget expected, and its typical
+drift rose to 7.8 mV.
+
+``make divider`` on the same netlists (2026-12-24) gives the plan's two open
+targets:
+
+.. list-table:: ``make divider``, schematic, slope and M1's VDS - VDsat at the crossing
+   :header-rows: 1
+
+   * - Design
+     - Lowest slope (V/V)
+     - M1 VDS - VDsat at fast, 105 C (mV)
+     - Lowest tap, fast, 105 C (V)
+     - Highest tap, slow, -40 C (V)
+   * - Base (Dividers above)
+     - 1.43
+     - -46
+     - 0.273
+     - 0.380
+   * - Attempt 2 (kept)
+     - 1.47
+     - -81
+     - 0.271
+     - 0.331
+   * - Attempt 3
+     - 1.75
+     - +5
+     - 0.359
+     - 0.453
+
+Attempt 2 is kept. It has the smallest spread and crossing drift, the
+lowest typical drift, and the locked corners furthest inside the window, at
+the cost of 180 um² of gate area. Its wider M1 leaves saturation earlier
+(VDS - VDsat -2 mV at typical, 27 C and -81 mV at fast, 105 C). The slope,
+which that margin was meant to protect, is no lower than the base's.
+Attempt 3 shows that a tap about 90 mV higher brings M1 back into saturation
+at every locked corner with the comparator still resolving at slow, -40 C
+(tap 0.453 V at a trip of 0.967 V), but it doubles the typical drift.
 
 Layout of the core
 ------------------
