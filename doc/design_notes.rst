@@ -868,6 +868,12 @@ Unit counts and the hysteresis gate
    alone, LVS failed on the nets rst and out. With the same change in
    okepor.spice as well, DRC and LVS passed.
 
+Tie of the tall M1 stack
+   With M1 as eight 2/8.75 um devices the NMOS column is about 27 um tall,
+   and its one ptap1 sat at the bottom. The kit's deck reported two LU.b
+   errors on the upper devices, and ``make lu`` three N+ areas up to 6.8 um
+   beyond the 20 um. A second ptap1 at the top of the column clears both.
+
 LU.b as a bench
    signoff ran the ``lu`` command bench at every corner although it says
    no_corners, and dropped its figure because the command reads no

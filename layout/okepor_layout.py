@@ -417,7 +417,8 @@ def stack(name, kind, size, outer, inner, gate):
 def ndiv_column():
     devices, joints = stack("m1", "nmos", M1_STACK, "vn", "vss", "g1")
     return Column([
-        Group(None, [Tap("ptap1", "vss", "left")] + devices),
+        # a tie at each end keeps every point of a tall stack within 20 um (LU.b)
+        Group(None, [Tap("ptap1", "vss", "left")] + devices + [Tap("ptap1", "vss", "left")]),
         Group("vdd", [
             Mos("xmh", "pmos", 2.0, 0.5, a="vdd", b="rh", gate=HYSTERESIS_GATE),
             Tap("ntap1", "vdd", "left"),
