@@ -35,7 +35,7 @@ xr1_20 r1_19 r1_20 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_21 r1_20 r1_21 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_22 r1_21 r1_22 vss rhigh w=0.5u l=40u ; R1 unit
 xr1_23 r1_22 g1 vss rhigh w=0.5u l=40u ; R1 unit
-xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 24 of 49 set kN to 0.490 for the wider M1 (size.py 0.520, tuned on the trip)
+xr2_1 g1 r2_1 vss rhigh w=0.5u l=40u ; R2 unit, 24 of 49 set kN to 0.490 (size.py 0.500, tuned on the trip)
 xr2_2 r2_1 r2_2 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_3 r2_2 r2_3 vss rhigh w=0.5u l=40u ; R2 unit
 xr2_4 r2_3 r2_4 vss rhigh w=0.5u l=40u ; R2 unit
@@ -62,7 +62,7 @@ xr2_24 r2_23 vss vss rhigh w=0.5u l=40u ; R2 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vdd end of the R3 row
-xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 44 put the tap near 0.29 V at the trip (size.py 34.0, tuned on the trip)
+xr3_1 vdd r3_1 vss rppd w=0.5u l=100u ; R3 unit, 44 put the tap near 0.29 V at the trip (size.py 38.1, tuned on the trip)
 xr3_2 r3_1 r3_2 vss rppd w=0.5u l=100u ; R3 unit
 xr3_3 r3_2 r3_3 vss rppd w=0.5u l=100u ; R3 unit
 xr3_4 r3_3 r3_4 vss rppd w=0.5u l=100u ; R3 unit

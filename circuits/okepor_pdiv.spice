@@ -5,7 +5,7 @@ xm2c m2_2 g2 m2_3 vdd sg13_lv_pmos w=1.4u l=7.5u ; M2, each device inside the mo
 xm2d m2_3 g2 vdd vdd sg13_lv_pmos w=1.4u l=7.5u ; upper end of M2
 
 xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
-xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 37 of 48 set kP to 0.771 (size.py 0.742, tuned on the trip)
+xr4_1 vdd r4_1 vss rhigh w=0.5u l=40u ; R4 unit, 37 of 48 set kP to 0.771 (size.py 0.751, tuned on the trip)
 xr4_2 r4_1 r4_2 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_3 r4_2 r4_3 vss rhigh w=0.5u l=40u ; R4 unit
 xr4_4 r4_3 r4_4 vss rhigh w=0.5u l=40u ; R4 unit
@@ -56,7 +56,7 @@ xr5_11 r5_10 vss vss rhigh w=0.5u l=40u ; R5 unit
 xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vp end of the R6 row
-xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 22 centre the drift between the slow and fast corners (size.py 26.0)
+xr6_1 vp r6_1 vss rppd w=0.5u l=100u ; R6 unit, 22 centre the drift between the slow and fast corners (size.py 26.6)
 xr6_2 r6_1 r6_2 vss rppd w=0.5u l=100u ; R6 unit
 xr6_3 r6_2 r6_3 vss rppd w=0.5u l=100u ; R6 unit
 xr6_4 r6_3 r6_4 vss rppd w=0.5u l=100u ; R6 unit
