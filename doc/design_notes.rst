@@ -815,6 +815,109 @@ Attempt 3 shows that a tap about 90 mV higher brings M1 back into saturation
 at every locked corner with the comparator still resolving at slow, -40 C
 (tap 0.453 V at a trip of 0.967 V), but it doubles the typical drift.
 
+Kept design
+~~~~~~~~~~~
+
+The kept netlists are those of attempt 2: M1 eight 2/8.75 um devices, M2 four
+1.4/7.5 um devices, RH 2, R1 23, R2 24, R3 44, R4 37, R5 11 and R6 22 units.
+``make devices`` characterises the new stacks (Transistors above) and the
+layout script draws them (M1_STACK, M2_STACK), with a substrate tie at each
+end of the M1 column. Every figure below is from the extracted core, run on
+2026-12-24 with ``signoff sim`` on signoff/okepor.toml or
+signoff/okepor_crossings.toml, the bench and corner as named, nominal unless
+samples are given.
+
+.. list-table:: kept design, extracted
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Figure
+     - Limit
+     - Status
+   * - rise_trip, slow
+     - trip, 30 samples, 27 C
+     - 0.9649 to 0.9746 V (mean 0.9698 V, sigma 1.61 mV, 28 samples)
+     - 0.78 to 1.02 V
+     - met, two samples stopped (below)
+   * - rise_trip, fast
+     - trip, 30 samples, -40 C
+     - 0.8284 to 0.8370 V (mean 0.8327 V, sigma 1.43 mV, 29 samples)
+     - 0.78 to 1.02 V
+     - met, one sample stopped (below)
+   * - rise_trip, slow_rlow
+     - trip, 30 samples, 105 C
+     - 1.0494 to 1.0604 V (mean 1.0549 V, sigma 1.85 mV, 29 samples)
+     - 0.78 to 1.02 V
+     - missed, one sample stopped (below)
+   * - rise_trip, fast_rhigh
+     - trip, 30 samples, 105 C
+     - 0.7482 to 0.7572 V (mean 0.7527 V, sigma 1.51 mV, 30 samples)
+     - 0.78 to 1.02 V
+     - missed
+   * - drift
+     - drift at the five corners
+     - 4.06, 5.07 and 4.72 mV at typical, slow and fast, 36.9 and 33.0 mV at slow_rlow and fast_rhigh
+     - 25 mV (10 mV at typical, stretch)
+     - met at the locked corners, missed at the crossings
+   * - hysteresis
+     - hyst, crossings at -40 and 105 C
+     - 47.5, 51.8 and 40.1 mV at typical, slow and fast, 48.4 to 48.5 mV at slow_rlow, 41.6 to 46.9 mV at fast_rhigh
+     - 15 to 60 mV
+     - met
+   * - reset_held
+     - held, crossings at -40 and 105 C
+     - at most 5.3e-5 (fast and fast_rhigh)
+     - 0.2
+     - met
+   * - release
+     - release, crossings at -40 and 105 C
+     - 3.73, 5.17 and 2.83 us at typical, slow and fast, at most 3.59 us at slow_rlow and 5.06 us at fast_rhigh
+     - 10 us
+     - met
+   * - function
+     - function, crossings at -40 and 105 C
+     - 1 at slow, fast, slow_rlow and fast_rhigh, the typical run stopped (below)
+     - 1
+     - met but at typical
+   * - supply_current
+     - idd, typical
+     - 1.894 uA
+     - 6 uA (2.5 uA stretch)
+     - met, stretch met
+
+The sigma of the trip fell from about 3.1 mV to 1.4 to 1.9 mV with the larger
+key devices. The release is slower than with the first stacks (1.86 us at
+typical before), because M1's 140 um² of gate, about 1 pF, now hangs on g1
+behind about 1.6 Mohm of gate divider, a time constant near 1.7 us by
+estimate. The hysteresis rose by about 7 mV at typical and 8 mV at slow,
+which leaves 8 mV under the 60 mV ceiling at slow.
+
+Runs that stopped
+   Each of the stops below was 'timestep too small' at node vdd as RESET_N
+   switched, and each was rerun by hand from its own deck at a neighbouring
+   temperature, where it finished. The slow run at 27 C lost samples 15 and
+   21 (near 0.735 ms), which give 0.9717 and 0.9692 V at 28 C. The fast run
+   at -40 C lost sample 7 (0.631 ms), which gives 0.8338 V at -39 C. The
+   slow_rlow run at 105 C lost sample 6 (0.800 ms), which gives 1.0562 V at
+   104 C. An earlier slow_rlow run on the layout without the second tie
+   lost sample 24 instead, and its other values were not kept. The function
+   run at typical stops at 1.487 ms as RESET_N asserts on the falling ramp,
+   in signoff/okepor.toml and in signoff/okepor_layout.toml alike, and
+   finishes with ok = 1 at 28 C and at a VDD of 1.21 V. These rows fail
+   until the stops are mended.
+
+Not rerun for the kept design: the trip with mismatch at typical and at the
+other temperatures of slow and fast (the 30-sample runs take about 50 s each
+on the extracted core), and the comparator start-up bench, whose comparator
+and schematic are unchanged.
+
+``signoff run signoff/okepor_layout.toml`` on the kept layout passed DRC and
+LVS, with an area of 21575 um² (20660 um² before) and 1803 fF of extracted
+wiring capacitance. Its function row met at slow and fast and stopped at
+typical as above, and its latch-up row stays open with its 'tool:' reason.
+``make lu`` gives lu_violations = 0.
+
 Layout of the core
 ------------------
 
