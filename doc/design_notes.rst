@@ -886,6 +886,14 @@ samples are given.
      - 6 uA (2.5 uA stretch)
      - met, stretch met
 
+``make budget`` on the kept netlists (2026-12-24) puts M1's threshold term at
+59 to 63 mV and M2's at 28 to 39 mV at slow_rlow (71 to 77 and 34 to 42 mV
+before), with the rppd term unchanged at 30 to 55 mV. Its sums are +123 /
++140 / +170 mV at slow_rlow and -118 / -137 / -174 mV at fast_rhigh (-40 /
+27 / 105 C), against +120 / +137 / +158 and -115 / -129 / -147 mV from the
+divider sweep. M1's corner threshold shift is 33 mV with 2 um wide devices,
+against 43 mV with 0.5 um.
+
 The sigma of the trip fell from about 3.1 mV to 1.4 to 1.9 mV with the larger
 key devices. The release is slower than with the first stacks (1.86 us at
 typical before), because M1's 140 um² of gate, about 1 pF, now hangs on g1
