@@ -17,8 +17,8 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 | Cell | Ports | Contents |
 |---|---|---|
-| okepor_ndiv | vdd vss hyst vn | rhigh gate divider (R1 with hysteresis segment RH, R2), M1 a stack of two sg13_lv_nmos 0.5/8.75 um, rppd load R3, hysteresis switch MH |
-| okepor_pdiv | vdd vss vp | rhigh gate divider (R4, R5), M2 a stack of two sg13_lv_pmos 0.7/7.5 um, rppd load R6 |
+| okepor_ndiv | vdd vss hyst vn | rhigh gate divider (R1 with hysteresis segment RH, R2), M1 a stack of eight sg13_lv_nmos 2/8.75 um, rppd load R3, hysteresis switch MH |
+| okepor_pdiv | vdd vss vp | rhigh gate divider (R4, R5), M2 a stack of four sg13_lv_pmos 1.4/7.5 um, rppd load R6 |
 | okepor_comp | vdd vss inp inn out | PMOS pair with an rhigh tail resistor, NMOS diode loads with a half-size cross-coupled pair, mirrored rail-to-rail output |
 | okepor_schmitt | vdd vss in out | six-transistor Schmitt inverter; its output rst is high while reset is asserted |
 | okepor_buf | vdd vss in out | inverter that drives the reset line |
@@ -56,7 +56,7 @@ The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as o
 | RT | a row of its own beside the ndiv transistors |
 | xmp1a, xmp2a, xmp2b, xmp1b | 10/2 um PMOS stacked A B B A in one NWell on tail, with a dummy at each end and well ties at both ends |
 | NMOS loads | one column in the order xmn3a xmn1a xmx1 xmn2a xmn4 xmn2b xmx2 xmn1b xmn3b, under the PMOS mirror |
-| M1, M2 | series stacks xm1a/xm1b and xm2a/xm2b, each with one gate net, in columns on either side of the comparator |
+| M1, M2 | series stacks xm1a to xm1h and xm2a to xm2d, each with one gate net, in columns on either side of the comparator |
 | xmh | in its own NWell above M1, with its gate on rst |
 
 Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Substrate ties (ptap1) lie along the channel and in every NMOS group, and every PMOS NWell has an ntap1 of 1 x 1 um.
