@@ -513,3 +513,61 @@ Area row alone
    With the area as its only row, the configuration's spec check failed
    because no binding row was measured by a bench. The function bench now
    runs on the extracted core at the three corners and gives 1 at each.
+
+Simulation of the extracted core
+--------------------------------
+
+Every row except the start-up row simulates the netlist that signoff extracts
+from the drawn core (capacitance only). It has 1441 equations against 1249 for
+the schematic, and 1421 wiring capacitors, 192 of them on the floating bodies
+of the resistor bars, which couple neighbouring strings into a mesh.
+
+Solver
+~~~~~~
+
+With ngspice's default sparse solver, a trip run on the extracted core took
+18 s against 1.5 s on the schematic. The two runs below are the trip bench at
+typical, 27 C, nominal (``signoff sim signoff/okepor.toml trip --corner
+typical --samples 0``, and the same with ``--schematic``, 2026-12-24), each
+rerun from a copy of its deck with ``acct`` added to the options.
+
+.. list-table:: ngspice statistics of one trip run, 1 us maximum step
+   :header-rows: 1
+
+   * - Netlist and solver
+     - Time points (rejected)
+     - Iterations
+     - Fill-in
+     - Factor time (s)
+     - Analysis time (s)
+     - Trip (V)
+   * - schematic, sparse
+     - 959 (33)
+     - 2509
+     - 2168
+     - 0.10
+     - 0.79
+     - 0.911014
+   * - extracted, sparse
+     - 955 (33)
+     - 2309
+     - 43270
+     - 14.6
+     - 18.4
+     - 0.911981
+   * - extracted, KLU
+     - 955 (33)
+     - 2389
+     - 4607
+     - 0.21
+     - 0.95
+     - 0.911981
+
+The extracted run takes as many time points and iterations as the schematic
+one. Its time goes into factoring the matrix, because the sparse solver's
+ordering of the capacitor mesh leaves 20 times the fill-in. KLU orders the
+same matrix with a tenth of that fill-in and gives the same trip to seven
+digits, so the [spice] options of both bench configurations select it. KLU has
+no noise analysis with the kit's OSDI models in ngspice 45 ("Noise simulation
+is not (yet) supported with 'option KLU'"), so a deck that runs ``.noise``
+must select the sparse solver itself with ``.option sparse``.
