@@ -7,7 +7,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt crossings budget size clean
+.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt steps crossings budget size clean
 
 # every bench once at the typical corner
 all:
@@ -64,6 +64,11 @@ divider-loads:
 
 schmitt:
 	$(PYTHON) design/schmitt.py
+
+# regeneration time of the Schmitt trigger on the extracted core, and the step it allows
+steps: layout
+	$(SIGNOFF) extract signoff/okepor_layout.toml okepor
+	$(PYTHON) design/steps.py
 
 # each block's shortest bench at the crossings of the corners, once, outside CI
 crossings:

@@ -9,6 +9,8 @@ bhalf half 0 v=v(vdd)/2
 
 .save v(vdd) v(reset_n) v(half)
 
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
 .control
 let trips = vector(5)
 let temperatures = vector(5)
@@ -21,7 +23,7 @@ let index = 0
 while index < 5
   let celsius = temperatures[index]
   option temp = $&celsius
-  tran 0.5u 0.85m 0 1u
+  tran 0.5u 0.85m 0 80n
   let t_release = -1
   meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
   if t_release < 0

@@ -10,7 +10,9 @@ bhalf half 0 v=v(vdd)/2
 .save v(vdd) v(reset_n) v(half)
 
 .control
-tran 0.5u 1.9m 0 1u
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
+tran 0.5u 1.9m 0 80n
 
 * window from VDD 0.6 V up to VDD 0.6 V down
 meas tran t_up when v(vdd)=0.6 rise=1

@@ -12,7 +12,9 @@ bratio ratio 0 v=v(reset_n)/max(v(vdd),1m)
 .save v(vdd) v(reset_n) v(half) v(ratio)
 
 .control
-tran 0.5u 0.85m 0 1u
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
+tran 0.5u 0.85m 0 80n
 meas tran t_start when v(vdd)=0.6 rise=1
 meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
 

@@ -8,7 +8,9 @@ cload reset_n 0 1p
 bhalf half 0 v=v(vdd)/2
 
 .save v(vdd) v(reset_n) v(half)
-.tran 0.5u 1.7m 0 1u
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
+.tran 0.5u 1.7m 0 80n
 
 .meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
 .meas tran fall_v find v(vdd) when v(reset_n)=v(half) fall=1 td=1.1m

@@ -7,7 +7,8 @@ xdut vdd 0 reset_n okepor
 cload reset_n 0 1p
 
 .save v(vdd) v(reset_n) i(vsrc)
-.tran 0.2u 300u 0 0.5u
+* steps of 50 ns at most on the 100 us ramp, where the regeneration is faster
+.tran 0.2u 300u 0 50n
 
 * mean over 100 us, long after the release
 .meas tran idd_mean avg i(vsrc) from=200u to=300u

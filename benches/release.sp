@@ -12,7 +12,9 @@ bhalf half 0 v=v(vdd)/2
 
 .control
 * trip on the slow ramp
-tran 0.5u 0.85m 0 1u
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
+tran 0.5u 0.85m 0 80n
 meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
 meas tran rise_v find v(vdd) at=t_release
 set trip = $&rise_v
@@ -20,7 +22,8 @@ set trip = $&rise_v
 * same circuit, 100 us ramp
 alterparam ramp=100u
 reset
-tran 50n 100u 0 100n
+* steps of 50 ns at most on the 100 us ramp, where the regeneration is faster
+tran 50n 100u 0 50n
 meas tran t_trip when v(vdd)=$trip rise=1
 meas tran t_fast when v(reset_n)=v(half) rise=1 td=45.5u
 let delay_us = (t_fast - t_trip) * 1e6

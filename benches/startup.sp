@@ -20,7 +20,8 @@ xwout out 0 cparasitic c=2f
 xwrst rst 0 cparasitic c=8f
 
 .save v(vdd) v(out)
-.tran 0.1u 120u 0 0.2u
+* steps of 50 ns at most, the bound of the fastest regeneration of the Schmitt trigger
+.tran 0.1u 120u 0 50n
 
 .meas tran vhigh avg v(out) from=50u to=60u
 .meas tran vlow avg v(out) from=110u to=120u

@@ -11,7 +11,9 @@ cload reset_n 0 1p
 bhalf half 0 v=v(vdd)/2
 
 .save v(vdd) v(reset_n) v(half)
-.tran 0.5u 0.85m 0 1u
+* steps of 80 ns at most, so that truncation control sees the Schmitt trigger
+* start to regenerate before one step carries it through
+.tran 0.5u 0.85m 0 80n
 
 * VDD is 0.6 V at 0.455 ms; crossings before then are not the trip
 .meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m

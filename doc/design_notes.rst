@@ -410,12 +410,33 @@ Schmitt trigger crowbar current
    0.5/6 um (PMOS) hold the peak to 1.3 to 1.8 uA.
 
 Timestep too small at the release
-   Four of 270 trip runs (tt, ss and ff, mismatch samples) stopped with
-   'timestep too small' at node vdd as rst regenerated, with
-   method=gear reltol=1e-4. abstol=1e-13 alone still lost three. The
-   options now add cshunt=1e-16 (0.1 fF on every node, under 2 % of the
-   estimated wire loads) to abstol=1e-13, and all 270 runs finish; the trip
-   of the four rerun cases moved by under 0.1 mV between the working options.
+   Some trip and hyst runs with mismatch stopped with 'timestep too small'
+   at node vdd as rst regenerated (5 of 180 trip runs at the crossings, 7 of
+   150 hyst runs at the locked corners, on the schematic). abstol=1e-13 and
+   cshunt=1e-16 had been added until one sample set of 270 trip runs
+   finished, and they are gone. The cause is the Schmitt trigger's
+   regeneration. Its fold nodes pm and nm hold under a femtocoulomb, below
+   the default charge tolerance, so truncation control never watched them,
+   and a 1 us step carried rst across the whole regeneration in one Newton
+   solve, where the PSP model returned NaN at pm. ``make steps``
+   (design/steps.py) measures the growth time of the regeneration on the
+   extracted core at the five corners at -40 and 105 C, and the longest step
+   that lets truncation control see it start while Newton can still follow
+   it (the subthreshold swing times ln 11 against 7·reltol·VDD). The bound is
+   94 ns on the 1 ms ramp (slow_rlow, -40 C, assertion, growth time 21.5 ns)
+   and 56 ns on the 100 us ramp (slow_rlow, 105 C, 11.6 ns), read from the
+   step runs of 2026-12-24 on the extracted core with M1 and M2 as stacks
+   of two. The 1 ms benches therefore step at most 80 ns, and the 100 us
+   ramp of the release bench, the idd bench and the start-up bench at most
+   50 ns. chgtol=1e-17 puts the fold nodes under truncation control. Both
+   hold at every corner and sample because they follow from the growth
+   time, not from one sample set. With them, ``signoff sim`` of the trip
+   bench with 30 samples at the three locked corners (270 runs, -40, 27 and
+   105 C) and at the two crossings (180 runs) all finished, as did the hyst
+   bench with 30 samples at the five corners (210 runs) at a 0.1 us step,
+   all on 2026-12-24 on that same netlist. The hyst set at 80 ns was not
+   finished before the key stacks were widened, and the figures of the
+   widened design come from the whole CI run, whose log lists every run.
 
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
