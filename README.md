@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 5 mV from -40 to 105 C on the schematic, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V. It asserts RESET_N again at a falling trip 34 to 43 mV lower.
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 6 mV from -40 to 105 C at the locked corners on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V. It asserts RESET_N again at a falling trip 40 to 52 mV lower.
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -26,19 +26,29 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with the kit's junction areas and estimated wire loads), made by `signoff sim signoff/okepor.toml BENCH --corner C` for each bench at the corners typical (tt, 1.2 V, 27 C), slow (ss, resistors and capacitors wcs, 1.08 V, -40 C) and fast (ff, bcs, 1.32 V, 105 C), with 30 mismatch samples for the trip and none for the other rows. The start-up figures come from the earlier whole run `signoff run signoff/okepor.toml`, since that bench drives the comparator alone, which the divider retune did not touch. The estimated wire loads have since left the top cell, because the drawn core carries the real ones. Nothing here is extracted yet and the trip model is not built, so no figure comes from either.
+okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area and function of the drawn core). The start-up bench drives the comparator alone, so it runs on okepor_comp's schematic. `make test` prints every row of each run, and the CI log holds the figures of the last whole run.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Rising trip, mean ± 3 sigma of 30 mismatch samples, -40 to 105 C | 0.78 to 1.02 V | 0.896 to 0.921 V | 0.981 to 1.005 V | 0.813 to 0.835 V | met, schematic |
-| Rising-trip drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.85 mV | 4.23 mV | 3.42 mV | met on the schematic; the specification holds it on the extracted layout |
-| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.5e-7 | 8.8e-8 | 5.3e-5 | met, schematic |
-| Release after the trip, 100 us ramp | 10 us | 1.86 us | 2.82 us | 1.39 us | met on the schematic; the specification holds it on the extracted layout |
-| Hysteresis | 15 to 60 mV | 41.0 mV | 43.3 mV | 33.8 mV | met, schematic |
-| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.97 uA | | | met, schematic |
-| Whole detector asserts, releases once, asserts again | 1 | 1 | 1 | 1 | met, schematic |
-| Comparator start-up at 0.75 V, swing over VDD for ±10 mV | 0.8 | 0.950 | 0.976 | 0.880 | met, schematic |
-| Model trip against the extracted transistors | 8 mV | | | | open: no model yet |
+The schematic column is from the design before M1 and M2 were widened (stacks of two 0.5/8.75 um and 0.7/7.5 um devices), made by `signoff sim signoff/okepor.toml BENCH --corner C` on 2026-12-24 with 30 mismatch samples for the trip. The extracted columns are from the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um), made by `signoff sim` of each bench on signoff/okepor.toml and signoff/okepor_crossings.toml on 2026-12-24 with the benches' earlier 1 us step bound (design notes, Trip spread at the crossings). Trips are nominal at -40 / 27 / 105 C unless 30 samples are named.
+
+| Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
+|---|---|---|---|---|---|---|---|
+| Rising trip | 0.78 to 1.02 V | 0.896 to 0.921 V (30 samples) | 0.8990 / 0.9022 / 0.8982 V | 0.981 to 1.005 V (30 samples) | 0.9649 to 0.9746 V (27 C, 30 samples) | 0.813 to 0.835 V (30 samples) | 0.8284 to 0.8370 V (-40 C, 30 samples) |
+| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.85 mV | 4.06 mV | 4.23 mV | 5.07 mV | 3.42 mV | 4.72 mV |
+| Release after the trip, 100 us ramp | 10 us | 1.86 us | 3.73 us | 2.82 us | at most 5.17 us over every corner | 1.39 us | |
+| Hysteresis | 15 to 60 mV | 41.0 mV | 40.1 to 51.8 mV over every corner | 43.3 mV | | 33.8 mV | |
+| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.5e-7 | at most 5.3e-5 over every corner | 8.8e-8 | | 5.3e-5 | |
+| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.97 uA | 1.894 uA | | | | |
+| Model trip against the extracted transistors | 8 mV | open: no model yet | | | | | |
+
+At the crossings of transistor and resistor corners (extracted, same runs) the rising trip and the drift miss their rows. Three recorded attempts and the hand budget of the spread are in the design notes (Trip spread at the crossings), and both rows stand in signoff/pending with their best figures.
+
+| Row | Limit | slow_rlow | fast_rhigh |
+|---|---|---|---|
+| Rising trip, nominal, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0177 / 1.0373 / 1.0547 V | 0.7855 / 0.7750 / 0.7525 V |
+| Rising trip, 105 C, mean and 3 sigma of 30 samples | 0.78 to 1.02 V | 1.0494 to 1.0604 V, missed | 0.7482 to 0.7572 V, missed |
+| Drift | 25 mV | 36.9 mV, missed | 33.0 mV, missed |
+
+Two planted faults guard the design. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and must fail the hysteresis row on the extracted netlist (it gave -22.0 to -15.6 mV at the three locked corners). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and must fail LVS. signoff's faults check applies each to a copy of the project.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -66,9 +76,9 @@ Every row has one dummy bar at each end, tied to vss, and no bar is bent, so eac
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
-| LVS | 224 devices and 3 ports match |
-| Area, bounding box of okepor | 20660 um² (limit 30000 um²) |
-| Wiring capacitance, extracted | 1686 fF |
+| LVS | every device and the 3 ports match |
+| Area, bounding box of okepor | 21575 um² (limit 30000 um²) |
+| Wiring capacitance, extracted | 1803 fF |
 | Function on the extracted core | 1 at typical, slow and fast |
 | LU.b, `make lu` | 0 violations |
 
@@ -84,6 +94,8 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 `make layout` draws the core into build/gds/okepor.gds and `make layout-png` renders doc/okepor_layout.png from it.
 
 `make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
+
+`make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
 `make lu` measures the latch-up rule LU.b on build/gds/okepor.gds with layout/lu_check.py. Every point of an N+ active outside NWell must lie within 20 um of a substrate tie, and the script prints the number of areas that do not (lu_violations) with the largest of them and its distance beyond the 20 um. The kit's deck flags an N+ active only when no part of it lies within 20 um of a tie, so a long active with a tie at one end passes there and fails here.
 
