@@ -14,7 +14,7 @@ import divider
 import kit
 
 FOLDER = kit.ROOT / "build" / "char" / "budget"
-CROSSINGS = (kit.Corner("slow_rlow", "ss", "bcs", "bcs"), kit.Corner("fast_rhigh", "ff", "wcs", "wcs"))
+CROSSINGS = (kit.SLOW_RLOW, kit.FAST_RHIGH)
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 105)
 # candidate key devices as (w, l, devices) in um, the netlisted stacks first

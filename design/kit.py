@@ -28,6 +28,8 @@ class Corner:
 TYPICAL = Corner("typical")
 SLOW = Corner("slow", "ss", "wcs", "wcs", -40.0)
 FAST = Corner("fast", "ff", "bcs", "bcs", 105.0)
+SLOW_RLOW = Corner("slow_rlow", "ss", "bcs", "bcs")
+FAST_RHIGH = Corner("fast_rhigh", "ff", "wcs", "wcs")
 CORNERS = {corner.name: corner for corner in (TYPICAL, SLOW, FAST)}
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Regeneration time of the Schmitt trigger on the extracted core, and the longest transient step it allows."""
 
+import dataclasses
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,13 +13,7 @@ import kit
 NETLIST = kit.ROOT / "build/extracted/okepor.spice"
 FOLDER = kit.ROOT / "build/char/steps"
 
-CORNERS = (
-    kit.Corner("typical", "tt", "typ", "typ"),
-    kit.Corner("slow", "ss", "wcs", "wcs"),
-    kit.Corner("fast", "ff", "bcs", "bcs"),
-    kit.Corner("slow_rlow", "ss", "bcs", "bcs"),
-    kit.Corner("fast_rhigh", "ff", "wcs", "wcs"),
-)
+CORNERS = (kit.TYPICAL, kit.SLOW, kit.FAST, kit.SLOW_RLOW, kit.FAST_RHIGH)
 TEMPERATURES = (-40.0, 105.0)
 OPTIONS = "method=gear reltol=1e-4 klu"
 WORKERS = 3
@@ -49,8 +44,7 @@ def deck(corner, temperature, ramp):
     source, stop, step = RAMPS[ramp]
     saved = " ".join(f"v({node})" for node in NODES)
     return f"""okepor extracted core, {corner.name}, {temperature:g} C, {ramp} ramp
-{kit.header(corner)}.temp {temperature}
-.option {OPTIONS}
+{kit.header(dataclasses.replace(corner, temp=temperature))}.option {OPTIONS}
 .include {NETLIST}
 
 vsrc src 0 {source}
