@@ -1074,3 +1074,164 @@ digits, so the [spice] options of both bench configurations select it. KLU has
 no noise analysis with the kit's OSDI models in ngspice 45 ("Noise simulation
 is not (yet) supported with 'option KLU'"), so a deck that runs ``.noise``
 must select the sparse solver itself with ``.option sparse``.
+
+Trip model
+----------
+
+model/trip_model.py predicts the rising trip from block runs of the extracted
+core, and model/bench.py is the command bench (bench ``model``) that makes
+those runs at the corner that signoff sets, fits the model and compares it
+with the whole detector. The bench brings the nets vn, vp, rst and out of the
+extracted okepor out as ports, so every block run probes the drawn core.
+
+.. list-table:: Block runs of the model bench at each corner
+   :header-rows: 1
+
+   * - Run
+     - Conditions
+     - Gives
+   * - Tap sweep
+     - DC, VDD 0 to 1.32 V, rst held at VDD (hysteresis switch open), -40, 27
+       and 105 C
+     - vn(VDD) and vp(VDD), the crossing and the slope S
+   * - Offset sweep
+     - DC, taps driven at their crossing, difference -15 to +15 mV
+     - offset, the tap difference at which rst falls through VDD/2
+   * - Lag
+     - ramp, taps loaded by the comparator, rst held at VDD
+     - lag, the time by which vp - vn reaches the offset after its static
+       curve does
+   * - Delay
+     - ramp, taps driven along their static curves without lag
+     - delay, from the static crossing to RESET_N at VDD/2
+   * - Mismatch
+     - DC at the nominal trip, 27 C, the corner's mismatch sections, seeds 1
+       to 12
+     - spread of vp - vn and of the offset
+   * - Noise
+     - ``.noise`` at the nominal trip, 27 C, sparse solver
+     - input noise referred to VDD from 10 Hz to 1/(2 pi delay) of the 1 ms
+       ramp
+   * - Whole detector
+     - ramps of 1 ms at -40, 0, 27, 70 and 105 C, 100 us and 10 us at -40, 27
+       and 105 C
+     - the trip that the model is compared with
+
+Lag and delay are run on the 10 us, 100 us and 1 ms ramps. Each is a
+quadratic in the logarithm of the ramp time, and the crossing, the slope and
+every coefficient a quadratic in temperature through -40, 27 and 105 C, so the
+comparisons at 0 and 70 C are predictions between the fitted temperatures.
+Above 1 ms the ramp term is extrapolated. Ramps of 10 and 100 us start at
+0 V, and the 1 ms ramp's block runs start at 0.7 V from their operating point,
+because the taps settle in a few microseconds and the crossing lies 150 us
+later. The whole detector always ramps from 0 V, as the trip bench does.
+
+The bench prints error_mv (1 ms ramp, row model_agreement), error_100us_mv
+and error_10us_mv (rows model_ramp_100us and model_ramp_10us of
+signoff/okepor.toml), drift_mv (the model's drift on the 1 ms ramp over every
+degree from -40 to 105 C, row model_drift), sigma_mv (trip sigma at 27 C) and
+noise_uv (rms trip noise at 27 C, an estimate from ``.noise`` because
+ngspice's devices make no noise in a transient).
+
+The fast-ramp rows use the same 8 mV as model_agreement. The specification
+gives one figure for the model's agreement with the transistors and names no
+ramp, so the same figure is held on every ramp that the model predicts.
+
+The figures below are from ``signoff sim`` of the model bench at each locked
+corner on 2026-12-24, extracted, with the kept form of the model (attempt 4
+below).
+
+.. list-table:: Model against the extracted detector
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Static crossing at -40 / 27 / 105 C (V)
+     - 0.8913 / 0.8951 / 0.8911
+     - 0.9571 / 0.9614 / 0.9565
+     - 0.8262 / 0.8307 / 0.8287
+   * - Offset at -40 / 27 / 105 C (mV)
+     - -0.15 / -0.45 / -1.05
+     - -0.05 / -0.35 / -0.85
+     - -0.25 / -0.55 / -1.35
+   * - Slope S at -40 / 27 / 105 C
+     - 3.31 / 2.49 / 1.72
+     - 3.65 / 2.82 / 2.00
+     - 2.96 / 2.16 / 1.47
+   * - Lag + delay on the 1 ms ramp, 27 C (us)
+     - 2.61 + 3.01
+     - 2.99 + 3.38
+     - 2.18 + 2.66
+   * - error_mv, 1 ms ramp (limit 8)
+     - 0.47
+     - 0.50
+     - 0.52
+   * - error_100us_mv (limit 8)
+     - 0.76
+     - 0.66
+     - 0.69
+   * - error_10us_mv (limit 8)
+     - 8.78, missed
+     - 0.86
+     - 9.73, missed
+   * - drift_mv, model
+     - 4.13
+     - 5.15
+     - 4.49
+   * - Spread of vp - vn / offset over 12 seeds (mV)
+     - 3.69 / 1.17
+     - 4.33 / 1.19
+     - 3.02 / 1.15
+   * - sigma_mv, 27 C
+     - 1.55
+     - 1.59
+     - 1.50
+   * - noise_uv, 27 C, estimate
+     - 91
+     - 85
+     - 83
+
+The static crossing lies 5 to 8 mV under the trip on the 1 ms ramp. The
+divider lag and the comparator delay, about 5.6 us together, make up the
+rest. On the 10 us ramp the release comes 3 us after the static crossing,
+within the last microsecond of the ramp or after it (at slow the supply has
+reached 1.32 V, which is why the error there is small).
+
+Attempts against the 10 us ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below ran the model bench at typical and fast on 2026-12-24 (the
+1 ms agreement stayed between 0.47 and 0.53 mV in all of them).
+
+Attempt 1, ideal taps and block runs from 0.7 V
+   The delay was taken with the taps driven along their static curves by
+   ideal sources, and every block ramp started at 0.7 V. error_10us_mv was
+   30.4 mV at typical and 41.1 mV at fast, the model early by 0.2 to 0.3 us.
+
+Attempt 2, taps driven through their output resistance
+   On the view that the comparator's kickback into the megaohm taps slows the
+   release, the delay run drove the taps through their own output resistance
+   (1.9 to 2.1 Mohm for vn and 1.0 to 1.1 Mohm for vp, from a 10 nA probe in the
+   tap sweep) and measured the delay from the comparator's own input
+   crossing. error_10us_mv fell to 23.0 and 29.3 mV.
+
+Attempt 3, attempt 2 with fast block ramps from 0 V
+   The lag on the 10 us ramp was 1.9 us against 2.6 us on the 100 us ramp,
+   because from 0.7 V the ramp reaches the crossing in 1.5 us, before the
+   taps' lag has built up. Starting the 10 and 100 us block ramps at 0 V gave
+   7.8 and 16.3 mV, now with the model late, so the source resistance of
+   attempt 2 had counted the comparator's load twice, once in the lag and
+   once in the delay.
+
+Attempt 4, ideal taps with fast block ramps from 0 V (kept)
+   The delay run went back to ideal sources with the start of attempt 3.
+   error_10us_mv is 8.78 mV at typical and 9.73 mV at fast (0.86 mV at slow),
+   the model late by about 70 ns of the 3 us between the static crossing and
+   the release. It is kept because it has the smallest worst error on the
+   10 us ramp and the model's parts are each measured once.
+
+The 10 us row stays in signoff/pending with these figures. The residue is
+about 2 % of the time from the crossing to the release, where the 10 us ramp
+turns 1 ns into 0.13 mV.
