@@ -7,7 +7,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt steps crossings budget size clean
+.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -80,6 +80,10 @@ budget:
 
 size:
 	$(PYTHON) design/size.py
+
+# datasheet plots from the records of the last signoff run; RUN names that run
+datasheet:
+	$(PYTHON) doc/plots.py --run "$(RUN)"
 
 clean:
 	rm -rf build spec
