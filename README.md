@@ -50,6 +50,16 @@ At the crossings of transistor and resistor corners (extracted, same runs) the r
 
 Two planted faults guard the design. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and must fail the hysteresis row on the extracted netlist (`signoff run signoff/okepor.toml --only faults` on 2026-12-24 gave -22.0 to -15.6 mV at the three locked corners, extracted, on the design before M1 and M2 were widened). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and must fail LVS. signoff's faults check applies each to a copy of the project.
 
+The brownout row of signoff/okepor.toml holds the whole detector to a brown-out at the locked corners. Its bench ramps the supply to vdd in 1 ms, dips it to 0.80 V, under the falling trip at every locked corner, and later to 1.0 V, above the rising trip, each dip with 10 us edges and 50 us at the bottom. The row's figure ok is 1 when RESET_N is released after the ramp, asserted below 0.2 VDD in the deep dip and released after it, and left released through the shallow dip. `signoff sim signoff/okepor.toml brownout --corner typical,slow,fast` on 2026-12-24 (extracted, present design) gave:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| ok | 1 | 1 | 1 |
+| VDD when RESET_N falls through VDD/2 in the deep dip (dip_assert_v) | 0.800 V | 0.800 V | 0.800 V |
+| Highest VDD on the ramp at which RESET_N is above 0.2 VDD (lowest_valid_v) | 0 | 0 | 0.164 V |
+
+RESET_N falls 3 to 4 us after VDD reaches the bottom of the deep dip at typical, 1 to 2 us at slow and 13 to 14 us at fast, so dip_assert_v gives the bottom of the dip and not the falling trip. At fast, RESET_N rises with VDD to about 0.11 V early in the ramp and is below 0.2 VDD from 0.164 V on. The bench also runs at the crossings (`signoff sim signoff/okepor_crossings.toml brownout`), where okepor_crossings has no row for it. There slow_rlow gave ok = 1 with dip_assert_v = 0.868 V, and the fast_rhigh run failed because RESET_N never fell in the deep dip, so the measure of dip_assert_v found no crossing. Its rising trip there is 0.75 to 0.79 V, which puts the falling trip under 0.80 V.
+
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
 ## Layout
@@ -97,6 +107,8 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 `make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
+`make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models, --brownout and --model options.
+
 `make lu` measures the latch-up rule LU.b on build/gds/okepor.gds with layout/lu_check.py. Every point of an N+ active outside NWell must lie within 20 um of a substrate tie, and the script prints the number of areas that do not (lu_violations) with the largest of them and its distance beyond the 20 um. The kit's deck flags an N+ active only when no part of it lies within 20 um of a tie, so a long active with a tie at one end passes there and fails here.
 
 ## Tools
@@ -108,6 +120,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 | KLayout 0.30 | the layout script, its picture and the LU.b measurement |
 | IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2) |
 | Python 3.11 with pytest | sizing, characterisation scripts and their tests |
+| matplotlib | the datasheet plots (doc/plots.py) |
 
 The kit's KLayout DRC deck holds the latch-up rule LU.b and the wide-metal spacing rules (M1.e, Mn.e and the TopMetal2 rules), and signoff's drc check judges the drawn core with that deck. The project therefore has no DRC script of its own for them.
 
