@@ -31,6 +31,7 @@ def record(corner, trips):
         model_v[key] = round(float(numpy.polyval(crossing, float(temperature))) + 1e-6 / ramp_time, 5)
         whole_detector_v[key] = round(model_v[key] + 0.001 * (index % 3 - 1), 5)
     return {
+        "source": "written by tests/cases/plots/make_cases.py, made-up values",
         "corner": corner,
         "static_v": {f"{t:g}": round(float(numpy.polyval(crossing, t)), 5) for t in TEMPERATURES},
         "whole_detector_v": whole_detector_v,
