@@ -1074,3 +1074,38 @@ digits, so the [spice] options of both bench configurations select it. KLU has
 no noise analysis with the kit's OSDI models in ngspice 45 ("Noise simulation
 is not (yet) supported with 'option KLU'"), so a deck that runs ``.noise``
 must select the sparse solver itself with ``.option sparse``.
+
+Planted faults
+--------------
+
+tests/faults/r3_rhigh.patch draws the NMOS divider's load R3 as rhigh
+instead of rppd, in okepor_ndiv.spice and the layout script alike, with the
+resistance kept at 27 C. The 44 units and both dummies become rhigh bars
+0.8 um wide and 26.85 um long (21.5 um² each), placed at a 1.16 um pitch so
+that the gap between bars stays 0.36 um. ``python3 design/load_strings.py``
+(2026-12-24, typical resistor models) gives 2.2403 Mohm for the rhigh string
+and 2.2405 Mohm for the 44 rppd units of 0.5 x 100 um at 27 C. From -40 to
+105 C the rhigh string falls from 2.607 to 1.867 Mohm (-2277 ppm/K), while
+the rppd string rises from 2.220 to 2.275 Mohm (+171 ppm/K). On a patched
+copy, ``make layout`` and ``signoff run signoff/okepor_layout.toml --only
+drc,lvs`` passed DRC and LVS (area 23114 um²), and ``signoff sim
+signoff/okepor.toml drift --corner CORNER`` gave the drift below at each
+corner (2026-12-24, extracted, nominal). The fault's entry in okepor.toml
+fails the drift row. The same fault must also move a figure of the trip
+model, and that entry waits for the model bench.
+
+.. list-table:: Rising-trip drift from -40 to 105 C, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Drift as designed (mV)
+     - Drift with R3 as rhigh (mV)
+   * - typical
+     - 4.1
+     - 83.0
+   * - slow
+     - 5.1
+     - 64.0
+   * - fast
+     - 4.7
+     - 113.3

@@ -48,7 +48,7 @@ At the crossings of transistor and resistor corners (extracted, same runs) the r
 | Rising trip, 105 C, mean and 3 sigma of 30 samples | 0.78 to 1.02 V | 1.0494 to 1.0604 V, missed | 0.7482 to 0.7572 V, missed |
 | Drift | 25 mV | 36.9 mV, missed | 33.0 mV, missed |
 
-Two planted faults guard the design. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and must fail the hysteresis row on the extracted netlist (`signoff run signoff/okepor.toml --only faults` on 2026-12-24 gave -22.0 to -15.6 mV at the three locked corners, extracted, on the design before M1 and M2 were widened). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and must fail LVS. signoff's faults check applies each to a copy of the project.
+Three planted faults guard the design. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and must fail the hysteresis row on the extracted netlist (`signoff run signoff/okepor.toml --only faults` on 2026-12-24 gave -22.0 to -15.6 mV at the three locked corners, extracted, on the design before M1 and M2 were widened). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and must fail the drift row (`signoff sim signoff/okepor.toml drift --corner CORNER` on 2026-12-24 gave 83.0, 64.0 and 113.3 mV at typical, slow and fast, extracted, against 4.1, 5.1 and 4.7 mV without it). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and must fail LVS. signoff's faults check applies each to a copy of the project.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
