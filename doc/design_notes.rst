@@ -430,13 +430,96 @@ Timestep too small at the release
    ramp of the release bench, the idd bench and the start-up bench at most
    50 ns. chgtol=1e-17 puts the fold nodes under truncation control. Both
    hold at every corner and sample because they follow from the growth
-   time, not from one sample set. With them, ``signoff sim`` of the trip
-   bench with 30 samples at the three locked corners (270 runs, -40, 27 and
-   105 C) and at the two crossings (180 runs) all finished, as did the hyst
-   bench with 30 samples at the five corners (210 runs) at a 0.1 us step,
-   all on 2026-12-24 on that same netlist. The hyst set at 80 ns was not
-   finished before the key stacks were widened, and the figures of the
-   widened design come from the whole CI run, whose log lists every run.
+   time, not from one sample set.
+
+   The bound was read on the stacks of two. On the present design (M1 eight
+   2/8.75 um and M2 four 1.4/7.5 um devices, extracted core) every run of
+   three sample sets finished and printed its figures, with no 'timestep
+   too small' and no void run. The runs were made on 2026-12-24 with
+   ``signoff sim signoff/okepor.toml trip --corner typical,slow,fast
+   --samples 30 -j 3``, ``signoff sim signoff/okepor_crossings.toml trip
+   --samples 30 -j 3`` and ``signoff sim CONFIG hyst --samples 30 -j 3``,
+   where CONFIG is a scratch configuration (not kept) that holds the five
+   corners and a hysteresis row of 30 samples. The hyst runs are at each
+   corner's own temperature. The samples lost in the earlier runs at a
+   1 us step (Kept design, Runs that stopped) are among those that
+   finished.
+
+   .. list-table:: 30 mismatch samples, extracted, 2026-12-24
+      :header-rows: 1
+
+      * - Bench and corner
+        - T (C)
+        - Runs finished
+        - Mean
+        - Sigma
+        - Lowest to highest
+      * - trip, typical
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.8993 / 0.9025 / 0.8984 V
+        - 1.47 / 1.55 / 1.62 mV
+        - 0.8955 to 0.9015 / 0.8985 to 0.9048 / 0.8942 to 0.9006 V
+      * - trip, slow
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.9669 / 0.9699 / 0.9647 V
+        - 1.51 / 1.60 / 1.66 mV
+        - 0.9629 to 0.9692 / 0.9658 to 0.9723 / 0.9604 to 0.9671 V
+      * - trip, fast
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.8327 / 0.8370 / 0.8350 V
+        - 1.42 / 1.50 / 1.61 mV
+        - 0.8290 to 0.8347 / 0.8331 to 0.8391 / 0.8309 to 0.8371 V
+      * - trip, slow_rlow
+        - -40 / 27 / 105
+        - 90 of 90
+        - 1.0181 / 1.0377 / 1.0550 V
+        - 1.62 / 1.74 / 1.83 mV
+        - 1.0139 to 1.0205 / 1.0333 to 1.0403 / 1.0503 to 1.0577 V
+      * - trip, fast_rhigh
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.7858 / 0.7753 / 0.7527 V
+        - 1.32 / 1.38 / 1.50 mV
+        - 0.7823 to 0.7877 / 0.7716 to 0.7772 / 0.7488 to 0.7550 V
+      * - hyst, typical
+        - 27
+        - 30 of 30
+        - 47.79 mV
+        - 0.29 mV
+        - 47.25 to 48.43 mV
+      * - hyst, slow
+        - -40
+        - 30 of 30
+        - 52.17 mV
+        - 0.31 mV
+        - 51.53 to 52.84 mV
+      * - hyst, fast
+        - 105
+        - 30 of 30
+        - 40.36 mV
+        - 0.26 mV
+        - 39.99 to 40.94 mV
+      * - hyst, slow_rlow
+        - -40
+        - 30 of 30
+        - 48.68 mV
+        - 0.31 mV
+        - 48.02 to 49.27 mV
+      * - hyst, fast_rhigh
+        - 105
+        - 30 of 30
+        - 41.91 mV
+        - 0.25 mV
+        - 41.55 to 42.45 mV
+
+   The rise_trip row, mean and 3 sigma, is met at the locked corners, from
+   0.8285 V (fast, -40 C) to 0.9747 V (slow, 27 C). At the crossings it
+   reaches 1.0605 V at slow_rlow, 105 C and 0.7482 V at fast_rhigh, 105 C,
+   and only fast_rhigh at -40 C stays inside the window. Every hyst sample
+   meets the hysteresis row, the widest 52.84 mV at slow against 60 mV.
 
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
@@ -935,6 +1018,10 @@ Runs that stopped
    in signoff/okepor.toml and in signoff/okepor_layout.toml alike, and
    finishes with ok = 1 at 28 C and at a VDD of 1.21 V. These rows fail
    until the stops are mended.
+
+   These runs used the benches' earlier 1 us step. At the present 80 ns
+   step the trip samples above finish (Timestep too small at the release).
+   The function run has not been repeated at 80 ns.
 
 Not rerun for the kept design: the trip with mismatch at typical and at the
 other temperatures of slow and fast (the 30-sample runs take about 50 s each
