@@ -1034,6 +1034,139 @@ wiring capacitance. Its function row met at slow and fast and stopped at
 typical as above, and its latch-up row stays open with its 'tool:' reason.
 ``make lu`` gives lu_violations = 0.
 
+Blocks at the crossings of the corners
+--------------------------------------
+
+``make crossings`` (design/crossings.py) runs each block's shortest bench
+at ten pairings of transistor and resistor corner, at -40, 27 and 105 C,
+on the schematics of the present design, nominal, with the [spice] options
+of the bench configurations. The dividers get the divider sweep of ``make
+divider``, the comparator the start-up bench at 0.75 V, the Schmitt
+trigger the triangle of ``make schmitt`` at 0.6, 0.9 and 1.08 V, and the
+whole detector the trip bench. ss with bcs and ff with wcs are the
+slow_rlow and fast_rhigh corners of okepor_crossings, and ss with wcs and
+ff with bcs are those of the locked slow and fast corners. The other six
+pairings are in no configuration. All 160 runs of the run of 2026-12-24
+finished and measured.
+
+.. list-table:: ``make crossings``, 2026-12-24, schematic, nominal, at -40 / 27 / 105 C
+   :header-rows: 1
+
+   * - Pairing
+     - Trip (V)
+     - Drift (mV)
+     - Crossing of the taps (V)
+     - Slope (V/V)
+     - M1 VDS - VDsat (mV)
+     - Comparator swing
+     - Rows missed
+   * - ss, bcs (slow_rlow)
+     - 1.0168 / 1.0364 / 1.0537
+     - 37.0
+     - 1.0116 / 1.0318 / 1.0494
+     - 3.38 / 2.66 / 1.92
+     - 98 / 29 / -34
+     - 0.975 / 0.949 / 0.909
+     - rise_trip at 27 and 105 C, drift
+   * - ff, wcs (fast_rhigh)
+     - 0.7844 / 0.7739 / 0.7514
+     - 33.0
+     - 0.7764 / 0.7667 / 0.7452
+     - 3.22 / 2.33 / 1.51
+     - 42 / -26 / -88
+     - 0.975 / 0.949 / 0.867
+     - rise_trip at 27 and 105 C (the sweep at -40 C too), drift
+   * - ss, wcs (slow)
+     - 0.9653 / 0.9683 / 0.9633
+     - 5.1
+     - 0.9571 / 0.9615 / 0.9569
+     - 3.65 / 2.86 / 2.02
+     - 101 / 27 / -42
+     - 0.976 / 0.951 / 0.909
+     - none
+   * - ff, bcs (fast)
+     - 0.8316 / 0.8359 / 0.8339
+     - 4.3
+     - 0.8263 / 0.8309 / 0.8296
+     - 3.00 / 2.20 / 1.47
+     - 40 / -23 / -81
+     - 0.973 / 0.947 / 0.880
+     - none
+   * - ss, typ
+     - 0.9888 / 0.9994 / 1.0044
+     - 15.6
+     - 0.9821 / 0.9936 / 0.9991
+     - 3.52 / 2.76 / 1.98
+     - 99 / 28 / -38
+     - 0.975 / 0.950 / 0.909
+     - none
+   * - ff, typ
+     - 0.8059 / 0.8022 / 0.7889
+     - 17.0
+     - 0.7993 / 0.7960 / 0.7836
+     - 3.11 / 2.27 / 1.49
+     - 41 / -24 / -85
+     - 0.974 / 0.948 / 0.874
+     - none
+   * - tt, wcs
+     - 0.8754 / 0.8715 / 0.8578
+     - 17.6
+     - 0.8673 / 0.8645 / 0.8514
+     - 3.44 / 2.62 / 1.76
+     - 67 / -3 / -69
+     - 0.975 / 0.951 / 0.895
+     - none
+   * - tt, bcs
+     - 0.9248 / 0.9367 / 0.9443
+     - 19.5
+     - 0.9196 / 0.9318 / 0.9399
+     - 3.20 / 2.46 / 1.69
+     - 64 / -1 / -61
+     - 0.974 / 0.948 / 0.900
+     - none
+   * - sf, typ
+     - 0.9142 / 0.9169 / 0.9081
+     - 8.8
+     - 0.9075 / 0.9111 / 0.9028
+     - 3.31 / 2.60 / 1.94
+     - 145 / 68 / -8
+     - 0.975 / 0.949 / 0.904
+     - none
+   * - fs, typ
+     - 0.8785 / 0.8859 / 0.8902
+     - 11.8
+     - 0.8717 / 0.8796 / 0.8848
+     - 3.18 / 2.07 / 1.43
+     - -6 / -60 / -108
+     - 0.975 / 0.950 / 0.887
+     - none
+
+The rows are missed at the two pairings of okepor_crossings alone, and
+they stand in signoff/pending under that configuration. There the
+schematic trips lie about 1 mV under the extracted nominal trips of the
+kept design (Attempts against the crossing rows). ``make crossings`` exits
+with status 1 because 13 of its 200 lines miss a row, all of them at these
+two pairings. No pairing outside both
+configurations misses rise_trip, drift or comparator_startup. The nearest
+to the window are ss, typ at 105 C, 15.6 mV under its top, and ff, typ at
+105 C, 8.9 mV over its floor. These pairings were run without mismatch.
+The trip sigma of 1.3 to 1.8 mV in the sample sets above puts 3 sigma at
+about 5 mV, inside both margins. The drift outside the two crossings is at
+most 19.5 mV (tt, bcs), against 25 mV.
+
+M1 leaves saturation at 105 C at every pairing, at 27 C at every pairing
+with ff or tt transistors, and at fs at every temperature. It is worst at fs, 105 C
+(-108 mV), beyond the -81 mV at ff, bcs that stands in signoff/pending for
+fast, 105 C. fs also has the lowest slope, 1.43 V/V at 105 C against
+1.47 V/V at ff, bcs. Neither costs a row, since the trip and drift stay
+inside their limits there.
+
+The comparator resolves everywhere, with a swing of at least 0.867
+(ff, wcs, 105 C) against 0.8. The Schmitt trigger works in all 90 runs.
+RESET_N is 0.000 V asserted and at VDD released, it switches once on each
+edge, its edges take 14 to 39 ns at 0.9 V, and its thresholds stay at
+0.509 to 0.644 of VDD (rising) and 0.215 to 0.381 of VDD (falling).
+
 Layout of the core
 ------------------
 

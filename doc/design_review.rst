@@ -42,7 +42,9 @@ reading of the plan later added case 8.
      - rppd loads cut the sheet term to about 20 mV; the typical trip is
        centred between the crossing corners.
      - trip and drift benches run at the crossings outside CI before the
-       corners close (not run yet)
+       corners close (``make crossings``, run on 2026-12-24, design notes,
+       Blocks at the crossings of the corners), and the rows of
+       okepor_crossings
    * - 4
      - Typical, ramp up and back: RH as 3 % of R1 gives about 5 mV of
        hysteresis, under the 15 mV floor.
