@@ -430,13 +430,96 @@ Timestep too small at the release
    ramp of the release bench, the idd bench and the start-up bench at most
    50 ns. chgtol=1e-17 puts the fold nodes under truncation control. Both
    hold at every corner and sample because they follow from the growth
-   time, not from one sample set. With them, ``signoff sim`` of the trip
-   bench with 30 samples at the three locked corners (270 runs, -40, 27 and
-   105 C) and at the two crossings (180 runs) all finished, as did the hyst
-   bench with 30 samples at the five corners (210 runs) at a 0.1 us step,
-   all on 2026-12-24 on that same netlist. The hyst set at 80 ns was not
-   finished before the key stacks were widened, and the figures of the
-   widened design come from the whole CI run, whose log lists every run.
+   time, not from one sample set.
+
+   The bound was read on the stacks of two. On the present design (M1 eight
+   2/8.75 um and M2 four 1.4/7.5 um devices, extracted core) every run of
+   three sample sets finished and printed its figures, with no 'timestep
+   too small' and no void run. The runs were made on 2026-12-24 with
+   ``signoff sim signoff/okepor.toml trip --corner typical,slow,fast
+   --samples 30 -j 3``, ``signoff sim signoff/okepor_crossings.toml trip
+   --samples 30 -j 3`` and ``signoff sim CONFIG hyst --samples 30 -j 3``,
+   where CONFIG is a scratch configuration (not kept) that holds the five
+   corners and a hysteresis row of 30 samples. The hyst runs are at each
+   corner's own temperature. The samples lost in the earlier runs at a
+   1 us step (Kept design, Runs that stopped) are among those that
+   finished.
+
+   .. list-table:: 30 mismatch samples, extracted, 2026-12-24
+      :header-rows: 1
+
+      * - Bench and corner
+        - T (C)
+        - Runs finished
+        - Mean
+        - Sigma
+        - Lowest to highest
+      * - trip, typical
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.8993 / 0.9025 / 0.8984 V
+        - 1.47 / 1.55 / 1.62 mV
+        - 0.8955 to 0.9015 / 0.8985 to 0.9048 / 0.8942 to 0.9006 V
+      * - trip, slow
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.9669 / 0.9699 / 0.9647 V
+        - 1.51 / 1.60 / 1.66 mV
+        - 0.9629 to 0.9692 / 0.9658 to 0.9723 / 0.9604 to 0.9671 V
+      * - trip, fast
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.8327 / 0.8370 / 0.8350 V
+        - 1.42 / 1.50 / 1.61 mV
+        - 0.8290 to 0.8347 / 0.8331 to 0.8391 / 0.8309 to 0.8371 V
+      * - trip, slow_rlow
+        - -40 / 27 / 105
+        - 90 of 90
+        - 1.0181 / 1.0377 / 1.0550 V
+        - 1.62 / 1.74 / 1.83 mV
+        - 1.0139 to 1.0205 / 1.0333 to 1.0403 / 1.0503 to 1.0577 V
+      * - trip, fast_rhigh
+        - -40 / 27 / 105
+        - 90 of 90
+        - 0.7858 / 0.7753 / 0.7527 V
+        - 1.32 / 1.38 / 1.50 mV
+        - 0.7823 to 0.7877 / 0.7716 to 0.7772 / 0.7488 to 0.7550 V
+      * - hyst, typical
+        - 27
+        - 30 of 30
+        - 47.79 mV
+        - 0.29 mV
+        - 47.25 to 48.43 mV
+      * - hyst, slow
+        - -40
+        - 30 of 30
+        - 52.17 mV
+        - 0.31 mV
+        - 51.53 to 52.84 mV
+      * - hyst, fast
+        - 105
+        - 30 of 30
+        - 40.36 mV
+        - 0.26 mV
+        - 39.99 to 40.94 mV
+      * - hyst, slow_rlow
+        - -40
+        - 30 of 30
+        - 48.68 mV
+        - 0.31 mV
+        - 48.02 to 49.27 mV
+      * - hyst, fast_rhigh
+        - 105
+        - 30 of 30
+        - 41.91 mV
+        - 0.25 mV
+        - 41.55 to 42.45 mV
+
+   The rise_trip row, mean and 3 sigma, is met at the locked corners, from
+   0.8285 V (fast, -40 C) to 0.9747 V (slow, 27 C). At the crossings it
+   reaches 1.0605 V at slow_rlow, 105 C and 0.7482 V at fast_rhigh, 105 C,
+   and only fast_rhigh at -40 C stays inside the window. Every hyst sample
+   meets the hysteresis row, the widest 52.84 mV at slow against 60 mV.
 
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
@@ -936,6 +1019,10 @@ Runs that stopped
    finishes with ok = 1 at 28 C and at a VDD of 1.21 V. These rows fail
    until the stops are mended.
 
+   These runs used the benches' earlier 1 us step. At the present 80 ns
+   step the trip samples above finish (Timestep too small at the release).
+   The function run has not been repeated at 80 ns.
+
 Not rerun for the kept design: the trip with mismatch at typical and at the
 other temperatures of slow and fast (the 30-sample runs take about 50 s each
 on the extracted core), and the comparator start-up bench, whose comparator
@@ -946,6 +1033,139 @@ LVS, with an area of 21575 um² (20660 um² before) and 1803 fF of extracted
 wiring capacitance. Its function row met at slow and fast and stopped at
 typical as above, and its latch-up row stays open with its 'tool:' reason.
 ``make lu`` gives lu_violations = 0.
+
+Blocks at the crossings of the corners
+--------------------------------------
+
+``make crossings`` (design/crossings.py) runs each block's shortest bench
+at ten pairings of transistor and resistor corner, at -40, 27 and 105 C,
+on the schematics of the present design, nominal, with the [spice] options
+of the bench configurations. The dividers get the divider sweep of ``make
+divider``, the comparator the start-up bench at 0.75 V, the Schmitt
+trigger the triangle of ``make schmitt`` at 0.6, 0.9 and 1.08 V, and the
+whole detector the trip bench. ss with bcs and ff with wcs are the
+slow_rlow and fast_rhigh corners of okepor_crossings, and ss with wcs and
+ff with bcs are those of the locked slow and fast corners. The other six
+pairings are in no configuration. All 160 runs of the run of 2026-12-24
+finished and measured.
+
+.. list-table:: ``make crossings``, 2026-12-24, schematic, nominal, at -40 / 27 / 105 C
+   :header-rows: 1
+
+   * - Pairing
+     - Trip (V)
+     - Drift (mV)
+     - Crossing of the taps (V)
+     - Slope (V/V)
+     - M1 VDS - VDsat (mV)
+     - Comparator swing
+     - Rows missed
+   * - ss, bcs (slow_rlow)
+     - 1.0168 / 1.0364 / 1.0537
+     - 37.0
+     - 1.0116 / 1.0318 / 1.0494
+     - 3.38 / 2.66 / 1.92
+     - 98 / 29 / -34
+     - 0.975 / 0.949 / 0.909
+     - rise_trip at 27 and 105 C, drift
+   * - ff, wcs (fast_rhigh)
+     - 0.7844 / 0.7739 / 0.7514
+     - 33.0
+     - 0.7764 / 0.7667 / 0.7452
+     - 3.22 / 2.33 / 1.51
+     - 42 / -26 / -88
+     - 0.975 / 0.949 / 0.867
+     - rise_trip at 27 and 105 C (the sweep at -40 C too), drift
+   * - ss, wcs (slow)
+     - 0.9653 / 0.9683 / 0.9633
+     - 5.1
+     - 0.9571 / 0.9615 / 0.9569
+     - 3.65 / 2.86 / 2.02
+     - 101 / 27 / -42
+     - 0.976 / 0.951 / 0.909
+     - none
+   * - ff, bcs (fast)
+     - 0.8316 / 0.8359 / 0.8339
+     - 4.3
+     - 0.8263 / 0.8309 / 0.8296
+     - 3.00 / 2.20 / 1.47
+     - 40 / -23 / -81
+     - 0.973 / 0.947 / 0.880
+     - none
+   * - ss, typ
+     - 0.9888 / 0.9994 / 1.0044
+     - 15.6
+     - 0.9821 / 0.9936 / 0.9991
+     - 3.52 / 2.76 / 1.98
+     - 99 / 28 / -38
+     - 0.975 / 0.950 / 0.909
+     - none
+   * - ff, typ
+     - 0.8059 / 0.8022 / 0.7889
+     - 17.0
+     - 0.7993 / 0.7960 / 0.7836
+     - 3.11 / 2.27 / 1.49
+     - 41 / -24 / -85
+     - 0.974 / 0.948 / 0.874
+     - none
+   * - tt, wcs
+     - 0.8754 / 0.8715 / 0.8578
+     - 17.6
+     - 0.8673 / 0.8645 / 0.8514
+     - 3.44 / 2.62 / 1.76
+     - 67 / -3 / -69
+     - 0.975 / 0.951 / 0.895
+     - none
+   * - tt, bcs
+     - 0.9248 / 0.9367 / 0.9443
+     - 19.5
+     - 0.9196 / 0.9318 / 0.9399
+     - 3.20 / 2.46 / 1.69
+     - 64 / -1 / -61
+     - 0.974 / 0.948 / 0.900
+     - none
+   * - sf, typ
+     - 0.9142 / 0.9169 / 0.9081
+     - 8.8
+     - 0.9075 / 0.9111 / 0.9028
+     - 3.31 / 2.60 / 1.94
+     - 145 / 68 / -8
+     - 0.975 / 0.949 / 0.904
+     - none
+   * - fs, typ
+     - 0.8785 / 0.8859 / 0.8902
+     - 11.8
+     - 0.8717 / 0.8796 / 0.8848
+     - 3.18 / 2.07 / 1.43
+     - -6 / -60 / -108
+     - 0.975 / 0.950 / 0.887
+     - none
+
+The rows are missed at the two pairings of okepor_crossings alone, and
+they stand in signoff/pending under that configuration. There the
+schematic trips lie about 1 mV under the extracted nominal trips of the
+kept design (Attempts against the crossing rows). ``make crossings`` exits
+with status 1 because 13 of its 200 lines miss a row, all of them at these
+two pairings. No pairing outside both
+configurations misses rise_trip, drift or comparator_startup. The nearest
+to the window are ss, typ at 105 C, 15.6 mV under its top, and ff, typ at
+105 C, 8.9 mV over its floor. These pairings were run without mismatch.
+The trip sigma of 1.3 to 1.8 mV in the sample sets above puts 3 sigma at
+about 5 mV, inside both margins. The drift outside the two crossings is at
+most 19.5 mV (tt, bcs), against 25 mV.
+
+M1 leaves saturation at 105 C at every pairing, at 27 C at every pairing
+with ff or tt transistors, and at fs at every temperature. It is worst at fs, 105 C
+(-108 mV), beyond the -81 mV at ff, bcs that stands in signoff/pending for
+fast, 105 C. fs also has the lowest slope, 1.43 V/V at 105 C against
+1.47 V/V at ff, bcs. Neither costs a row, since the trip and drift stay
+inside their limits there.
+
+The comparator resolves everywhere, with a swing of at least 0.867
+(ff, wcs, 105 C) against 0.8. The Schmitt trigger works in all 90 runs.
+RESET_N is 0.000 V asserted and at VDD released, it switches once on each
+edge, its edges take 14 to 39 ns at 0.9 V, and its thresholds stay at
+0.509 to 0.644 of VDD (rising) and 0.215 to 0.381 of VDD (falling).
 
 Layout of the core
 ------------------
