@@ -1,8 +1,8 @@
-* okepor brown-out: supply ramp to vdd, a deep dip to 0.80 V and a shallow dip to 1.0 V
+* okepor brown-out: supply ramp to vdd, a deep dip to 0.65 V and a shallow dip to 1.0 V
 .include ../circuits/okepor.spice
 
 * ramp, hold, deep dip, hold, shallow dip, each dip with 10 us edges and 50 us flat
-vsrc src 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.21m 0.8 1.26m 0.8 1.27m {vdd}
+vsrc src 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.21m 0.65 1.26m 0.65 1.27m {vdd}
 + 1.4m {vdd} 1.41m 1.0 1.46m 1.0 1.47m {vdd})
 rsupply src vdd 10
 xdut vdd 0 reset_n okepor

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Regeneration time of the Schmitt trigger on the extracted core, and the longest transient step it allows."""
+"""Regeneration time of the Schmitt trigger on the extracted core or the schematic, and the longest transient step it
+allows."""
 
 import dataclasses
 import math
@@ -10,7 +11,8 @@ import numpy as np
 
 import kit
 
-NETLIST = kit.ROOT / "build/extracted/okepor.spice"
+NETLISTS = {"extracted": kit.ROOT / "build/extracted/okepor.spice", "schematic": kit.ROOT / "circuits/okepor.spice"}
+NETLIST = NETLISTS["extracted"]
 FOLDER = kit.ROOT / "build/char/steps"
 
 CORNERS = (kit.TYPICAL, kit.SLOW, kit.FAST, kit.SLOW_RLOW, kit.FAST_RHIGH)
@@ -43,7 +45,7 @@ SLOPE_DEVICES = {"nmos": "sg13_lv_nmos w=0.3u l=10u", "pmos": "sg13_lv_pmos w=0.
 def deck(corner, temperature, ramp):
     source, stop, step = RAMPS[ramp]
     saved = " ".join(f"v({node})" for node in NODES)
-    return f"""okepor extracted core, {corner.name}, {temperature:g} C, {ramp} ramp
+    return f"""okepor {NETLIST.parent.name} netlist, {corner.name}, {temperature:g} C, {ramp} ramp
 {kit.header(dataclasses.replace(corner, temp=temperature))}.option {OPTIONS}
 .include {NETLIST}
 
@@ -142,7 +144,14 @@ def characterise(case):
         return case, None, None, str(error).splitlines()[0]
 
 
-def main():
+def main(arguments=()):
+    global NETLIST, FOLDER
+    view = arguments[0] if arguments else "extracted"
+    if view not in NETLISTS:
+        print(f"unknown view {view}; give one of {', '.join(NETLISTS)}", file=sys.stderr)
+        return 1
+    NETLIST = NETLISTS[view]
+    FOLDER = kit.ROOT / "build/char/steps" / view
     if not NETLIST.exists():
         print(f"no {NETLIST.relative_to(kit.ROOT)}: run make layout, then signoff extract "
               "signoff/okepor_layout.toml okepor", file=sys.stderr)
@@ -173,4 +182,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -68,7 +68,8 @@ reading of the plan later added case 8.
      - Every rhigh resistor is a string of one unit of at least 20 um².
        The mismatch mean is compared with the nominal trip and the shift is
        recorded as a kit effect.
-     - trip bench, mismatch run against the nominal run (not run yet)
+     - trip bench, 30 samples against the nominal run at the five corners
+       (design notes, Timestep too small at the release)
    * - 7
      - 270 trip runs of a 1 ms ramp take 11 minutes at 20 s a run.
      - minor
@@ -84,7 +85,8 @@ reading of the plan later added case 8.
      - The model must take the comparator-to-RESET_N delay from block
        transients at each corner, and be compared with the transistors on the
        100 us and 10 us ramps as well as the 1 ms ramp.
-     - model bench (not built yet; listed in signoff/pending)
+     - model bench (model/bench.py), rows model_agreement, model_ramp_100us
+       and model_ramp_10us (the last in signoff/pending with its figure)
 
 Changes after the review
 ------------------------
@@ -169,10 +171,10 @@ calculation. No limit was eased.
      - serious
      - A circuit fault is the same slip in the schematic and in the layout
        script, with a build step that redraws the GDS. The R3 slip, rhigh of
-       the same resistance at 27 C, comes with the trip model and is not
-       built yet (pending list, fault_load_rhigh).
-     - ``[[fault]]`` entries of okepor.toml (hysteresis switch) and
-       okepor_layout.toml (common-centroid finger)
+       the same resistance at 27 C, fails the drift row and the model's drift.
+     - ``[[fault]]`` entries of okepor.toml (hysteresis switch, R3 as rhigh
+       on drift and model_drift) and okepor_layout.toml (common-centroid
+       finger)
    * - 15
      - The kit's LU.b check passes an N+ active with any part within 20 um of
        a tie, though its far end may lie much farther.

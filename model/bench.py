@@ -273,7 +273,10 @@ def noise(simulator, supply, corner_frequency):
     return printed(log, "result_noise")
 
 
-def main():
+def main(arguments=()):
+    static_only = list(arguments) == ["static"]
+    if arguments and not static_only:
+        raise BenchError(f"unknown arguments {' '.join(arguments)}; give none, or 'static'")
     header, netlist, folder = environment()
     simulator = Simulator(folder / "model", header, probe_netlist(netlist))
 
@@ -290,6 +293,14 @@ def main():
         vn, vp = sweep.columns["v(vn)"], sweep.columns["v(vp)"]
         statics[temperature] = model.static_trip(sweep.x, vn, vp, offsets[temperature])
         slopes[temperature] = model.tap_slope(sweep.x, vn, vp, statics[temperature])
+    crossing = model.quadratic(FIT_TEMPERATURES, [statics[t] for t in FIT_TEMPERATURES])
+    static_drift = model.drift_mv(model.evaluate(crossing, float(t)) for t in range(-40, 106))
+    if static_only:
+        for temperature in FIT_TEMPERATURES:
+            print(f"static trip at {temperature:g} C: {statics[temperature]:.5f} V, "
+                  f"offset {offsets[temperature] * 1e3:.3f} mV")
+        print(f"static_drift_mv = {static_drift:.3f}")
+        return 0
 
     # dividers and comparator, on ramps
     delays, lags = {}, {}
@@ -311,7 +322,7 @@ def main():
     noise_trip = noise(simulator, statics[NOISE_TEMPERATURE], corner_frequency)
 
     trip = model.TripModel(
-        crossing=model.quadratic(FIT_TEMPERATURES, [statics[t] for t in FIT_TEMPERATURES]),
+        crossing=crossing,
         lag=model.surface_fit(lags), delay=model.surface_fit(delays),
         slope=model.quadratic(FIT_TEMPERATURES, [slopes[t] for t in FIT_TEMPERATURES]),
         sigma_input=float(np.hypot(sigma_taps, sigma_offset)), noise=noise_trip)
@@ -345,6 +356,7 @@ def main():
     print(f"error_100us_mv = {errors[100e-6]:.3f}")
     print(f"error_10us_mv = {errors[10e-6]:.3f}")
     print(f"drift_mv = {drift:.3f}")
+    print(f"static_drift_mv = {static_drift:.3f}")
     print(f"sigma_mv = {trip.sigma(MISMATCH_TEMPERATURE) * 1e3:.4f}")
     print(f"noise_uv = {trip.noise * 1e6:.3f}")
     return 0
@@ -352,7 +364,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
