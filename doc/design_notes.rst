@@ -521,6 +521,28 @@ Timestep too small at the release
    and only fast_rhigh at -40 C stays inside the window. Every hyst sample
    meets the hysteresis row, the widest 52.84 mV at slow against 60 mV.
 
+KLU pivots at the release on the schematic
+   ``signoff sim signoff/okepor.toml trip --schematic`` with 30 samples
+   (2026-12-24) finished 268 of 270 runs. Typical, 27 C, sample 7 and
+   typical, 105 C, sample 4 stopped with 'timestep too small' at node vdd at
+   0.68264 and 0.68032 ms, as rst began to fall. The run was repeated from
+   its deck with rst, out and the fold nodes pm and nm saved. rst had fallen
+   from 0.900 to 0.882 V over the last two steps and the next step failed at
+   every size down to 1e-19 s, so the solver could not converge at any step
+   rather than miss a truncation limit. ``make steps`` on the schematic
+   (design/steps.py schematic) gives a bound of 102 ns on the 1 ms ramp and
+   124 to 323 ns at typical, so the 80 ns step was not the cause. The same
+   deck finished with the sparse solver, with trapezoidal integration, and
+   with KLU and pivrel=0.1, but not with gmin or pivtol changed. KLU
+   refactors on the pivot order of its first factorization, and with the
+   default relative pivot threshold of 1e-3 it kept a pivot that became tiny
+   as the fold nodes regenerated. pivrel=0.1 makes it pivot again when an
+   entry falls under a tenth of its column's largest. It is in the [spice]
+   options of every configuration, because the cause is the solver's pivot
+   choice and not one sample. On the extracted core the same option gives
+   the same trip to seven digits (slow, 27 C, sample 1, 0.9694613 V) in no
+   more time.
+
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
    hair under 1 with the new options, so the run read ok = 0 although the
