@@ -1,0 +1,394 @@
+okepor power-on reset
+=====================
+
+okepor holds RESET_N low while the 1.2 V core supply of an IHP SG13G2 chip
+rises, and releases it when VDD crosses a rising trip near 0.90 V. The trip
+moves by about 5 mV from -40 to 105 C at each locked process corner, with no
+reference, no bias input and no trim, and the macro draws 1.9 uA at 1.2 V.
+RESET_N is asserted again when VDD falls about 40 to 52 mV under the rising
+trip.
+
+Two dividers set the trip. The NMOS divider's tap vn is VDD less the drop of
+M1's drain current in the rppd load R3, so it falls as VDD rises, and the
+PMOS divider's tap vp is M2's drain current in the rppd load R6, so it rises.
+The rhigh gate dividers bias M1 and M2 at fixed fractions of VDD, and each
+key transistor sits near the bias at which its drain current, times its
+load, has no temperature coefficient when VDD is at the trip. The taps cross
+there, so the crossing stays put over temperature. The principle is that of
+"Design of Temperature-Compensated Power-Up Detector" (section V), with the
+load resistors' temperature coefficient added to its equations. A
+self-biased PMOS-input comparator compares the taps, a Schmitt trigger
+squares its slow edge into rst, and an inverter drives RESET_N. While rst is
+low (reset released) a PMOS switch shorts a segment of the NMOS gate divider,
+which lowers the crossing by the hysteresis.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - core supply, 1.08 to 1.32 V in operation
+   * - vss
+     - ground
+     - ground and substrate
+   * - reset_n
+     - output
+     - reset, active low, CMOS from an inverter of 1/0.13 um PMOS and
+       0.5/0.13 um NMOS; characterised with 1 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - VDD in operation
+     - 1.08
+     - 1.32
+     - V
+   * - VDD ramp from 0 to 1.32 V
+     - 10 us
+     - 10 ms
+     -
+   * - Junction temperature
+     - -40
+     - 105
+     - C
+   * - Load on reset_n
+     -
+     - 1
+     - pF
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - RESET_N
+   * - under about 0.2 V
+     - not defined; at fast, 105 C it follows VDD up to 0.11 V and is valid
+       from 0.164 V
+   * - from the valid level up to the rising trip
+     - asserted, under 0.2 VDD (under 5.4e-5 VDD from 0.6 V to 30 mV under
+       the trip)
+   * - rising through the trip
+     - one rising edge, a few microseconds after VDD passes the trip
+   * - 1.08 to 1.32 V
+     - released, high
+   * - falling through the falling trip
+     - one falling edge
+
+On a fast ramp the dividers and the comparator lag, so RESET_N is released
+above the trip by the ramp rate times their delay (Trip model, below). On a
+10 us ramp at typical and slow the release comes at or after the top of the
+ramp.
+
+Electrical characteristics
+--------------------------
+
+Unless a run is named otherwise, the figures come from ``signoff run
+signoff/okepor.toml`` of 2026-12-24 on the netlist extracted from the drawn
+core (capacitance only), at the locked corners typical (tt, typical
+resistors, 27 C), slow (ss, high resistance, 1.08 V, -40 C) and fast (ff, low
+resistance, 1.32 V, 105 C). Trips are on the 1 ms ramp from 0 to 1.32 V, and
+temperature sweeps run from -40 to 105 C at each corner. The crossings are
+slow_rlow (ss, low resistance) and fast_rhigh (ff, high resistance), both at
+1.08 V, from ``signoff run signoff/okepor_crossings.toml`` of 2026-12-24,
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Rising trip
+     - locked corners, -40 to 105 C, nominal
+     - 0.8325
+     - 0.9023
+     - 0.9696
+     - V
+     - extracted
+   * - Rising trip, 3 sigma mismatch
+     - locked corners, -40, 27 and 105 C, mean and 3 sigma of 30 samples
+     - 0.8285
+     -
+     - 0.9747
+     - V
+     - extracted
+   * - Rising trip, 3 sigma mismatch
+     - crossings, -40 and 105 C, mean and 3 sigma of 30 samples
+     - 0.7482
+     -
+     - 1.0605
+     - V
+     - extracted
+   * - Trip sigma from mismatch
+     - 27 C, locked corners, 30 samples
+     - 1.50
+     - 1.55
+     - 1.60
+     - mV
+     - extracted
+   * - Falling trip
+     - typical 27 C, slow -40 C, fast 105 C, 1 ms ramp down
+     - 0.7947
+     - 0.8547
+     - 0.9147
+     - V
+     - extracted
+   * - Falling trip
+     - crossings, -40 and 105 C, 1 ms ramp down
+     - 0.7109
+     -
+     - 1.0062
+     - V
+     - extracted
+   * - Hysteresis
+     - rising minus falling trip, 30 samples, five corners
+     - 39.99
+     - 47.5
+     - 52.84
+     - mV
+     - extracted
+   * - Drift
+     - highest minus lowest rising trip, -40 to 105 C
+     - 4.07
+     - 4.07
+     - 5.10
+     - mV
+     - extracted
+   * - Drift
+     - crossings
+     - 33.0
+     -
+     - 36.9
+     - mV
+     - extracted
+   * - Release delay
+     - after VDD crosses the rising trip, 100 us ramp
+     - 2.83
+     - 3.73
+     - 5.18
+     - us
+     - extracted
+   * - Release delay
+     - crossings, -40 and 105 C
+     - 2.73
+     -
+     - 5.07
+     - us
+     - extracted
+   * - Supply current
+     - 1.2 V, 27 C, typical
+     -
+     - 1.894
+     -
+     - uA
+     - extracted
+   * - Lowest VDD with RESET_N valid
+     - RESET_N under 0.2 VDD from this VDD up, rising ramp
+     -
+     - 0
+     - 0.164
+     - V
+     - extracted
+   * - Brown-out
+     - dip to 0.65 V, 10 us edges, 50 us flat
+     - asserted and released once
+     -
+     -
+     -
+     - extracted
+   * - Brown-out immunity
+     - dip to 1.0 V, 10 us edges, 50 us flat
+     - no edge
+     -
+     -
+     -
+     - extracted
+   * - Comparator start-up
+     - ramp to VDD 0.75 V, 10 mV input, output swing over VDD
+     - 0.880
+     -
+     - 0.976
+     -
+     - schematic
+
+The rising trip at 27 C is 0.9023 V at typical, 0.9696 V at slow and
+0.8368 V at fast. The falling trip comes from the hyst bench at each corner's
+own temperature. The brown-out figures come from ``signoff sim
+signoff/okepor.toml brownout`` of 2026-12-24, extracted. The start-up bench
+drives the comparator alone, so that row is on its schematic. Hysteresis and
+trip sigma of 30 samples come from the sample sets recorded in the design
+notes (Timestep too small at the release).
+
+.. list-table:: Rising trip at each corner, nominal, extracted, 1 ms ramp
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 105 C
+     - Drift
+   * - typical
+     - 0.8990
+     - 0.9014
+     - 0.9023
+     - 0.9015
+     - 0.8982
+     - 4.07 mV
+   * - slow
+     - 0.9665
+     - 0.9688
+     - 0.9696
+     - 0.9683
+     - 0.9645
+     - 5.10 mV
+   * - fast
+     - 0.8325
+     - 0.8354
+     - 0.8368
+     - 0.8372
+     - 0.8348
+     - 4.72 mV
+
+.. image:: trip_temperature.png
+   :alt: rising trip against temperature at the locked corners
+
+Trip model
+----------
+
+model/trip_model.py predicts the rising trip from block runs of the
+extracted core at each corner. It finds the static crossing of the two tap
+curves plus the comparator offset, and adds the ramp rate times the lag of
+the loaded taps and the comparator-to-RESET_N delay. Lag and delay are
+measured on the 10 us, 100 us and 1 ms ramps, and above 1 ms the model
+extrapolates. Its trip sigma comes from the spread of the tap difference and
+of the offset over 12 seeded mismatch draws at 27 C, divided by the slope of
+the tap difference. The noise figure is an estimate from ``.noise``, because
+ngspice's devices make no noise in a transient.
+
+.. list-table:: Model against the extracted detector (model bench of the same run)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Worst error, 1 ms ramp, five temperatures
+     - 0.47 mV
+     - 0.50 mV
+     - 0.52 mV
+     - 8 mV
+   * - Worst error, 100 us ramp, -40, 27 and 105 C
+     - 0.76 mV
+     - 0.66 mV
+     - 0.69 mV
+     - 8 mV
+   * - Worst error, 10 us ramp, -40, 27 and 105 C
+     - 8.78 mV
+     - 0.86 mV
+     - 9.73 mV
+     - 8 mV, missed
+   * - Drift predicted on the 1 ms ramp
+     - 4.13 mV
+     - 5.15 mV
+     - 4.49 mV
+     -
+   * - Trip sigma at 27 C
+     - 1.55 mV
+     - 1.59 mV
+     - 1.50 mV
+     -
+   * - Trip noise at 27 C, rms, estimate from .noise
+     - 91 uV
+     - 85 uV
+     - 83 uV
+     -
+
+The model's sigma at typical, 27 C (1.55 mV) equals that of the 30 extracted
+samples (1.55 mV). Noise is integrated from 10 Hz to the corner of the
+comparator's delay on the 1 ms ramp, about 50 kHz, and adds under 0.1 mV rms
+to the trip.
+
+.. image:: trip_ramp.png
+   :alt: rising trip against ramp time from 10 us to 10 ms
+
+Brown-out
+---------
+
+.. image:: brownout.png
+   :alt: RESET_N on a supply ramp with a deep and a shallow dip, typical
+
+A dip under the falling trip asserts RESET_N, and it is released again once
+VDD rises through the rising trip. A dip that stays above the rising trip
+leaves RESET_N high. At the crossing fast_rhigh the falling trip is 0.711 V
+at 105 C, so a dip must go under that level to be seen at every corner. The
+brown-out row runs at the locked corners only.
+
+Layout
+------
+
+.. image:: okepor_layout.png
+   :alt: layout of the okepor core
+
+The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
+21575 um² (bounding box), with the comparator pair in common centroid and the
+two dividers on either side. It passes the kit's DRC deck and LVS in
+``signoff run signoff/okepor_layout.toml`` of 2026-12-24, and the project's
+own LU.b measurement (``make lu``) finds no N+ active point over 20 um from a
+substrate tie. Views: circuits/okepor.spice (schematic netlist, pins vdd vss
+reset_n), build/gds/okepor.gds from ``make layout`` (not committed), and the
+netlist that signoff extracts from it.
+
+Deviations and open items
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - R3 and R6 are rppd, not rhigh
+     - rhigh's -2300 ppm/K and wide corner spread break the tap compensation;
+       with rhigh loads the drift is 105 to 204 mV (design review, case 1)
+   * - Rising trip and drift at the crossings
+     - slow_rlow reaches 1.0605 V and fast_rhigh 0.7482 V with 3 sigma, and
+       the drift is 36.9 and 33.0 mV; the hand budget and three recorded
+       attempts in the design notes (Trip spread at the crossings) show these
+       out of reach without trim
+   * - Model on the 10 us ramp
+     - 8.78 mV at typical and 9.73 mV at fast against 8 mV; four recorded
+       attempts in the design notes (Trip model)
+   * - LU.b row in signoff
+     - signoff drops the figure of the project's command bench, so ``make lu``
+       stands in and reports no violation
+   * - Wide-metal spacing rules
+     - judged by the kit's DRC deck inside signoff's drc, which holds them as
+       the specification states them, so no second check is written
+   * - Divider slope and M1 saturation at fast, 105 C
+     - design targets, not rows; the slope is 1.47 V/V (1.43 V/V at fs) and
+       M1 is 81 mV out of saturation (108 mV at fs), while every row is met
+
+okepor has no digital logic, so there is no logic bench, flow or logic
+fault.

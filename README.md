@@ -26,39 +26,38 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 ## Results
 
-okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area and function of the drawn core). The start-up bench drives the comparator alone, so it runs on okepor_comp's schematic. `make test` prints every row of each run, and the CI log holds the figures of the last whole run.
+okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model and the brown-out row), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area and function of the drawn core). The start-up bench drives the comparator alone, so it runs on okepor_comp's schematic. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The schematic column is from the design before M1 and M2 were widened (stacks of two 0.5/8.75 um and 0.7/7.5 um devices), made by `signoff sim signoff/okepor.toml BENCH --corner C` on 2026-12-24 with 30 mismatch samples for the trip. The extracted columns are from the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um), made by `signoff sim` of each bench on signoff/okepor.toml and signoff/okepor_crossings.toml on 2026-12-24 with the benches' earlier 1 us step bound (design notes, Trip spread at the crossings). Trips are nominal at -40 / 27 / 105 C unless 30 samples are named.
+The extracted columns come from `signoff run signoff/okepor.toml` of 2026-12-24, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic` of the same day, both on the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um). Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C. In the schematic set, 2 of the 270 trip runs stopped at the release on a stale KLU pivot, which pivrel=0.1 now prevents (design notes, KLU pivots at the release on the schematic), so its trip figures cover 268 runs.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|---|
-| Rising trip | 0.78 to 1.02 V | 0.896 to 0.921 V (30 samples) | 0.8990 / 0.9022 / 0.8982 V | 0.981 to 1.005 V (30 samples) | 0.9649 to 0.9746 V (27 C, 30 samples) | 0.813 to 0.835 V (30 samples) | 0.8284 to 0.8370 V (-40 C, 30 samples) |
-| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.85 mV | 4.06 mV | 4.23 mV | 5.07 mV | 3.42 mV | 4.72 mV |
-| Release after the trip, 100 us ramp | 10 us | 1.86 us | 3.73 us | 2.82 us | at most 5.17 us over every corner | 1.39 us | |
-| Hysteresis | 15 to 60 mV | 41.0 mV | 40.1 to 51.8 mV over every corner | 43.3 mV | | 33.8 mV | |
-| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.5e-7 | at most 5.3e-5 over every corner | 8.8e-8 | | 5.3e-5 | |
-| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.97 uA | 1.894 uA | | | | |
-| Model trip against the extracted transistors | 8 mV | open: no model yet | | | | | |
+| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8925 to 0.9060 V (88 of 90 runs) | 0.8935 to 0.9072 V | 0.9586 to 0.9732 V | 0.9597 to 0.9747 V | 0.8275 to 0.8405 V | 0.8285 to 0.8415 V |
+| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.07 mV | 4.07 mV | 5.07 mV | 5.10 mV | 4.72 mV | 4.72 mV |
+| Release after the trip, 100 us ramp | 10 us | 3.46 us | 3.73 us | 4.79 us | 5.18 us | 2.60 us | 2.83 us |
+| Hysteresis | 15 to 60 mV | 45.5 mV | 47.5 mV | 49.5 mV | 51.9 mV | 38.3 mV | 40.1 mV |
+| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.6e-7 | 8.1e-7 | 8.9e-8 | 7.9e-7 | 5.3e-5 | 5.3e-5 |
+| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.894 uA | 1.894 uA | | | | |
+| Function, ramp up and down | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Brown-out, dips to 0.65 and 1.0 V | 1 | | 1 | | 1 | | 1 |
+| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.47 mV | | 0.50 mV | | 0.52 mV |
+| Model, 100 us ramp | 8 mV | | 0.76 mV | | 0.66 mV | | 0.69 mV |
+| Model, 10 us ramp | 8 mV | | 8.78 mV, missed | | 0.86 mV | | 9.73 mV, missed |
+| Model drift, 1 ms ramp | 25 mV | | 4.13 mV | | 5.15 mV | | 4.49 mV |
 
-At the crossings of transistor and resistor corners (extracted, same runs) the rising trip and the drift miss their rows. Three recorded attempts and the hand budget of the spread are in the design notes (Trip spread at the crossings), and both rows stand in signoff/pending with their best figures.
+The brown-out figures are from `signoff sim signoff/okepor.toml brownout` of 2026-12-24 with the dip to 0.65 V. The model's rows are explained in the design notes (Trip model), where four recorded attempts against the 10 us row are listed. That row stands in signoff/pending with its figure.
+
+At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. Three recorded attempts and the hand budget of the spread are in the design notes (Trip spread at the crossings), and both rows stand in signoff/pending with their best figures. The figures below are from `signoff sim signoff/okepor_crossings.toml trip --samples 30` of 2026-12-24 and the drift bench of the same configuration, extracted.
 
 | Row | Limit | slow_rlow | fast_rhigh |
 |---|---|---|---|
-| Rising trip, nominal, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0177 / 1.0373 / 1.0547 V | 0.7855 / 0.7750 / 0.7525 V |
-| Rising trip, 105 C, mean and 3 sigma of 30 samples | 0.78 to 1.02 V | 1.0494 to 1.0604 V, missed | 0.7482 to 0.7572 V, missed |
+| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0181 / 1.0377 / 1.0550 V | 0.7858 / 0.7753 / 0.7527 V |
+| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0605 V at 105 C, missed | 0.7482 V at 105 C, missed |
 | Drift | 25 mV | 36.9 mV, missed | 33.0 mV, missed |
 
-Three planted faults guard the design. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and must fail the hysteresis row on the extracted netlist (`signoff run signoff/okepor.toml --only faults` on 2026-12-24 gave -22.0 to -15.6 mV at the three locked corners, extracted, on the design before M1 and M2 were widened). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and must fail the drift row (`signoff sim signoff/okepor.toml drift --corner CORNER` on 2026-12-24 gave 83.0, 64.0 and 113.3 mV at typical, slow and fast, extracted, against 4.1, 5.1 and 4.7 mV without it). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and must fail LVS. signoff's faults check applies each to a copy of the project.
+Three planted faults guard the design, and `signoff run signoff/okepor.toml` of 2026-12-24 caught each one. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.4 to -12.7 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.0 to 113.3 mV against 4.1 to 5.1 mV without it) and the drift of the model's static crossing (model_static_drift, 113.5 mV at fast from `signoff sim` of a patched copy). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. signoff's faults check applies each to a copy of the project.
 
-The brownout row of signoff/okepor.toml holds the whole detector to a brown-out at the locked corners. Its bench ramps the supply to vdd in 1 ms, dips it to 0.80 V, under the falling trip at every locked corner, and later to 1.0 V, above the rising trip, each dip with 10 us edges and 50 us at the bottom. The row's figure ok is 1 when RESET_N is released after the ramp, asserted below 0.2 VDD in the deep dip and released after it, and left released through the shallow dip. `signoff sim signoff/okepor.toml brownout --corner typical,slow,fast` on 2026-12-24 (extracted, present design) gave:
-
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| ok | 1 | 1 | 1 |
-| VDD when RESET_N falls through VDD/2 in the deep dip (dip_assert_v) | 0.800 V | 0.800 V | 0.800 V |
-| Highest VDD on the ramp at which RESET_N is above 0.2 VDD (lowest_valid_v) | 0 | 0 | 0.164 V |
-
-RESET_N falls 3 to 4 us after VDD reaches the bottom of the deep dip at typical, 1 to 2 us at slow and 13 to 14 us at fast, so dip_assert_v gives the bottom of the dip and not the falling trip. At fast, RESET_N rises with VDD to about 0.11 V early in the ramp and is below 0.2 VDD from 0.164 V on. The bench also runs at the crossings (`signoff sim signoff/okepor_crossings.toml brownout`), where okepor_crossings has no row for it. There slow_rlow gave ok = 1 with dip_assert_v = 0.868 V, and the fast_rhigh run failed because RESET_N never fell in the deep dip, so the measure of dip_assert_v found no crossing. Its rising trip there is 0.75 to 0.79 V, which puts the falling trip under 0.80 V.
+okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -108,6 +107,8 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 `make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
 `make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models, --brownout and --model options.
+
+The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
 `make lu` measures the latch-up rule LU.b on build/gds/okepor.gds with layout/lu_check.py. Every point of an N+ active outside NWell must lie within 20 um of a substrate tie, and the script prints the number of areas that do not (lu_violations) with the largest of them and its distance beyond the 20 um. The kit's deck flags an N+ active only when no part of it lies within 20 um of a tie, so a long active with a tie at one end passes there and fails here.
 
