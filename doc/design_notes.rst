@@ -1493,9 +1493,15 @@ the rppd string rises from 2.220 to 2.275 Mohm (+171 ppm/K). On a patched
 copy, ``make layout`` and ``signoff run signoff/okepor_layout.toml --only
 drc,lvs`` passed DRC and LVS (area 23114 um²), and ``signoff sim
 signoff/okepor.toml drift --corner CORNER`` gave the drift below at each
-corner (2026-12-24, extracted, nominal). The fault's entry in okepor.toml
-fails the drift row. The same fault must also move a figure of the trip
-model, and that entry waits for the model bench.
+corner (2026-12-24, extracted, nominal). Two entries in okepor.toml apply
+the patch. One fails the drift row, and the other fails model_static_drift,
+the drift of the trip model's static crossing. A patched copy gave 113.5 mV
+there at fast (``signoff sim signoff/okepor.toml model_static --corner
+fast``, 2026-12-24), and the full model bench gave 113.2 mV of predicted
+drift at fast. The second entry aims at the static bench, which takes about
+6 s a corner, because the full model bench at every corner added 14 minutes
+to the faults check of ``signoff run signoff/okepor.toml`` (2026-12-24).
+That run caught all three faults of okepor.toml.
 
 .. list-table:: Rising-trip drift from -40 to 105 C, extracted core
    :header-rows: 1
