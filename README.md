@@ -28,11 +28,11 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model and the brown-out row), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area and function of the drawn core). The start-up bench drives the comparator alone, so it runs on okepor_comp's schematic. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The extracted columns come from `signoff run signoff/okepor.toml` of 2026-12-24, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic` of the same day, both on the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um). Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C. In the schematic set, 2 of the 270 trip runs stopped at the release on a stale KLU pivot, which pivrel=0.1 now prevents (design notes, KLU pivots at the release on the schematic), so its trip figures cover 268 runs.
+The extracted columns come from `signoff run signoff/okepor.toml` of 2026-12-24, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic` of the same day, both on the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um). Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C. In the first schematic set, 2 of the 270 trip runs stopped at the release on a stale KLU pivot (design notes, KLU pivots at the release on the schematic). With pivrel=0.1 in the [spice] options, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-24 finished all 270, and its trip figures are those in the table.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|---|
-| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8925 to 0.9060 V (88 of 90 runs) | 0.8935 to 0.9072 V | 0.9586 to 0.9732 V | 0.9597 to 0.9747 V | 0.8275 to 0.8405 V | 0.8285 to 0.8415 V |
+| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8926 to 0.9059 V | 0.8935 to 0.9072 V | 0.9586 to 0.9732 V | 0.9597 to 0.9747 V | 0.8275 to 0.8405 V | 0.8285 to 0.8415 V |
 | Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.07 mV | 4.07 mV | 5.07 mV | 5.10 mV | 4.72 mV | 4.72 mV |
 | Release after the trip, 100 us ramp | 10 us | 3.46 us | 3.73 us | 4.79 us | 5.18 us | 2.60 us | 2.83 us |
 | Hysteresis | 15 to 60 mV | 45.5 mV | 47.5 mV | 49.5 mV | 51.9 mV | 38.3 mV | 40.1 mV |
