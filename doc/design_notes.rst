@@ -541,7 +541,13 @@ KLU pivots at the release on the schematic
    options of every configuration, because the cause is the solver's pivot
    choice and not one sample. On the extracted core the same option gives
    the same trip to seven digits (slow, 27 C, sample 1, 0.9694613 V) in no
-   more time.
+   more time. With it, the schematic set of 270 trip runs finished 270
+   (``signoff sim signoff/okepor.toml trip --schematic --samples 30``,
+   2026-12-24), with 3 sigma trips of 0.8275 to 0.9732 V, and the hyst set
+   of 30 samples at the five corners on the extracted core finished 150 of
+   150 with hysteresis of 39.99 to 52.84 mV, as before the change
+   (``signoff sim`` of the scratch configuration with a 30-sample
+   hysteresis row, 2026-12-24).
 
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
