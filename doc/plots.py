@@ -1,7 +1,6 @@
 """Datasheet plots of the trip model and the brown-out waveform, drawn from the results of a signoff run."""
 
 import argparse
-import importlib
 import json
 import math
 import sys
@@ -18,6 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from trip_model import TripModel  # noqa: E402
+
 LIMITS = ROOT / "signoff/okepor.limits.toml"
 SPEC = ROOT / "build/signoff/okepor/spec"
 MODEL_PARAMETERS = ("crossing", "lag", "delay", "slope", "sigma_input", "noise")
@@ -41,18 +43,6 @@ def locked_corners(limits=LIMITS):
     if not corners:
         raise PlotError(f"{limits}: no corners")
     return corners
-
-
-def trip_model_class(folder):
-    folder = Path(folder).resolve()
-    if not (folder / "trip_model.py").is_file():
-        raise PlotError(f"no trip model at {folder / 'trip_model.py'}")
-    sys.path.insert(0, str(folder))
-    sys.modules.pop("trip_model", None)
-    module = importlib.import_module("trip_model")
-    if not hasattr(module, "TripModel"):
-        raise PlotError(f"{folder / 'trip_model.py'} has no TripModel")
-    return module.TripModel
 
 
 def parse_point(key):
@@ -122,9 +112,9 @@ def load_brownout(path):
     return numpy.array(rows).T
 
 
-def evaluate(trip_model, coefficients, temperature, ramp_time):
+def evaluate(coefficients, temperature, ramp_time):
     try:
-        trip = float(trip_model(**coefficients).trip(temperature, ramp_time))
+        trip = float(TripModel(**coefficients).trip(temperature, ramp_time))
     except (TypeError, ValueError, IndexError, KeyError) as error:
         raise PlotError(f"trip model at {temperature} C, {ramp_time * 1e6:g} us: {error}") from None
     if not math.isfinite(trip):
@@ -157,14 +147,14 @@ def finish(figure, axes, run, path, handles=None, columns=1):
     plt.close(figure)
 
 
-def plot_trip_temperature(models, trip_model, run, path):
+def plot_trip_temperature(models, run, path):
     corners = list(models)
     figure, axes = new_figure(f"Rising trip on a 1 ms ramp, {', '.join(corners)}")
     temperatures = numpy.linspace(-40, 105, 59)
     colors = corner_colors(corners)
 
     for corner, model in models.items():
-        curve = [evaluate(trip_model, model["coefficients"], float(t), 1e-3) for t in temperatures]
+        curve = [evaluate(model["coefficients"], float(t), 1e-3) for t in temperatures]
         axes.plot(temperatures, curve, color=colors[corner], linewidth=1.2)
         points = [(t, v) for t, ramp, v in model["points"] if math.isclose(ramp, 1e-3)]
         if points:
@@ -178,7 +168,7 @@ def plot_trip_temperature(models, trip_model, run, path):
     finish(figure, axes, run, path, handles, columns=2)
 
 
-def plot_trip_ramp(models, trip_model, run, path):
+def plot_trip_ramp(models, run, path):
     corners = list(models)
     colors = corner_colors(corners)
 
@@ -195,7 +185,7 @@ def plot_trip_ramp(models, trip_model, run, path):
     markers = ["o", "s", "^", "v"]
     for corner, model in models.items():
         for order, temperature in enumerate(temperatures):
-            curve = [evaluate(trip_model, model["coefficients"], temperature, float(r)) for r in ramps]
+            curve = [evaluate(model["coefficients"], temperature, float(r)) for r in ramps]
             axes.plot(ramps * 1e6, curve, styles[order % len(styles)], color=colors[corner], linewidth=1.2)
             points = [(ramp * 1e6, v) for t, ramp, v in model["points"] if t == temperature]
             if points:
@@ -225,10 +215,9 @@ def plot_brownout(waveform, corner, run, path):
     finish(figure, axes, run, path)
 
 
-def draw(run, models_folder, brownout_folder, model_folder, out, limits=LIMITS):
+def draw(run, models_folder, brownout_folder, out, limits=LIMITS):
     if not run.strip():
         raise PlotError("--run must name the run that made the figures")
-    trip_model = trip_model_class(model_folder)
     models = {corner: load_model(Path(models_folder, corner, "model.json"), corner)
               for corner in locked_corners(limits)}
     brownout_folder = Path(brownout_folder)
@@ -237,8 +226,8 @@ def draw(run, models_folder, brownout_folder, model_folder, out, limits=LIMITS):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = [out / "trip_temperature.png", out / "trip_ramp.png", out / "brownout.png"]
-    plot_trip_temperature(models, trip_model, run, written[0])
-    plot_trip_ramp(models, trip_model, run, written[1])
+    plot_trip_temperature(models, run, written[0])
+    plot_trip_ramp(models, run, written[1])
     plot_brownout(waveform, brownout_folder.resolve().name, run, written[2])
     return written
 
@@ -251,11 +240,10 @@ def main(argv=None):
                         help="folder of <corner>/model.json (default: that of signoff run)")
     parser.add_argument("--brownout", default=SPEC / "brownout/typical",
                         help="run folder of the brownout bench, named after its corner (default: that of signoff run)")
-    parser.add_argument("--model", default=ROOT / "model", help="folder of trip_model.py")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
     try:
-        written = draw(arguments.run, arguments.models, arguments.brownout, arguments.model, arguments.out)
+        written = draw(arguments.run, arguments.models, arguments.brownout, arguments.out)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

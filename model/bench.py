@@ -13,6 +13,9 @@ import numpy as np
 
 import trip_model as model
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
+import kit  # noqa: E402
+
 FIT_TEMPERATURES = (-40.0, 27.0, 105.0)
 COMPARED = {1e-3: (-40.0, 0.0, 27.0, 70.0, 105.0), 100e-6: (-40.0, 27.0, 105.0), 10e-6: (-40.0, 27.0, 105.0)}
 RAMPS = tuple(COMPARED)
@@ -83,7 +86,7 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.sp").write_text(header)
         (folder / "probe.spice").write_text(netlist)
-        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / ".spiceinit").write_text(kit.spiceinit())
 
     def deck(self, title, body, header="header.sp"):
         return f"* {title}\n.include {header}\n.include probe.spice\n{body}\n.end\n"
@@ -102,16 +105,6 @@ class Simulator:
         if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted", log):
             raise BenchError(f"{name}: ngspice failed, see {self.folder / (name + '.log')}\n{log[-1500:]}")
         return log
-
-
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    osdi = Path(root or "", "ihp-sg13g2/libs.tech/ngspice/osdi")
-    if not root or not osdi.is_dir():
-        raise BenchError("PDK_ROOT does not hold the ihp-sg13g2 kit")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    return "\n".join(lines) + "\n"
 
 
 def printed(log, name):
@@ -365,6 +358,6 @@ def main(arguments=()):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, model.ModelError) as error:
+    except (BenchError, model.ModelError, kit.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,7 +20,14 @@ def copy_cases(tmp_path):
 
 
 def draw(models, brownout, out, run=RUN):
-    return plots.draw(run, models, brownout, ROOT / "model", out)
+    return plots.draw(run, models, brownout, out)
+
+
+def edit_record(models, corner, change):
+    path = models / corner / "model.json"
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
 
 
 def test_draws_every_plot(tmp_path):
@@ -35,7 +42,7 @@ def test_draws_every_plot(tmp_path):
 def test_command_line(tmp_path):
     code = plots.main(["--run", RUN, "--models", str(CASES / "model"),
                        "--brownout", str(CASES / "brownout" / "typical"),
-                       "--model", str(ROOT / "model"), "--out", str(tmp_path)])
+                       "--out", str(tmp_path)])
     assert code == 0
     assert (tmp_path / "trip_ramp.png").stat().st_size > 0
 
@@ -45,11 +52,6 @@ def test_run_is_required(tmp_path):
         plots.main(["--out", str(tmp_path)])
     with pytest.raises(plots.PlotError, match="--run"):
         draw(CASES / "model", CASES / "brownout" / "typical", tmp_path, run=" ")
-
-
-def test_missing_trip_model_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="no trip model"):
-        plots.draw(RUN, CASES / "model", CASES / "brownout" / "typical", tmp_path, tmp_path / "out")
 
 
 def test_missing_model_record_fails(tmp_path):
@@ -70,10 +72,7 @@ def test_garbled_model_record_fails(tmp_path):
 
 def test_model_record_without_coefficient_fails(tmp_path):
     models, brownout = copy_cases(tmp_path)
-    path = models / "typical" / "model.json"
-    record = json.loads(path.read_text())
-    del record["model"]["lag"]
-    path.write_text(json.dumps(record))
+    edit_record(models, "typical", lambda record: record["model"].pop("lag"))
     with pytest.raises(plots.PlotError, match="model has no lag"):
         draw(models, brownout, tmp_path / "out")
 
@@ -87,10 +86,7 @@ def test_model_record_of_another_corner_fails(tmp_path):
 
 def test_garbled_point_fails(tmp_path):
     models, brownout = copy_cases(tmp_path)
-    path = models / "typical" / "model.json"
-    record = json.loads(path.read_text())
-    record["whole_detector_v"]["27 1ms"] = 0.9
-    path.write_text(json.dumps(record))
+    edit_record(models, "typical", lambda record: record["whole_detector_v"].update({"27 1ms": 0.9}))
     with pytest.raises(plots.PlotError, match="'27 1ms'"):
         draw(models, brownout, tmp_path / "out")
 

@@ -106,7 +106,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 `make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
-`make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models, --brownout and --model options.
+`make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models and --brownout options.
 
 The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
