@@ -549,6 +549,30 @@ KLU pivots at the release on the schematic
    (``signoff sim`` of the scratch configuration with a 30-sample
    hysteresis row, 2026-12-24).
 
+Mismatch draws of the model bench all alike
+   The first model bench gave a trip sigma of exactly 0 at typical, because
+   its 12 mismatch decks appended their own ``.option seed`` after the
+   header's, and ngspice keeps the first seed that it reads. The bench now
+   replaces the seed in the header's option line (model/bench.py,
+   mismatch_header), and the 12 draws give 3.69 mV of tap-difference spread
+   and 1.17 mV of offset spread at typical.
+
+Trip noise integrated past the comparator
+   The first noise figure was 1.5 mV rms at typical, from the output noise
+   at out over 100 Hz to 10 MHz divided by the low-frequency gain. Above the
+   comparator's bandwidth the gain falls while the output stage's own noise
+   does not, so that ratio counts noise that never reaches the trip. The
+   bench now integrates the input noise referred to VDD from 10 Hz to
+   1/(2 pi delay) of the 1 ms ramp (about 50 kHz), which gives 83 to 91 uV.
+
+Brown-out dip above the falling trip
+   The first brown-out bench dipped to 0.80 V. At fast the falling trip on
+   a slow ramp is 0.795 V, so RESET_N fell only 13 to 14 us after VDD reached
+   the bottom, and at fast_rhigh (falling trip 0.711 V at 105 C) it did not
+   fall at all. The dip now goes to 0.65 V, under the falling trip at every
+   corner of both configurations and above the 0.6 V from which reset must
+   be held.
+
 Edge count in the function bench
    The bench counts RESET_N's edges as a mean times a length, which came out a
    hair under 1 with the new options, so the run read ok = 0 although the

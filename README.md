@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 6 mV from -40 to 105 C at the locked corners on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V. It asserts RESET_N again at a falling trip 40 to 52 mV lower.
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 6 mV from -40 to 105 C at the locked corners on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml` of 2026-12-24, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -80,7 +80,7 @@ The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as o
 
 Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Substrate ties (ptap1) lie along the channel and in every NMOS group, and every PMOS NWell has an ntap1 of 1 x 1 um.
 
-`signoff run signoff/okepor_layout.toml` (corners typical, slow and fast) gives:
+`signoff run signoff/okepor_layout.toml` of 2026-12-24 (corners typical, slow and fast, extracted where a figure is simulated) gives:
 
 | Check | Result |
 |---|---|
@@ -127,4 +127,4 @@ The kit's KLayout DRC deck holds the latch-up rule LU.b and the wide-metal spaci
 
 ## Why R3 and R6 are rppd
 
-The specification names rhigh for the dividers. The gate dividers, the comparator's tail resistor and the hysteresis segment are rhigh, but the two load resistors R3 and R6 are rppd. The tap of each divider is R·ID, so the load's temperature coefficient must be cancelled by the transistor's. rhigh's is -2100 ppm/K and its sheet moves by ±25 % over the resistor corners, while rppd's is +170 ppm/K within ±10 %. With the netlisted gate ratios, `make divider-loads` (design/divider.py loads) gives a drift of 4.5, 5.5 and 2.9 mV at typical, slow and fast with rppd loads, and 138, 105 and 204 mV with rhigh loads of the same resistance. Retuning the gate ratios for rhigh loads cannot centre slow and fast together (doc/design_review.rst, case 1).
+The specification names rhigh for the dividers. The gate dividers, the comparator's tail resistor and the hysteresis segment are rhigh, but the two load resistors R3 and R6 are rppd. The tap of each divider is R·ID, so the load's temperature coefficient must be cancelled by the transistor's. rhigh's is -2100 ppm/K and its sheet moves by ±25 % over the resistor corners, while rppd's is +170 ppm/K within ±10 %. With the gate ratios of the first-cut dividers (single long M1 and M2), `make divider-loads` (design/divider.py loads, on the block schematics, recorded in the design notes under Dividers) gave a drift of 4.5, 5.5 and 2.9 mV at typical, slow and fast with rppd loads, and 138, 105 and 204 mV with rhigh loads of the same resistance. Retuning the gate ratios for rhigh loads cannot centre slow and fast together (doc/design_review.rst, case 1).
