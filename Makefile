@@ -2,7 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+# The kit's PCell library writes each device module to a fixed name in the
+# temp folder and deletes it after import, so KLayout runs side by side (the
+# faults check builds its copies at once) race on it. Every run gets a temp
+# folder of its own inside this copy's build folder.
+KLAYOUT_RUN = mkdir -p $(CURDIR)/build/tmp/$@ && TMPDIR=$(CURDIR)/build/tmp/$@ KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT)
 CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,11 +41,11 @@ pending:
 # the drawn core, one cell from the kit's PCells
 layout:
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/okepor_layout.py
+	$(KLAYOUT_RUN) -zz -r layout/okepor_layout.py
 
 # picture of the drawn core for the docs
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/okepor_png.py
+	$(KLAYOUT_RUN) -zz -r layout/okepor_png.py
 
 # LU.b at every point of the drawn core
 lu: layout
