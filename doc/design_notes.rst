@@ -852,38 +852,16 @@ saturated M1 there needs the tap about 60 mV higher, which puts the slow,
 Attempts against the crossing rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Three changes were aimed at the largest terms of the budget. Each was
-retuned on the divider sweep (scratch decks on design/divider.py, not kept)
-so that the typical drift stayed near 5 mV, drawn with ``make layout``, and
-passed LVS (``signoff run signoff/okepor_layout.toml --only lvs``). Every
-figure below comes from the extracted core of that attempt, from
-``signoff sim signoff/okepor.toml trip --corner C --samples 0 --at
-temp=-40,27,105`` and ``drift --corner C --samples 0`` for typical, slow and
-fast, and the same commands on signoff/okepor_crossings.toml for slow_rlow and
-fast_rhigh, all run on 2026-12-24. The base run is the design before the
-attempts, whose typical trip bench was run first.
-
-Attempt 1, a wider M1
-   M1 became four 1/8.75 um devices in series (1/35 um in all, the same W/L
-   and current, 35 um² instead of 8.75 um²). The budget puts M1's threshold
-   first, and the candidate table shows that a 1 um wide stack takes 13 % off
-   its corner weight. The flat gate fell by 9 mV with the width, and R3 41
-   and R4 34 (kP 0.756) put the tilt back between the slow and fast corners.
-
-Attempt 2, M1 and M2 wider still
-   M1 became eight 2/8.75 um devices (2/70 um, 140 um²) and M2 four
-   1.4/7.5 um devices (1.4/30 um, 42 um²), again at the same W/L. M1's corner
-   weight falls by 20 % and M2's by 4 %. The flat gate of the NMOS stack is
-   18 mV lower than the base, so the NMOS gate divider became R1 23, R2 24 of
-   49 (kN 0.490), with R3 44 and R4 37 (kP 0.771).
-
-Attempt 3, attempt 2 with the trip carried more on the PMOS tap
-   R3 38 and R6 28 raise the tap from 0.29 to 0.39 V at typical, and R2 23 of
-   48 (kN 0.479) with R4 38 of 49 (kP 0.776) retune the tilt. The aim was to
-   move part of the trip from M1's threshold, weighted by about 1/kN, to M2's,
-   weighted by about 1/kP, and to bring M1 back into saturation at fast,
-   105 C. The budget expects little of the first, because kP·gm2/ID2 exceeds
-   kN·gm1/ID1, so S rises about as much as the NMOS share falls.
+Three changes were aimed at the largest terms of the budget: a wider M1
+(attempt 1), M1 and M2 wider still (attempt 2) and the trip carried more on
+the PMOS tap (attempt 3). Each attempt has a record of its own in
+doc/attempts ("Crossing rows, attempt 1: a wider M1", "Crossing rows,
+attempt 2: M1 and M2 wider still" and "Crossing rows, attempt 3: the trip
+carried more on the PMOS tap") with its netlist sizes, the commands and their
+date, the figures before and after at every corner and what the budget
+expected. The out_of_reach key of rise_trip and drift in the locked
+okepor_crossings limits names these three records. Every figure below is
+from the extracted core of the attempt, run on 2026-12-24.
 
 .. list-table:: nominal trip at -40 / 27 / 105 C (V) and drift (mV), extracted, 2026-12-24
    :header-rows: 1
