@@ -57,9 +57,9 @@ def spice_options(text):
     return options
 
 
-def bench_deck(name, corner, options):
-    """A deck of benches/ with the corner's model sections and the options that signoff adds."""
-    title, body = (kit.ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+def bench_deck(name, corner, options, folder="benches"):
+    """A deck of benches/ (or another folder) with the corner's model sections and the options that signoff adds."""
+    title, body = (kit.ROOT / folder / f"{name}.sp").read_text().split("\n", 1)
     body = re.sub(r"(?m)^\.include\s+\.\./", f".include {kit.ROOT}/", body)
     return f"{title}\n{kit.header(corner)}.option {options}\n{body}"
 
@@ -175,7 +175,8 @@ def run_dividers(job, options):
 
 
 def run_comparator(job, options):
-    return measured(kit.run(bench_deck("startup", job.corner, options), job.folder, TIMEOUT), ["swing"])
+    # the comparator block alone, on its schematic
+    return measured(kit.run(bench_deck("comparator", job.corner, options, "design"), job.folder, TIMEOUT), ["swing"])
 
 
 def run_schmitt(job, options):

@@ -1,4 +1,4 @@
-* okepor comparator start-up at vdd 0.75 V, resolving 10 mV each way
+* okepor_comp alone at vdd 0.75 V with the Schmitt trigger as its load, resolving 10 mV each way
 .include ../circuits/okepor_comp.spice
 .include ../circuits/okepor_schmitt.spice
 
