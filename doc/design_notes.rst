@@ -1093,7 +1093,8 @@ Blocks at the crossings of the corners
 at ten pairings of transistor and resistor corner, at -40, 27 and 105 C,
 on the schematics of the present design, nominal, with the [spice] options
 of the bench configurations. The dividers get the divider sweep of ``make
-divider``, the comparator the start-up bench at 0.75 V, the Schmitt
+divider``, the comparator its block deck at 0.75 V (design/comparator.sp,
+okepor_comp alone with the Schmitt trigger as its load), the Schmitt
 trigger the triangle of ``make schmitt`` at 0.6, 0.9 and 1.08 V, and the
 whole detector the trip bench. ss with bcs and ff with wcs are the
 slow_rlow and fast_rhigh corners of okepor_crossings, and ss with wcs and
@@ -1292,10 +1293,10 @@ Area row alone
 Simulation of the extracted core
 --------------------------------
 
-Every row except the start-up row simulates the netlist that signoff extracts
-from the drawn core (capacitance only). It has 1441 equations against 1249 for
-the schematic, and 1421 wiring capacitors, 192 of them on the floating bodies
-of the resistor bars, which couple neighbouring strings into a mesh.
+Every row simulates the netlist that signoff extracts from the drawn core
+(capacitance only). It has 1441 equations against 1249 for the schematic,
+and 1421 wiring capacitors, 192 of them on the floating bodies of the
+resistor bars, which couple neighbouring strings into a mesh.
 
 Solver
 ~~~~~~
@@ -1346,6 +1347,114 @@ digits, so the [spice] options of both bench configurations select it. KLU has
 no noise analysis with the kit's OSDI models in ngspice 45 ("Noise simulation
 is not (yet) supported with 'option KLU'"), so a deck that runs ``.noise``
 must select the sparse solver itself with ``.option sparse``.
+
+Comparator start-up on the drawn core
+-------------------------------------
+
+The comparator_startup row is measured on the comparator inside the whole
+core, in the netlist extracted from the drawn okepor. benches/startup.py is a
+command bench (bench ``startup``, cell okepor). It brings the labelled nets
+vn, vp, out and rst out as ports with the probe wrapper of the model bench
+and runs one ngspice deck at the corner that signoff sets. The comparator is
+not drawn as a leaf cell of its own. Its output is loaded by the drawn
+Schmitt trigger and the wiring of the core, and RESET_N by 1 pF as in the
+other benches.
+
+The deck ramps the supply to 0.75 V in 20 us through 10 ohm, holds vp 10 mV
+above vn about 0.2 V and swaps the two at 60 us. The swing is the mean of out
+from 50 to 60 us minus its mean from 110 to 120 us, divided by the mean
+supply from 110 to 120 us. The dividers drive the taps inside the core as
+well, so each tap is forced through 100 ohm. Against the dividers' output
+resistance of about 1 Mohm, the forced difference moves by 1e-4 of the gap
+between the taps that the dividers alone would set, which is under 75 uV at
+0.75 V. The bench measures the difference in both windows and fails when it
+is more than 0.1 mV away from 10 mV. The largest error in the runs below was
+33 uV (slow_rlow, -40 C). The bench also exits with status 1, and prints no
+swing, when ngspice stops, a measure fails or is printed twice, a window ends
+short of its time, or the printed swing does not follow from its three
+measures.
+
+On the schematic (``--schematic``) signoff gives the bench the schematic of
+okepor with its blocks, and the same deck runs on it. The block column is
+okepor_comp's schematic alone, driven through 1 Mohm and loaded by the
+Schmitt trigger and estimated wire loads of 2 and 8 fF. That deck
+(design/comparator.sp) was the start-up bench until the row moved into the
+core, and its figures are from ``signoff sim`` of the same day.
+
+.. list-table:: Swing at VDD 0.75 V, 2026-12-24, nominal
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Extracted
+     - Schematic
+     - Block alone
+     - Tap error (uV)
+   * - typical
+     - 27
+     - 0.94966
+     - 0.94966
+     - 0.94963
+     - 15.6
+   * - slow
+     - -40
+     - 0.97591
+     - 0.97591
+     - 0.97590
+     - 24.6
+   * - fast
+     - 105
+     - 0.88005
+     - 0.88001
+     - 0.87997
+     - 6.3
+   * - slow_rlow
+     - -40
+     - 0.97477
+     - 0.97477
+     - 0.97476
+     - 33.1
+   * - slow_rlow
+     - 105
+     - 0.90874
+     - 0.90874
+     - 0.90870
+     - 24.5
+   * - fast_rhigh
+     - -40
+     - 0.97477
+     - 0.97476
+     - 0.97475
+     - 1.9
+   * - fast_rhigh
+     - 105
+     - 0.86725
+     - 0.86719
+     - 0.86717
+     - 2.3
+
+The extracted figures come from ``signoff sim signoff/okepor.toml startup
+-j 2`` and ``signoff sim signoff/okepor_crossings.toml startup -j 2`` after
+``make layout``, and the schematic ones from the same commands with
+``--schematic``. The tap error is the largest deviation of the extracted
+tap difference from 10 mV in either window. The row holds at every point,
+with the smallest margin at fast_rhigh, 105 C (0.86725 against 0.8).
+
+The extracted swing is at most 6.3e-5 above the schematic one, and the
+wiring capacitance has no part in it. The 8.35 fF between the comparator's
+two branches, the 4.10 fF from out to one branch and the 26.8 fF on the tail
+slow the output down. In scratch copies of the run decks (not kept), out
+crossed VDD/2 after the swap 0.26 to 0.67 us later than on the schematic,
+and on the first rise 0.16 to 0.49 us later, at fast, slow, slow_rlow,
+-40 C and fast_rhigh, 105 C. The windows begin 29 us after the first rise
+and 47 us after the fall, so both averages are settled. With all 1532
+wiring capacitors of the present extraction deleted from the netlist at
+fast_rhigh, 105 C, the swing stayed 0.867249. With the drawn junction areas
+(as, ad, ps, pd and pre_layout=0) replaced by the kit's own from w, as in the
+schematic, it became 0.867186, the schematic figure. The small difference
+therefore comes from the drawn source and drain junctions. It shows in the
+output's low level when hot (59.95 mV extracted against 59.99 mV on the
+schematic).
 
 Trip model
 ----------
