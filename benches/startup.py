@@ -14,7 +14,7 @@ DIFFERENCE = 10e-3
 TOLERANCE = 0.1e-3
 WINDOWS = {"vhigh": (50e-6, 60e-6), "vlow": (110e-6, 120e-6), "vcell": (110e-6, 120e-6),
            "dhigh": (50e-6, 60e-6), "dlow": (110e-6, 120e-6)}
-STEP = 0.1e-6
+SLACK = 0.1e-6
 
 BODY = f"""
 * supply ramped to 0.75 V at every corner
@@ -60,7 +60,7 @@ def measured(log):
             raise bench.BenchError(f"{name} printed {len(found)} times")
         value, first, last = map(float, found[0])
         # ngspice cuts a window at the end of the run without a word, and snaps its ends to time points
-        if abs(first - start) > STEP or abs(last - stop) > STEP:
+        if abs(first - start) > SLACK or abs(last - stop) > SLACK:
             raise bench.BenchError(f"{name} averaged from {first:g} to {last:g} s, not {start:g} to {stop:g} s")
         values[name] = value
     values["swing"] = bench.printed(log, "swing")
