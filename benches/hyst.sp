@@ -3,6 +3,9 @@
 
 vsrc src 0 pwl(0 0 1m 1.32 1.1m 1.32 2.1m 0)
 rsupply src vdd 10
+* The pin sees the core domain's decoupling, which any chip supply has. A bare
+* 10 ohm line into the 46 fF of the schematic's vdd made a 0.5 ps pole.
+cdecouple vdd 0 100p
 xdut vdd 0 reset_n okepor
 cload reset_n 0 1p
 bhalf half 0 v=v(vdd)/2

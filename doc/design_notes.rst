@@ -578,6 +578,63 @@ Edge count in the function bench
    hair under 1 with the new options, so the run read ok = 0 although the
    detector released once. The counts are now compared with 0.5 and 1.5.
 
+Nominal schematic runs that stopped at fast
+   ``signoff sim signoff/okepor.toml BENCH --schematic --corner fast
+   --samples 0`` stopped with 'timestep too small' at node vdd at 0.6318 ms
+   for trip, drift, release, hyst and function, which share the 1 ms ramp and
+   so the same step sequence up to the release. held, idd, startup and
+   brownout finished, and so did every bench at typical and slow, the
+   extracted core and the 90 trip samples at fast on the schematic
+   (``signoff sim signoff/okepor.toml trip --schematic --corner fast
+   --samples 30``, 2026-12-24). The trip deck was rerun from its own folder
+   with the taps, the comparator and the Schmitt trigger's nodes saved
+   (scratch decks, not kept). At 0.6318 ms VDD is 0.834 V, out is at 0.45 V
+   and rst has fallen from 0.83 to 0.78 V over the last two steps, so the
+   Schmitt trigger is regenerating and the buffer is about to switch the
+   1 pF line. The next step failed at every size down to 1e-19 s.
+
+   The same deck without klu went through the identical 7902 time points,
+   every value within 2.4e-7 of the KLU run, and then stepped on past the
+   release. So the stop is a linear solve that KLU cannot make at that
+   matrix, as in the earlier case of KLU pivots at the release. ngspice's
+   KLU refactors on the pivot order of its last full factorization and
+   checks only for an exactly zero pivot. Without klu the extracted trip
+   run took 233 s against 11 s, so KLU stays. The stop is a single point of
+   the step sequence: with the ramp 1e-4 longer or shorter (24 runs), with
+   the supply line at 5 to 20 ohm (7 runs) and with the ramp moved in steps
+   of 1e-5 over ±6e-4 (121 runs), every run finished.
+
+   The node that ngspice names is the supply pin. In the schematic it holds
+   46 fF (AC current into vdd at 1 GHz), behind the 10 ohm line of the
+   benches, a 0.5 ps pole with nothing of the chip's supply behind it. A
+   core domain has its decoupling at every macro's pin, so every deck that
+   feeds the core through the 10 ohm line now has 100 pF at vdd, a low
+   figure for a domain of a few thousand gates. With it the nominal runs of
+   every bench finish at typical, slow and fast on the schematic
+   (``signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner
+   C`` for each bench and corner, 2026-12-24), with the trip at 0.90122,
+   0.96533 and 0.83394 V, drift 4.08, 5.07 and 4.73 mV and hysteresis 45.49,
+   49.49 and 38.36 mV at typical, slow and fast, within 0.1 mV of the runs
+   without it. The decoupling is the supply that the macro will see, not a
+   cure of the solver: the perturbed runs above show that such a stop is a
+   rare point of one step sequence, and one at another point would show as
+   a failed row again.
+
+Copies of the layout racing on one temp file
+   A CI run in a clean clone ended in SIGNOFF FAIL because the faults check
+   could not build the copy for the hysteresis switch fault. ``make layout``
+   died inside the kit's PCell library with FileNotFoundError on a file in
+   the system temp folder. The library writes a preprocessed copy of each
+   device module to a fixed name there (via_stack_code_pre.py,
+   ptap1_code_pre.py and so on) and deletes it after import, and the faults
+   check builds its copies side by side, so one KLayout run deleted the file
+   that another was reading. signoff runs every build step with TMPDIR set to
+   /tmp, so the Makefile now gives each KLayout run (layout, layout-png) a
+   TMPDIR of its own, build/tmp/TARGET inside the copy's own folder, and
+   passes KLAYOUT_PATH to KLayout alone rather than exporting it to every
+   tool. strace of ``make layout`` shows the modules written and removed
+   under build/tmp/layout only.
+
 Dividers retuned for the stacked key devices
 --------------------------------------------
 
