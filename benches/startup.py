@@ -20,6 +20,8 @@ BODY = f"""
 * supply ramped to 0.75 V at every corner
 vsrc src 0 pwl(0 0 20u 0.75)
 rsupply src vdd 10
+* domain decoupling at the pin, as in the other benches
+cdecouple vdd 0 100p
 
 * taps 10 mV apart about 0.2 V, swapped at 60 us
 * They are forced through {FORCING_OHMS} ohm to override the dividers that also drive them. Against the
