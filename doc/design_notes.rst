@@ -602,7 +602,8 @@ Nominal schematic runs that stopped at fast
    run took 233 s against 11 s, so KLU stays. The stop is a single point of
    the step sequence: with the ramp 1e-4 longer or shorter (24 runs), with
    the supply line at 5 to 20 ohm (7 runs) and with the ramp moved in steps
-   of 1e-5 over ±6e-4 (121 runs), every run finished.
+   of 1e-5 from -6e-4 to +3.8e-4 (98 runs besides the nominal), every run
+   finished.
 
    The node that ngspice names is the supply pin. In the schematic it holds
    46 fF (AC current into vdd at 1 GHz), behind the 10 ohm line of the
@@ -617,8 +618,9 @@ Nominal schematic runs that stopped at fast
    49.49 and 38.36 mV at typical, slow and fast, within 0.1 mV of the runs
    without it. The decoupling is the supply that the macro will see, not a
    cure of the solver: the perturbed runs above show that such a stop is a
-   rare point of one step sequence, and one at another point would show as
-   a failed row again.
+   rare point of one step sequence (98 of the same ramps with the
+   decoupling, the nominal among them, finished too), and one at another
+   point would show as a failed row again.
 
 Copies of the layout racing on one temp file
    A CI run in a clean clone ended in SIGNOFF FAIL because the faults check
