@@ -31,11 +31,19 @@ GRID = 0.005
 BAR_PITCH = 0.86
 TRACK_PITCH = 0.6
 BUS_PITCH = 0.6
+# least gap between two buses on one track, via pads 0.21 um apart (M1.b)
+BUS_GAP = 0.5
 LANE_PITCH = 0.7
 M1_WIDTH = 0.2
 M2_WIDTH = 0.3
 GROUP_GAP = 3.0
-BLOCK_GAP = 2.0
+BLOCK_GAP = 1.0
+
+# bottom channel and the band under the gate dividers, in tracks
+CHANNEL_Y = 0.45
+CHANNEL_TRACKS = 7
+RPPD_TRACKS = 3
+BAND_TRACKS = 4
 
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -46,8 +54,7 @@ METAL2_TEXT = (10, 25)
 VIA1 = (19, 0)
 NWELL = (31, 0)
 
-BUSES = ["vss", "vdd", "vn", "vp", "rh", "g1", "g2", "tail", "left", "right", "out", "rst", "reset_n"]
-PINS = ["vdd", "vss", "reset_n"]
+PINS = ["vss", "vdd", "reset_n"]
 LABELS = ["vn", "vp", "out", "rst"]
 
 layout = db.Layout()
@@ -97,47 +104,83 @@ def um(value):
     return f"{value:g}u"
 
 
-# channel of horizontal Metal1 buses under the core
+# horizontal Metal1 buses fed by Metal2 drops from above and below
 
 class Channel:
-    def __init__(self, y):
-        self.y = {net: y + index * BUS_PITCH for index, net in enumerate(BUSES)}
-        self.xs = {net: [] for net in BUSES}
-        self.top = y + (len(BUSES) - 1) * BUS_PITCH
+    def __init__(self, name, first, step, leading):
+        self.name, self.first, self.step = name, first, step
+        self.leading = leading
+        self.drops = []
+        self.y = {}
 
     def drop(self, net, x, y):
-        bus_y = self.y[net]
-        vwire(METAL2, x, bus_y, y, M2_WIDTH)
-        via1(x, bus_y)
-        self.xs[net].append(x)
+        self.drops.append((net, x, y))
 
-    def draw(self):
-        for net in BUSES:
-            if self.xs[net]:
-                # a bus with one drop still needs the Metal1 area of M1.d
-                left = min(min(self.xs[net]), max(self.xs[net]) - 0.3)
-                right = max(max(self.xs[net]), left + 0.6)
-                hwire(METAL1, self.y[net], left, right, M1_WIDTH)
+    def spans(self):
+        ends = {}
+        for net, x, _ in self.drops:
+            ends.setdefault(net, []).append(x)
+        spans = {}
+        for net, xs in ends.items():
+            # a bus with one drop still needs the Metal1 area of M1.d
+            left = min(min(xs), max(xs) - 0.3)
+            spans[net] = (left, max(max(xs), left + 0.6))
+        return spans
+
+    def assign(self, tracks):
+        # nets that pass under the resistor rows take the first tracks, the
+        # rest share tracks wherever their buses leave a bus pitch between them
+        spans = self.spans()
+        order = [net for net in self.leading if net in spans]
+        order += sorted((net for net in spans if net not in order), key=lambda net: spans[net])
+        used = []
+        for net in order:
+            left, right = spans[net]
+            for index, others in enumerate(used):
+                if all(right + BUS_GAP <= low or left >= high + BUS_GAP for low, high in others):
+                    others.append((left, right))
+                    break
+            else:
+                index = len(used)
+                used.append([(left, right)])
+            self.y[net] = self.first + index * self.step
+        if len(used) > tracks:
+            raise RuntimeError(f"{self.name} needs {len(used)} tracks, {tracks} are reserved")
+        return spans
+
+    def track(self, net):
+        return round((self.y[net] - self.first) / self.step)
+
+    def check(self):
+        reach = [(net, x, min(y, self.y[net]), max(y, self.y[net])) for net, x, y in self.drops]
+        for index, (net, x, low, high) in enumerate(reach):
+            for other, other_x, other_low, other_high in reach[index + 1:]:
+                if other != net and abs(x - other_x) < 0.55 and low < other_high + 0.55 and other_low < high + 0.55:
+                    raise RuntimeError(f"{self.name}: drops of {net} and {other} meet at x = {x:.2f}")
+
+    def draw(self, tracks):
+        spans = self.assign(tracks)
+        self.check()
+        for net, x, y in self.drops:
+            vwire(METAL2, x, self.y[net], y, M2_WIDTH)
+            via1(x, self.y[net])
+        for net, (left, right) in spans.items():
+            hwire(METAL1, self.y[net], left, right, M1_WIDTH)
+        return spans
 
 
-# lanes that carry a row's edge taps out to its side
+# lanes that carry a row's top taps out to its side
 
-def lanes(taps, edge, side, direction, first, channel, lane_offset=0):
-    # the tap nearest the side takes the lane nearest the row, and the lanes
-    # turn down in an order that keeps every Metal2 crossing out
+def lanes(taps, side, direction, first, channel):
+    # the tap nearest the side takes the lane nearest the row, so no lane
+    # crosses another tap's riser
     order = sorted(taps, key=lambda tap: abs(side - tap[1]))
-    count = len(order)
     for index, (net, x, y) in enumerate(order):
-        if edge == "top":
-            lane_y = first + index * LANE_PITCH
-            lane_x = side + direction * (lane_offset + index) * TRACK_PITCH
-        else:
-            lane_y = first - index * LANE_PITCH
-            lane_x = side + direction * (lane_offset + count - 1 - index) * TRACK_PITCH
+        lane_y = first + index * LANE_PITCH
+        lane_x = side + direction * index * TRACK_PITCH
         vwire(METAL2, x, y, lane_y, M2_WIDTH)
         hwire(METAL2, lane_y, x, lane_x, M2_WIDTH)
         channel.drop(net, lane_x, lane_y)
-    return count
 
 
 # resistor bars
@@ -192,11 +235,17 @@ def serpentine(kind, length, units, x0, y0, start_net, end_net, mirrored, channe
     else:
         direction = -1 if mirrored else 1
         side = cx(count - 1) + direction * 1.0
-        lanes([(end_net, cx(units), end_y)], "top", side, direction, y0 + length + 1.0, channel)
+        lanes([(end_net, cx(units), end_y)], side, direction, y0 + length + 1.0, channel)
     return count * BAR_PITCH
 
 
-def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, channel):
+def top_taps(first_units, second_units, taps):
+    junction_top = first_units % 2 == 1
+    end_top = junction_top == (second_units % 2 == 0)
+    return int(junction_top) + int(end_top) + sum(1 for k in taps if k % 2)
+
+
+def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, band):
     length = RHIGH_LENGTH
     start_net, junction_net, end_net = nets
     total = first_units + second_units
@@ -261,10 +310,12 @@ def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, channel
     for position in (0, count - 1):
         edge_taps["bottom"].append(tie_dummy(cx(position), y0, length))
 
+    # bottom taps drop straight onto the band, top taps reach it down the lanes
+    for net, x, y in edge_taps["bottom"]:
+        band.drop(net, x, y)
     direction = -1 if mirrored else 1
     side = cx(count - 1) + direction * 1.0
-    below = lanes(edge_taps["bottom"], "bottom", side, direction, y0 - 2.3, channel)
-    lanes(edge_taps["top"], "top", side, direction, y0 + length + 2.3, channel, lane_offset=below)
+    lanes(edge_taps["top"], side, direction, y0 + length + 2.3, band)
     return count * BAR_PITCH
 
 
@@ -294,11 +345,21 @@ class Group:
         self.well, self.items = well, items
 
 
+# local_nets keep a track with no drop, jumpers join diffusions on Metal1
+# beside the devices, spines join the gates of a stack on Metal2 over their
+# contacts and rise to the band, and rising nets take their track up to the
+# band as well as down to the channel
 class Column:
-    def __init__(self, groups, local_nets=()):
+    def __init__(self, groups, local_nets=(), jumpers=(), spines=(), rising=()):
         self.groups = groups
         self.local_nets = set(local_nets)
+        self.jumpers = set(jumpers)
+        self.spines = set(spines)
+        self.rising = set(rising)
         self.tracks = {"left": {}, "right": {}}
+        self.joins = {}
+        self.gates = {}
+        self.x_device = None
 
     def device_width(self):
         return max(item.width() for group in self.groups for item in group.items)
@@ -314,8 +375,11 @@ class Column:
                 else:
                     pairs = [("left", item.a), ("right", item.b), (item.gate_side, item.gate)]
                 for item_side, net in pairs:
-                    if item_side == side and net not in found and net is not None:
-                        found.append(net)
+                    if item_side != side or net is None or net in found:
+                        continue
+                    if net in self.jumpers or net in self.spines:
+                        continue
+                    found.append(net)
         return found
 
     def footprint(self):
@@ -323,9 +387,10 @@ class Column:
         right = len(self.nets("right")) * TRACK_PITCH + 1.0
         return left, right
 
-    def place(self, x, y, channel):
+    def place(self, x, y, channel, band):
         left_room, _ = self.footprint()
         x_device = x + left_room
+        self.x_device = x_device
         for index, net in enumerate(self.nets("left")):
             self.tracks["left"][net] = [x_device - 1.0 - index * TRACK_PITCH, []]
         right_edge = x_device + self.device_width()
@@ -362,10 +427,33 @@ class Column:
             for net, (tx, ys) in self.tracks[side].items():
                 if net not in self.local_nets:
                     channel.drop(net, tx, min(ys))
+                if net in self.rising:
+                    band.drop(net, tx, max(ys))
                 vwire(METAL2, tx, min(ys), max(ys), M2_WIDTH)
+
+        for (side, net), points in self.joins.items():
+            xs = [point[0] for point in points]
+            jx = max(xs) if side == "right" else min(xs)
+            ys = [point[1] for point in points]
+            vwire(METAL1, jx, min(ys), max(ys), M1_WIDTH)
+            for px, py in points:
+                hwire(METAL1, py, px, jx, M1_WIDTH)
+
+        for net, points in self.gates.items():
+            gx = points[0][0]
+            ys = [point[1] for point in points]
+            for px, py in points:
+                # the contact and via pads alone hold 0.084 um2 of Metal1 (M1.d)
+                rect(METAL1, px - 0.25, py - 0.145, px + 0.25, py + 0.145)
+                via1(px, py)
+            vwire(METAL2, gx, min(ys), max(ys), M2_WIDTH)
+            band.drop(net, gx, max(ys))
         return cursor
 
     def stub(self, side, net, x, y):
+        if net in self.jumpers:
+            self.joins.setdefault((side, net), []).append((x, y))
+            return
         tx, ys = self.tracks[side][net]
         hwire(METAL1, y, x, tx, M1_WIDTH)
         via1(tx, y)
@@ -378,7 +466,10 @@ class Column:
         poly_contact(gate_x, y - 0.32)
         self.stub("left", item.a, x + 0.15, y + item.w / 2)
         self.stub("right", item.b, x + item.l + 0.53, y + item.w / 2)
-        self.stub(item.gate_side, item.gate, gate_x, y - 0.32)
+        if item.gate in self.spines:
+            self.gates.setdefault(item.gate, []).append((gate_x, y - 0.32))
+        else:
+            self.stub(item.gate_side, item.gate, gate_x, y - 0.32)
 
     def rotated(self, item, x, y):
         params = {"w": um(item.w), "l": um(item.l), "ng": "1"}
@@ -398,8 +489,6 @@ class Column:
         left, right = self.footprint()
         return left + self.device_width() + right
 
-
-# blocks
 
 def stack(name, kind, size, outer, inner, gate):
     """Series devices from the inner rail up to the tap, each joint shared on one side with the next."""
@@ -423,14 +512,7 @@ def ndiv_column():
             Mos("xmh", "pmos", 2.0, 0.5, a="vdd", b="rh", gate=HYSTERESIS_GATE),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=joints)
-
-
-def pdiv_column():
-    devices, joints = stack("m2", "pmos", M2_STACK, "vp", "vdd", "g2")
-    return Column([
-        Group("vdd", [Tap("ntap1", "vdd", "left")] + devices),
-    ], local_nets=joints)
+    ], local_nets=["rh"], jumpers=joints, spines=["g1"], rising=["rh"])
 
 
 def pair_column():
@@ -476,10 +558,17 @@ def load_column():
             mirror("xmp4b", "out"),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["mirror"])
+    ], local_nets=["mirror"], rising=["vss", "vdd"])
 
 
+def pdiv_group():
+    devices, joints = stack("m2", "pmos", M2_STACK, "vp", "vdd", "g2")
+    return Group("vdd", [Tap("ntap1", "vdd", "left")] + devices), joints
+
+
+# M2 sits on top of the Schmitt trigger and buffer
 def schmitt_column():
+    m2, joints = pdiv_group()
     return Column([
         Group(None, [
             Tap("ptap1", "vss", "left"),
@@ -495,19 +584,8 @@ def schmitt_column():
             Mos("xbuf.xmp", "pmos", 1.0, 0.13, a="vdd", b="reset_n", gate="rst"),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["pm", "nm"])
-
-
-def channel_ties(channel, x_from, x_to):
-    x = x_from
-    while x < x_to:
-        if any(abs(x + 0.39 - other) < 0.8 for other in channel.xs["vss"]):
-            x += 0.5
-            continue
-        place("ptap1", {"w": um(0.78), "l": um(0.78)}, x, 0.1)
-        vwire(METAL1, x + 0.39, 0.6, channel.y["vss"], M1_WIDTH)
-        channel.xs["vss"].append(x + 0.39)
-        x += 10.0
+        m2,
+    ], jumpers=["pm", "nm"] + joints, spines=["g2"])
 
 
 def label(net, x, y, layer):
@@ -516,64 +594,72 @@ def label(net, x, y, layer):
 
 
 def build():
-    channel = Channel(1.6)
-    base = channel.top + 1.6
+    channel = Channel("channel", CHANNEL_Y, BUS_PITCH, ["vss", "vdd", "vn", "vp"])
+    base = CHANNEL_Y + (CHANNEL_TRACKS - 1) * BUS_PITCH + 1.0
 
-    # pins at the left end of the channel
-    x = 0.6
-    for net in PINS:
-        bus_y = channel.y[net]
-        via1(x, bus_y)
-        vwire(METAL2, x, 0.15, bus_y, M2_WIDTH)
-        rect(METAL2_PIN, x - 0.15, 0.0, x + 0.15, 0.9)
-        label(net, x, 0.45, METAL2_PIN)
-        channel.xs[net].append(x)
-        x += TRACK_PITCH
+    # the rppd rows stand on the channel's first tracks; the gate dividers'
+    # top lanes end level with their tops
+    rppd_y = CHANNEL_Y + (RPPD_TRACKS - 1) * BUS_PITCH + 0.8
+    row_y = rppd_y + RPPD_LENGTH - RHIGH_LENGTH - 2.6
+    band = Channel("band", row_y - 2.3, -BUS_PITCH, ["vss", "vdd", "rh"])
+    band_floor = row_y - 2.3 - (BAND_TRACKS - 1) * BUS_PITCH - 1.0
 
-    # lower tier, left: R3, RT, ndiv transistors
-    x = 3.0
-    x += serpentine("rppd", RPPD_LENGTH, R3_UNITS, x, base + 0.5, "vdd", "vn", False, channel)
-    r3_end = x + 2.0
-    x = r3_end + BLOCK_GAP
-    x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "tail", False, channel)
-    x += 2.0 + BLOCK_GAP
-    ndiv = ndiv_column()
-    tier_top = ndiv.place(x, base, channel)
-    x += ndiv.width()
+    # R3 at the left edge
+    x = 0.2
+    x += serpentine("rppd", RPPD_LENGTH, R3_UNITS, x, rppd_y, "vdd", "vn", False, channel)
+    middle = x + BLOCK_GAP
 
-    # corridor where the gate dividers' lanes come down
+    # upper tier: the gate dividers, mirrored about the lanes between them
     ndiv_count = RH_UNITS + R1_UNITS + R2_UNITS + 2
     pdiv_count = R4_UNITS + R5_UNITS + 2
-    ndiv_lanes = 5 + (1 if RH_UNITS else 0)
-    pdiv_lanes = 5
-    corridor_x = max(x + 1.0, r3_end + BLOCK_GAP + ndiv_count * BAR_PITCH + 1.0)
-    ndiv_x0 = corridor_x - 1.25 - (ndiv_count - 1) * BAR_PITCH
-    pdiv_side = corridor_x + (ndiv_lanes + pdiv_lanes) * TRACK_PITCH
-    pdiv_x0 = pdiv_side + 0.75
-    x = pdiv_side + 1.0
-
-    # lower tier, right: comparator, pdiv transistors, schmitt trigger and buffer
-    for column in (pair_column(), load_column(), pdiv_column(), schmitt_column()):
-        tier_top = max(tier_top, column.place(x, base, channel))
-        x += column.width() + BLOCK_GAP
-    tier_top = max(tier_top, base + 0.5 + RHIGH_LENGTH + 2.0)
-
-    # upper tier: the gate dividers, mirrored about the corridor
-    row_y = tier_top + 2.3 + (max(ndiv_lanes, pdiv_lanes) + 1) * LANE_PITCH
     taps = {RH_UNITS: "rh"} if RH_UNITS else {}
-    interleaved(RH_UNITS + R1_UNITS, R2_UNITS, taps, ndiv_x0, row_y, ("vdd", "g1", "vss"), False, channel)
-    interleaved(R4_UNITS, R5_UNITS, {}, pdiv_x0, row_y, ("vdd", "g2", "vss"), True, channel)
-    pdiv_end = pdiv_x0 + pdiv_count * BAR_PITCH
+    ndiv_lanes = top_taps(RH_UNITS + R1_UNITS, R2_UNITS, taps)
+    pdiv_lanes = top_taps(R4_UNITS, R5_UNITS, {})
+    ndiv_x0 = middle + 0.2
+    interleaved(RH_UNITS + R1_UNITS, R2_UNITS, taps, ndiv_x0, row_y, ("vdd", "g1", "vss"), False, band)
+    ndiv_side = ndiv_x0 + (ndiv_count - 1) * BAR_PITCH + BAR_WIDTH / 2 + 1.0
+    pdiv_side = ndiv_side + (ndiv_lanes + pdiv_lanes - 1) * TRACK_PITCH
+    pdiv_x0 = pdiv_side + 1.0 - BAR_WIDTH / 2
+    interleaved(R4_UNITS, R5_UNITS, {}, pdiv_x0, row_y, ("vdd", "g2", "vss"), True, band)
+    upper_end = pdiv_x0 + pdiv_count * BAR_PITCH
 
-    # lower tier, far right: R6
-    x = max(x, pdiv_end + BLOCK_GAP) + 2.0
-    x += serpentine("rppd", RPPD_LENGTH, R6_UNITS, x, base + 0.5, "vp", "vss", True, channel)
+    # lower tier: M1 and RT under the NMOS divider, the comparator, M2 and
+    # the Schmitt trigger under the PMOS divider
+    x = middle
+    ndiv = ndiv_column()
+    tier_top = ndiv.place(x, base, channel, band)
+    x += ndiv.width() + BLOCK_GAP + 0.2
+    x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "tail", False, channel)
+    x += 1.15 + BLOCK_GAP
+    for column in (pair_column(), load_column(), schmitt_column()):
+        tier_top = max(tier_top, column.place(x, base, channel, band))
+        x += column.width() + BLOCK_GAP
+    if tier_top - GROUP_GAP > band_floor:
+        raise RuntimeError(f"transistor columns reach {tier_top - GROUP_GAP:.2f} um, the band starts at {band_floor:.2f} um")
 
-    channel_ties(channel, 3.0, x)
-    channel.draw()
+    # pins under the Schmitt trigger's devices
+    pin_x = column.x_device + 1.0
+    for net in PINS:
+        channel.drop(net, pin_x, 0.15)
+        rect(METAL2_PIN, pin_x - 0.15, 0.0, pin_x + 0.15, 0.3)
+        label(net, pin_x, 0.15, METAL2_PIN)
+        pin_x += TRACK_PITCH
+
+    # R6 at the right edge
+    x = max(x - BLOCK_GAP, upper_end) + BLOCK_GAP + 0.2
+    r6_x0 = x
+    x += serpentine("rppd", RPPD_LENGTH, R6_UNITS, x, rppd_y, "vp", "vss", False, channel)
+
+    spans = channel.draw(CHANNEL_TRACKS)
+    band.draw(BAND_TRACKS)
+    for net, (left, right) in spans.items():
+        under_rows = left < middle or right > r6_x0 - 0.2
+        if under_rows and channel.track(net) >= RPPD_TRACKS:
+            raise RuntimeError(f"bus {net} passes under a resistor row above its first {RPPD_TRACKS} tracks")
 
     for net in LABELS:
-        label(net, min(channel.xs[net]), channel.y[net], METAL2_TEXT)
+        x = min(drop[1] for drop in channel.drops if drop[0] == net)
+        label(net, x, channel.y[net], METAL2_TEXT)
 
 
 build()
