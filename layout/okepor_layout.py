@@ -38,6 +38,8 @@ M1_WIDTH = 0.2
 M2_WIDTH = 0.3
 GROUP_GAP = 3.0
 BLOCK_GAP = 1.0
+# EXTBlock of the rppd rows to their neighbours, over the 0.31 um of EXTB.b and EXTB.c
+ROW_GAP = 0.5
 
 # bottom channel and the band under the gate dividers, in tracks
 CHANNEL_Y = 0.45
@@ -607,7 +609,7 @@ def build():
     # R3 at the left edge
     x = 0.2
     x += serpentine("rppd", RPPD_LENGTH, R3_UNITS, x, rppd_y, "vdd", "vn", False, channel)
-    middle = x + BLOCK_GAP
+    middle = x + ROW_GAP
 
     # upper tier: the gate dividers, mirrored about the lanes between them
     ndiv_count = RH_UNITS + R1_UNITS + R2_UNITS + 2
@@ -630,7 +632,7 @@ def build():
     tier_top = ndiv.place(x, base, channel, band)
     x += ndiv.width() + BLOCK_GAP + 0.2
     x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "tail", False, channel)
-    x += 1.15 + BLOCK_GAP
+    x += 1.0
     for column in (pair_column(), load_column(), schmitt_column()):
         tier_top = max(tier_top, column.place(x, base, channel, band))
         x += column.width() + BLOCK_GAP
@@ -646,7 +648,7 @@ def build():
         pin_x += TRACK_PITCH
 
     # R6 at the right edge
-    x = max(x - BLOCK_GAP, upper_end) + BLOCK_GAP + 0.2
+    x = max(x - BLOCK_GAP, upper_end) + ROW_GAP + 0.2
     r6_x0 = x
     x += serpentine("rppd", RPPD_LENGTH, R6_UNITS, x, rppd_y, "vp", "vss", False, channel)
 
