@@ -11,7 +11,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lu char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -27,7 +27,7 @@ test: pytest signoff lu pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout layout-png
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -43,9 +43,12 @@ layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_RUN) -zz -r layout/okepor_layout.py
 
-# picture of the drawn core for the docs
+# picture of the drawn core, which signoff compares with the committed one
 layout-png: layout
 	$(KLAYOUT_RUN) -zz -r layout/okepor_png.py
+
+layout-doc: layout-png
+	cp build/png/okepor_layout.png doc/okepor_layout.png
 
 # LU.b at every point of the drawn core
 lu: layout

@@ -5,7 +5,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GDS = os.environ.get("OKEPOR_GDS", "build/gds/okepor.gds")
-PNG = os.environ.get("OKEPOR_PNG", "doc/okepor_layout.png")
+PNG = os.environ.get("OKEPOR_PNG", "build/png/okepor_layout.png")
 WIDTH = 1600
 
 # layer, datatype, colour, dither pattern
@@ -40,5 +40,8 @@ view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
 height = round(WIDTH * box.height() / box.width())
-view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, db.DBox(), False)
+os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
+# line width, oversampling and resolution are fixed here rather than left to
+# the view's settings, so that every checkout renders the same bytes
+view.save_image_with_options(PNG, WIDTH, height, 1, 1, 1, db.DBox(), False)
 print(f"okepor_png: {PNG} from {GDS}, core {box.width():.1f} x {box.height():.1f} um")
