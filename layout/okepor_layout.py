@@ -633,14 +633,15 @@ def build():
     x += ndiv.width() + BLOCK_GAP + 0.2
     x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "tail", False, channel)
     x += 1.0
-    for column in (pair_column(), load_column(), schmitt_column()):
+    schmitt = schmitt_column()
+    for column in (pair_column(), load_column(), schmitt):
         tier_top = max(tier_top, column.place(x, base, channel, band))
         x += column.width() + BLOCK_GAP
     if tier_top - GROUP_GAP > band_floor:
         raise RuntimeError(f"transistor columns reach {tier_top - GROUP_GAP:.2f} um, the band starts at {band_floor:.2f} um")
 
     # pins under the Schmitt trigger's devices
-    pin_x = column.x_device + 1.0
+    pin_x = schmitt.x_device + 1.0
     for net in PINS:
         channel.drop(net, pin_x, 0.15)
         rect(METAL2_PIN, pin_x - 0.15, 0.0, pin_x + 0.15, 0.3)
