@@ -353,8 +353,8 @@ Layout
    :alt: layout of the okepor core
 
 The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
-21575 um² (bounding box), with the comparator pair in common centroid and the
-two dividers on either side. It passes the kit's DRC deck and LVS in
+15546 um² (bounding box), with the comparator pair in common centroid, the
+gate dividers above the transistors and the load resistors at either side. It passes the kit's DRC deck and LVS in
 ``signoff run signoff/okepor_layout.toml`` of 2026-12-24, and the project's
 own LU.b measurement (``make lu``) finds no N+ active point over 20 um from a
 substrate tie. Views: circuits/okepor.spice (schematic netlist, pins vdd vss

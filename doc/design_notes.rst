@@ -1222,9 +1222,131 @@ edge, its edges take 14 to 39 ns at 0.9 V, and its thresholds stay at
 Layout of the core
 ------------------
 
-The figures below come from ``signoff run signoff/okepor_layout.toml`` (DRC
-with the kit's deck, LVS and extraction) and ``make lu`` on the GDS that
-``make layout`` writes.
+The core is 150.8 x 103.1 um (15546 um²). Its height is set by R3 and R6,
+whose 100 um rppd bars cannot be shortened or bent, so these two rows stand
+at the left and right edges over the full height. Everything else fits
+between them in two tiers, and the rows of resistor bars fill most of the
+width.
+
+.. list-table:: Floorplan, left to right
+   :header-rows: 1
+
+   * - Part
+     - Place
+   * - R3
+     - 46 rppd bars at the left edge, vn end next to M1
+   * - RH, R1, R2
+     - one row of 51 rhigh bars in the upper tier, left of the lanes
+   * - R4, R5
+     - one row of 50 rhigh bars in the upper tier, right of the lanes,
+       mirrored
+   * - M1 (xm1a to xm1h) and xmh
+     - lower tier under the RH/R1/R2 row, beside R3
+   * - RT
+     - 29 rhigh bars in the lower tier, beside the M1 column
+   * - input pair
+     - lower tier under the R4/R5 row, ABBA with a dummy at each end
+   * - NMOS loads and PMOS mirror
+     - one column beside the input pair
+   * - Schmitt trigger, buffer and M2 (xm2a to xm2d)
+     - one column, M2 on top, under the right end of the R4/R5 row
+   * - R6
+     - 24 rppd bars at the right edge, vp end next to the Schmitt column
+   * - pins vdd, vss, reset_n
+     - Metal2 at the bottom edge, under the Schmitt column
+
+In the first drawing the Schmitt and buffer column stood beside the M2
+column and pushed the R6 row out to 193.5 um, while the space above the
+transistor columns stayed empty. 5301 um² lay over 1 um from any shape,
+4531 um² of it in one void, and a channel of 13 Metal1 buses ran along the
+whole bottom edge. In the re-planned core the transistor columns and RT
+take that space under the gate dividers, and 1320 um² lies over 1 um from
+any shape, the largest void being 587 um² above RT and the input pair.
+
+Routing
+~~~~~~~
+
+The gate dividers keep their interleaving and their mirror image about the
+lanes between them. Only their top taps (g1, the R2 end and g2) use the
+three lanes. Their bottom taps drop straight onto a band of four Metal1
+tracks under the rows, which carries vss, vdd, rh, g1 and g2 (rh and g2
+share a track). The transistor columns reach the band from below, so g1,
+g2 and rh never go down to the bottom edge.
+
+A channel of seven Metal1 tracks runs along the bottom and carries the nets
+between the columns and the rppd rows. A track holds several nets wherever
+their buses leave 0.5 um between them. vss, vdd, vn and vp take the first
+three tracks (vn and vp share one), and only these pass under R3 and R6, so
+the two rows stand on three tracks. Seven is the number of buses that
+overlap at the load column's outputs. ``make layout`` stops when a bus under
+an rppd row would need a higher track, when the columns would reach the
+band, or when two Metal2 drops of different nets come within 0.55 um of
+each other along a common height.
+
+Inside the columns the joints of the M1 and M2 stacks and the Schmitt
+trigger's nodes pm and nm are joined on Metal1 beside the devices instead
+of by Metal2 tracks, which made the M1 column 4.8 um narrower. The gates of
+each stack are joined by a Metal2 spine over their contacts that rises to
+the band. The load column's net mirror keeps a track of its own and never
+leaves the column, and the load column's vss and vdd tracks also rise to the
+band, which ties the band's supplies to the channel's.
+
+Rows of rppd bars are 0.5 um from their neighbours, which clears EXTB.b and
+EXTB.c between the rppd and rhigh rows.
+
+Figures
+~~~~~~~
+
+``signoff run signoff/okepor_layout.toml -j 2`` of 2026-12-24 (after ``make
+layout layout-png``) took 74 s, with DRC 12 s and the function row 68 s at
+three corners.
+
+.. list-table:: Re-planned core, signoff run of 2026-12-24
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - First drawing
+   * - DRC, the kit's deck
+     - no violation
+     - no violation
+   * - LVS
+     - every device and the 3 ports match
+     - every device and the 3 ports match
+   * - Area, bounding box of okepor
+     - 15546 um² (150.8 x 103.1 um)
+     - 21575 um² (193.5 x 111.5 um)
+   * - Wiring capacitance, extracted
+     - 1687 fF
+     - 1803 fF
+   * - Function on the extracted core
+     - 1 at typical, slow and fast
+     - 1 at typical, slow and fast
+   * - LU.b, ``make lu``
+     - 0 violations
+     - 0 violations
+
+The area row of signoff/okepor_layout.toml is held at 16300 um², the
+re-planned area plus 5 % rounded down. The latch-up row stays open with its
+'tool:' reason, and ``make lu`` stands in for it.
+
+Failures during the re-plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Metal1 area at the gate spines
+   The first re-planned core had 12 M1.d errors (for example at 48.875,
+   13.31), one at each gate contact of the M1 and M2 stacks. There the
+   contact's 0.26 um pad and the via's 0.29 um pad hold only 0.084 um² of
+   Metal1 against the 0.09 um² of M1.d. Each spine contact now has a pad of
+   0.5 x 0.29 um.
+
+LVS and ``make lu`` passed at the first run of the re-planned core. The
+three planted faults were regenerated against the new script. Applied to
+copies, centroid_finger failed LVS, and hysteresis_switch and r3_rhigh passed
+DRC and LVS.
+
+Failures of the first drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Resistor bars 1 um apart
    The first rows placed their bars at a 1 um pitch, which left gaps of 0.14
@@ -1244,9 +1366,10 @@ Well ties of the input pair
    end.
 
 Substrate ties beside vss drops
-   Two of the channel's ptap1 risers landed 0.15 um from the Metal1 pad of a
-   vss drop (M1.b). A tie now moves along until it is 0.8 um from every vss
-   drop.
+   Two of the first channel's ptap1 risers landed 0.15 um from the Metal1 pad
+   of a vss drop (M1.b). The ties moved along until they were 0.8 um from
+   every vss drop. The re-planned core has no ties along the channel, because
+   every NMOS group carries its own.
 
 Bus with a single drop
    With the hysteresis switch's gate moved to reset_n, the rst bus had one
@@ -1288,6 +1411,19 @@ Area row alone
    With the area as its only row, the configuration's spec check failed
    because no binding row was measured by a bench. The function bench now
    runs on the extracted core at the three corners and gives 1 at each.
+
+Picture of the core
+~~~~~~~~~~~~~~~~~~~
+
+``make layout-png`` renders build/png/okepor_layout.png from the GDS with
+layout/okepor_png.py, and ``make layout-doc`` copies it to
+doc/okepor_layout.png, which is committed. The rebuilt check of
+signoff/okepor_layout.toml compares the two, and ``make signoff`` renders
+the picture before it runs signoff. The script fixes the line width,
+oversampling and resolution of the image and draws no text, and KLayout
+runs without a configuration file (``-zz``). Two renders in this checkout
+and one in a fresh clone with an empty HOME gave the same bytes
+(2026-12-24).
 
 Simulation of the extracted core
 --------------------------------
@@ -1521,7 +1657,8 @@ and 2.2405 Mohm for the 44 rppd units of 0.5 x 100 um at 27 C. From -40 to
 105 C the rhigh string falls from 2.607 to 1.867 Mohm (-2277 ppm/K), while
 the rppd string rises from 2.220 to 2.275 Mohm (+171 ppm/K). On a patched
 copy, ``make layout`` and ``signoff run signoff/okepor_layout.toml --only
-drc,lvs`` passed DRC and LVS (area 23114 um²), and ``signoff sim
+drc,lvs`` passed DRC and LVS (area 23114 um² on the first drawing of the
+core and 16968 um² on the re-planned one), and ``signoff sim
 signoff/okepor.toml drift --corner CORNER`` gave the drift below at each
 corner (2026-12-24, extracted, nominal). Two entries in okepor.toml apply
 the patch. One fails the drift row, and the other fails model_static_drift,
