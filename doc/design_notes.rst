@@ -1327,7 +1327,15 @@ three corners.
      - 0 violations
 
 The area row of signoff/okepor_layout.toml is held at 16300 um², the
-re-planned area plus 5 % rounded down. The latch-up row stays open with its
+re-planned area plus 5 % rounded down.
+
+``signoff run signoff/okepor.toml -j 2`` of 2026-12-24 on the re-planned
+core (43 minutes) met every row as before except model_ramp_10us, which
+stays open with 8.93 mV at typical and 9.61 mV at fast (1.01 mV at slow). The
+rising trip was 0.8271 to 0.9749 V (mean and 3 sigma over the corners and
+temperatures), the drift 4.07, 5.09 and 4.73 mV at typical, slow and fast,
+the hysteresis 39.8 to 51.5 mV, the release 5.10 us at most and the supply
+current 1.894 uA. Its faults check caught all three planted faults. The latch-up row stays open with its
 'tool:' reason, and ``make lu`` stands in for it.
 
 Failures during the re-plan
@@ -1429,9 +1437,13 @@ Simulation of the extracted core
 --------------------------------
 
 Every row except the start-up row simulates the netlist that signoff extracts
-from the drawn core (capacitance only). It has 1441 equations against 1249 for
-the schematic, and 1421 wiring capacitors, 192 of them on the floating bodies
-of the resistor bars, which couple neighbouring strings into a mesh.
+from the drawn core (capacitance only). On the re-planned core it has 1529
+equations against 1249 for the schematic (ngspice's ``acct`` on a copy of a
+trip deck at typical, 27 C), and 1524 wiring capacitors. 901 of these touch
+the floating bodies of the 200 resistor bars, which couple neighbouring
+strings into a mesh (extracted netlist of ``signoff run
+signoff/okepor_layout.toml``, 2026-12-24). The first drawing's netlist had
+1441 equations and 1421 wiring capacitors.
 
 Solver
 ~~~~~~
