@@ -616,7 +616,11 @@ Nominal schematic runs that stopped at fast
    C`` for each bench and corner, 2026-12-24), with the trip at 0.90122,
    0.96533 and 0.83394 V, drift 4.08, 5.07 and 4.73 mV and hysteresis 45.49,
    49.49 and 38.36 mV at typical, slow and fast, within 0.1 mV of the runs
-   without it. The decoupling is the supply that the macro will see, not a
+   without it. On the extracted core of the re-planned floorplan every bench
+   finishes nominal at the three corners as well (``signoff sim
+   signoff/okepor.toml BENCH --samples 0 --corner C``, 2026-12-25), with the
+   trip at 0.90208, 0.96630 and 0.83467 V, drift 4.07, 5.09 and 4.73 mV and
+   hysteresis 47.18, 51.46 and 39.82 mV. The decoupling is the supply that the macro will see, not a
    cure of the solver: the perturbed runs above show that such a stop is a
    rare point of one step sequence (98 of the same ramps with the
    decoupling, the nominal among them, finished too), and one at another
