@@ -11,7 +11,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png lu char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -22,7 +22,7 @@ all:
 	done
 	@$(PYTHON) design/typical_table.py $(BENCHES)
 
-test: pytest signoff lu pending
+test: pytest signoff lu wide matching pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +50,14 @@ layout-png: layout
 # LU.b at every point of the drawn core
 lu: layout
 	$(PYTHON) layout/lu_check.py build/gds/okepor.gds okepor
+
+# wide-line spacing on Metal1 to Metal5 and TopMetal2 of the drawn core
+wide: layout
+	$(PYTHON) layout/wide_spacing.py build/gds/okepor.gds okepor
+
+# input pair's common centroid, dummies and rotation, and the gate dividers' centroids
+matching: layout
+	$(PYTHON) layout/matching_check.py build/gds/okepor.gds okepor
 
 # characterisation runs, recorded in doc/design_notes.rst
 char: resistors devices divider divider-loads schmitt

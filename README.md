@@ -55,7 +55,7 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0605 V at 105 C, missed | 0.7482 V at 105 C, missed |
 | Drift | 25 mV | 36.9 mV, missed | 33.0 mV, missed |
 
-Three planted faults guard the design, and `signoff run signoff/okepor.toml` of 2026-12-24 caught each one. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.4 to -12.7 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.0 to 113.3 mV against 4.1 to 5.1 mV without it) and the drift of the model's static crossing (model_static_drift, 113.5 mV at fast from `signoff sim` of a patched copy). tests/faults/centroid_finger.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. signoff's faults check applies each to a copy of the project.
+Three planted faults guard the design, and `signoff run signoff/okepor.toml` of 2026-12-24 caught each one. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.4 to -12.7 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.0 to 113.3 mV against 4.1 to 5.1 mV without it) and the drift of the model's static crossing (model_static_drift, 113.5 mV at fast from `signoff sim` of a patched copy). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. signoff's faults check applies each to a copy of the project.
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
