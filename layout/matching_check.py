@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drawn matching of the core: common centroid, dummies and rotation of the input pair, and the centroids of the gate dividers."""
+"""Drawn matching of the core: the input pair's centroids, dummies and rotation, and the gate dividers' centroids."""
 
 import argparse
 import math
@@ -170,7 +170,8 @@ def pair(found, wiring):
     sides = {name: [device for device in mos if device.terminals[0] == net] for name, net in nets.items()}
     for name, fingers in sides.items():
         if len(fingers) < 2:
-            raise MeasureError(f"{len(fingers)} finger(s) of the input pair have the gate on {name}, two or more needed")
+            raise MeasureError(f"{len(fingers)} finger(s) of the input pair have the gate on {name}, "
+                               "two or more needed")
     fingers = sides["vp"] + sides["vn"]
     if len({(device.kind, device.size) for device in fingers}) != 1:
         raise MeasureError("the input pair's fingers differ in kind or size")
@@ -193,7 +194,8 @@ def pair(found, wiring):
 
     fingers.sort(key=along)
     pitch = max(along(second) - along(first) for first, second in zip(fingers, fingers[1:]))
-    in_row = [device for device in mos if all(device is not finger for finger in fingers) and abs(across(device) - line) <= band]
+    others = [device for device in mos if all(device is not finger for finger in fingers)]
+    in_row = [device for device in others if abs(across(device) - line) <= band]
     dummies = []
     for end, sign in ((fingers[0], -1), (fingers[-1], 1)):
         beyond = [device for device in in_row if sign * (along(device) - along(end)) > 0]
