@@ -355,9 +355,11 @@ Layout
 The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
 21575 um² (bounding box), with the comparator pair in common centroid and the
 two dividers on either side. It passes the kit's DRC deck and LVS in
-``signoff run signoff/okepor_layout.toml`` of 2026-12-24, and the project's
-own LU.b measurement (``make lu``) finds no N+ active point over 20 um from a
-substrate tie. Views: circuits/okepor.spice (schematic netlist, pins vdd vss
+``signoff run signoff/okepor_layout.toml`` of 2026-12-24. The project's own
+GDS checks in ``signoff run signoff/okepor.toml --only spec`` of the same day
+find no N+ active point over 20 um from a substrate tie (LU.b), no violation
+of the wide-line spacing rules, and the centroids of the input pair's two
+sides 0.000 um apart, with a dummy at each end and one rotation. Views: circuits/okepor.spice (schematic netlist, pins vdd vss
 reset_n), build/gds/okepor.gds from ``make layout`` (not committed), and the
 netlist that signoff extracts from it.
 
@@ -380,12 +382,6 @@ Deviations and open items
    * - Model on the 10 us ramp
      - 8.78 mV at typical and 9.73 mV at fast against 8 mV; four recorded
        attempts in the design notes (Trip model)
-   * - LU.b row in signoff
-     - signoff drops the figure of the project's command bench, so ``make lu``
-       stands in and reports no violation
-   * - Wide-metal spacing rules
-     - judged by the kit's DRC deck inside signoff's drc, which holds them as
-       the specification states them, so no second check is written
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows; the slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met

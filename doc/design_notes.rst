@@ -1279,15 +1279,206 @@ Tie of the tall M1 stack
    beyond the 20 um. A second ptap1 at the top of the column clears both.
 
 LU.b as a bench
-   signoff ran the ``lu`` command bench at every corner although it says
-   no_corners, and dropped its figure because the command reads no
-   $SIGNOFF_NETLIST. The row stays open with a 'tool:' reason in
-   signoff/pending, and ``make lu`` stands in (lu_violations = 0).
+   In okepor_layout.toml (kind analog) signoff ran the ``lu`` command bench
+   at every corner although it says no_corners, and dropped its figure
+   because the command reads no $SIGNOFF_NETLIST. The bench and its row now
+   stand in okepor.toml (kind models) with no cell, where the figure is
+   judged (Own layout checks).
 
 Area row alone
    With the area as its only row, the configuration's spec check failed
    because no binding row was measured by a bench. The function bench now
    runs on the extracted core at the three corners and gives 1 at each.
+
+Own layout checks
+-----------------
+
+Two kit rules, LU.b and the wide-line spacing, are measured by scripts of
+the project's own as well as by the kit's deck, and the drawn matching of the
+input pair, which LVS cannot see, is read from the GDS. Each script reads
+build/gds/okepor.gds with klayout.db, prints its figures as "name = number"
+and stops with an error on a missing or unreadable GDS or a missing top cell.
+They run as command benches with no cell in signoff/okepor.toml, each row at
+the typical corner alone, because no corner changes the GDS. ``make lu``,
+``make wide`` and ``make matching`` run them outside signoff.
+
+LU.b
+~~~~
+
+layout/lu_check.py requires every point of N+ active outside NWell to lie
+within 20 um of a substrate tie. It prints the number of N+ areas that do not
+(lu_violations), the largest of them and its distance beyond the 20 um. The
+kit's deck flags an N+ active only when no part of it lies within 20 um of a
+tie, so a long active with a tie at one end passes there and fails here.
+
+Wide-line spacing
+~~~~~~~~~~~~~~~~~
+
+layout/wide_spacing.py measures the rules below on the drawing layers of
+the kit's layer map. The thresholds are the values that the kit's KLayout
+deck reads, and a unit test compares the script's with the kit's.
+
+.. list-table:: Wide-line spacing rules
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Line wider than (um)
+     - Run over (um)
+     - Space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1.0
+     - 0.22
+   * - M1.f
+     - Metal1
+     - 10
+     - 10
+     - 0.6
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1.0
+     - 0.24
+   * - Mn.f
+     - Metal2 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2, outside IND
+     - 5
+     - 50
+     - 5
+
+"Wider than" and "run over" are read as the kit's deck reads them. The wide
+part of a layer is what survives an opening by half the width, so a line of
+exactly the width is not wide, and one grid step (1 nm) over a run already
+counts. A space equal to the rule passes. The reading differs from the deck's
+in one place. The deck measures the run edge by edge, so a neighbour with a
+jog in it counts as two short runs. The script first merges the stretches of
+short space that touch along a line and takes the length of the merged
+stretch as the run. A neighbour 1.6 um long at 0.20 um and then 0.21 um
+from a wide Metal1 line is therefore one violation here. The kit's deck, run
+alone on that case, reports nothing, and it reports M1.e for the same
+neighbour drawn straight at 0.20 um (2026-12-24). As in
+the deck, a gap inside one merged shape is a notch and is left to the plain
+space rules. The script prints wide_violations, a count for each metal, the
+number of wide shapes on each metal, and the largest shortfall against the
+rule, with every violation's place on stderr.
+
+Drawn matching
+~~~~~~~~~~~~~~
+
+layout/matching_check.py reads the placed cells of okepor and takes as a
+device every cell that holds GatPoly over Activ (a MOS, PMOS when the gate
+lies in pSD) or a PolyRes body (a resistor, rhigh when the body lies in nSD).
+The nets come from the drawn wiring, flattened (GatPoly, Cont, Metal1, Via1
+and Metal2 with the Metal2 labels vdd, vss, reset_n, vn, vp, out and rst).
+The gate of each MOS is probed at the centre of its channel, and each bar at
+its two GatPoly heads. Positions are the centres of the channels and of the
+bar bodies, and rotations are those of the instances. Nothing is taken from
+the layout script.
+
+.. list-table:: Figures of the matching check
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - pair_centroid_um
+     - distance between the mean position of the fingers whose gate is on
+       vp and that of the fingers on vn
+   * - pair_dummies
+     - 1 when the nearest device beyond each end of the pair's row has the
+       fingers' kind and gate size, lies within 1.5 finger pitches, and so is
+       a dummy (its gate is on neither input)
+   * - pair_rotation
+     - 1 when every finger and dummy of the row has one rotation and mirror
+   * - ndiv_divider_centroid_um
+     - distance between the mean positions of the RH and R1 bars and of the
+       R2 bars
+   * - pdiv_divider_centroid_um
+     - the same for R4 against R5
+
+The row runs along the axis on which the fingers' centres spread most, and
+every finger's centre must lie within half the shorter side of its gate from
+the row's centre line. The gate dividers are
+found by walking chains of rhigh bars from vdd, each step taking the only
+other bar on the net reached. A chain that ends at vss with exactly one inner
+net on which transistor gates lie is a gate divider, split at that net. The
+NMOS divider's chain drives NMOS gates (g1) and the PMOS divider's drives
+PMOS gates (g2). The script stops with an error when either input has fewer
+than two fingers, when a net name is missing or labels two nets, or when a
+divider's chain is not found. The unit counts that the walk finds are
+printed as well (ndiv_upper_units and so on) and must equal the netlists'.
+
+Results on the present core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff run signoff/okepor.toml --only spec``
+of 2026-12-24, where every row of the three benches was met, and from the
+scripts run alone on the same GDS.
+
+.. list-table:: Own layout checks on the present core
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - lu_violations
+     - 0
+     - latchup, at most 0
+   * - wide_violations
+     - 0
+     - wide_spacing, at most 0
+   * - metal1_wide_shapes
+     - 30
+     -
+   * - pair_centroid_um
+     - 0.000
+     - pair_centroid, at most 0.1
+   * - pair_dummies
+     - 1
+     - pair_dummies, at least 1
+   * - pair_rotation
+     - 1
+     - pair_rotation, at least 1
+   * - ndiv_divider_centroid_um
+     - 1.686
+     -
+   * - pdiv_divider_centroid_um
+     - 2.383
+     -
+
+The 30 wide Metal1 shapes are the pads of the 24 ptap1 and 6 ntap1 cells,
+and no Metal1 lies within 0.6 um of any of them. Metal2 has no line wider
+than 0.39 um, and the core uses no higher metal. The pair's row runs along y
+as dummy, vp, vn, vn, vp, dummy at a pitch of 3.38 um, every device turned by
+90 degrees. The walk finds 25 and 24 units in the NMOS gate divider and 37
+and 11 in the PMOS one, as in the netlists.
+
+The gate dividers' centroids lie 1.686 um apart (about two bar pitches in a
+row of 51 bars) and 2.383 um apart (about 2.8 pitches in a row of 50),
+because R2 and R5 are spread evenly but not symmetrically among their
+partners. They have no row. An offset turns into a ratio error only through
+a gradient of rhigh's sheet resistance, and the kit states no such gradient,
+so any limit would rest on an assumed figure.
+
+With tests/faults/pair_aabb.patch applied to a copy, ``make layout`` and the
+matching check give pair_centroid_um = 6.760 (two slots of 3.38 um), and the
+kit's DRC and LVS both pass on that GDS (``signoff run
+signoff/okepor_layout.toml --only drc,lvs``, 2026-12-24). The fault entry in
+signoff/okepor.toml therefore aims at the pair_centroid row.
+
+Failures met
+   The first wide-spacing tests put their just-over cases 5 nm past each
+   threshold, so a run compared with ">" instead of ">=" one grid step over
+   1 um still passed them. Cases exactly one grid step over the width and the
+   run were added. In the first matching tests, the key devices of both
+   dividers sat at one height and their gate tracks overlapped, so g1 and g2
+   became one net. The check then found no gate divider and stopped, as it
+   must, and the test layout now places the two devices apart.
 
 Simulation of the extracted core
 --------------------------------

@@ -173,13 +173,15 @@ calculation. No limit was eased.
        script, with a build step that redraws the GDS. The R3 slip, rhigh of
        the same resistance at 27 C, fails the drift row and the model's drift.
      - ``[[fault]]`` entries of okepor.toml (hysteresis switch, R3 as rhigh
-       on drift and model_drift) and okepor_layout.toml (common-centroid
-       finger)
+       on drift and model_drift, input pair stacked AABB) and
+       okepor_layout.toml (input pair finger rewired)
    * - 15
      - The kit's LU.b check passes an N+ active with any part within 20 um of
        a tie, though its far end may lie much farther.
      - serious
      - ``layout/lu_check.py`` measures LU.b point by point. The wide-metal
-       spacing rules are judged by the kit's deck inside signoff's drc, as the
-       specification states them, so no second check of them is written.
-     - ``make lu`` in ``make test``; ``tests/test_lu_check.py``
+       spacing rules are judged by the kit's deck inside signoff's drc and
+       measured again by ``layout/wide_spacing.py``, which takes the run of a
+       jogged neighbour whole.
+     - latchup and wide_spacing rows of okepor.toml;
+       ``tests/test_lu_check.py``, ``tests/test_wide_spacing.py``
