@@ -100,15 +100,14 @@ class Core:
         self.box(CONT, contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
         self.attach(gate, contact_x, contact_y, contact_y - drop)
 
-    def pair_row(self, order, x=0.0, y=0.0, rotations=None, dummy_size=(10.0, 2.0)):
+    def pair_row(self, order, x=0.0, y=0.0, rotations=None):
         # order along y: A on vp, B on vn, D a dummy with its gate on tail, . an empty slot
         nets = {"A": "vp", "B": "vn", "D": "tail"}
         for slot, letter in enumerate(order):
             if letter == ".":
                 continue
-            w, l = dummy_size if letter == "D" else (10.0, 2.0)
             rotation = rotations[slot] if rotations else 90
-            self.finger(x, y + slot * PITCH, nets[letter], w=w, l=l, rotation=rotation)
+            self.finger(x, y + slot * PITCH, nets[letter], rotation=rotation)
 
     def bar_cell(self):
         if "bar" not in self.cells:
@@ -123,13 +122,12 @@ class Core:
         return self.cells["bar"]
 
     def bar(self, x, y, low_net, high_net):
+        # every head reaches its riser on a Metal2 track of its own, below or above the row
         self.top.insert(db.DCellInstArray(self.bar_cell().cell_index(), db.DTrans(x, y)))
-        center = x + 0.25
-        self.attach(low_net, center, y - 0.215, y - 1.0 - self.below.setdefault(y, [0])[0] * 0.6)
-        self.below[y][0] += 1
-        self.attach(high_net, center, y + BAR_LENGTH + 0.215,
-                    y + BAR_LENGTH + 1.0 + self.above.setdefault(y, [0])[0] * 0.6)
-        self.above[y][0] += 1
+        below, above = self.below.get(y, 0), self.above.get(y, 0)
+        self.attach(low_net, x + 0.25, y - 0.215, y - 1.0 - below * 0.6)
+        self.attach(high_net, x + 0.25, y + BAR_LENGTH + 0.215, y + BAR_LENGTH + 1.0 + above * 0.6)
+        self.below[y], self.above[y] = below + 1, above + 1
 
     def divider(self, name, order, x, y, key_kind):
         # order along x: U a bar of the upper string, L of the lower, D a dummy on vss; the upper
