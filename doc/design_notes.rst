@@ -1076,7 +1076,7 @@ samples are given.
      - function, crossings at -40 and 105 C
      - 1 at slow, fast, slow_rlow and fast_rhigh, the typical run stopped (below)
      - 1
-     - met but at typical
+     - met but at typical, met at typical since (below)
    * - supply_current
      - idd, typical
      - 1.894 uA
@@ -1113,8 +1113,10 @@ Runs that stopped
    until the stops are mended.
 
    These runs used the benches' earlier 1 us step. At the present 80 ns
-   step the trip samples above finish (Timestep too small at the release).
-   The function run has not been repeated at 80 ns.
+   step the trip samples above finish (Timestep too small at the release),
+   and so does the function run at typical: ``signoff sim
+   signoff/okepor_layout.toml function --corner typical --samples 0`` gives
+   ok = 1 on the re-planned core (2026-12-25).
 
 Not rerun for the kept design: the trip with mismatch at typical and at the
 other temperatures of slow and fast (the 30-sample runs take about 50 s each
@@ -1124,8 +1126,9 @@ and schematic are unchanged.
 ``signoff run signoff/okepor_layout.toml`` on the kept layout passed DRC and
 LVS, with an area of 21575 um² (20660 um² before) and 1803 fF of extracted
 wiring capacitance. Its function row met at slow and fast and stopped at
-typical as above, and its latch-up row stays open with its 'tool:' reason.
-``make lu`` gives lu_violations = 0.
+typical as above (met at typical since), and its latch-up row stood open
+with a 'tool:' reason until the bench moved to okepor.toml. ``make lu`` gave
+lu_violations = 0.
 
 Blocks at the crossings of the corners
 --------------------------------------

@@ -185,3 +185,91 @@ calculation. No limit was eased.
        jogged neighbour whole.
      - latchup and wide_spacing rows of okepor.toml;
        ``tests/test_lu_check.py``, ``tests/test_wide_spacing.py``
+
+Third round
+-----------
+
+The landed design was read again after a clean-clone CI run with an empty
+HOME, with one reviewer on the drawn core and runs at corners that the
+configurations do not hold. The findings below are those of the drawn core
+and its sign-off. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 34 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Clean clone, ``bash .ci/run``: the faults check builds its copies side
+       by side, and the kit's PCell library writes every device module to
+       one fixed name in the system temp folder and deletes it after import.
+       One ``make layout`` died with FileNotFoundError, one fault was not
+       caught, and okepor ended SIGNOFF FAIL.
+     - serious
+     - Every KLayout run of the Makefile has a TMPDIR of its own under the
+       copy's build/tmp (design notes, Copies of the layout racing on one
+       temp file).
+     - ``signoff run signoff/okepor.toml --only faults`` in two fresh clean
+       clones, one after the other; CI
+   * - 17a
+     - The input pair drawn A A B B passes LVS, with its centroids 6.76 um
+       apart, and mismatch sampling carries no position, so the common
+       centroid was not checked at all.
+     - serious
+     - layout/matching_check.py reads the placed devices and their gate nets
+       from the GDS and prints the pair's centroid distance, its dummies and
+       its rotation, and the gate dividers' centroids.
+     - pair_centroid, pair_dummies and pair_rotation rows of okepor.toml;
+       the pair_aabb fault; ``tests/test_matching_check.py``
+   * - 17b
+     - The start-up bench included the comparator's schematic, so the drawn
+       comparator's 8.35, 4.10 and 26.8 fF of wiring never met the
+       comparator_startup row (smallest margin 0.867 at fast_rhigh, 105 C).
+     - serious
+     - The start-up bench is a command bench that forces the taps inside the
+       extracted core through 100 ohm and loads the comparator with the drawn
+       Schmitt trigger (design notes, Comparator start-up on the drawn core).
+     - comparator_startup at the three locked and both crossing corners,
+       extracted; ``tests/test_startup_bench.py``
+   * - 18
+     - The specification asks for the wide-line spacing to be measured by a
+       script of the project's own as well. Only LU.b had one, and its bench
+       sat in the analog configuration, which drops the figure of a command
+       that reads no netlist, so it stood as a 'tool:' row.
+     - minor
+     - layout/wide_spacing.py with tests, and the lu and wide benches with
+       no cell in signoff/okepor.toml (kind models), which judges them.
+     - latchup and wide_spacing rows of okepor.toml; the 'tool:' row is gone
+       from signoff/pending
+   * - 20a
+     - Nominal schematic runs at fast stopped with 'timestep too small' at
+       node vdd at 0.632 ms in trip, drift, release, hyst and function.
+     - minor
+     - Found to be one KLU solve at the Schmitt trigger's regeneration (the
+       sparse solver passes the same 7902 time points and goes on). Every
+       bench now feeds the pin through the 10 ohm line with 100 pF of domain
+       decoupling, which the bare 46 fF pin lacked (design notes, Nominal
+       schematic runs that stopped at fast).
+     - every bench nominal at typical, slow and fast on the schematic and on
+       the extracted core; the sample sets of CI
+   * - 20b
+     - The drawn core was 21575 um², with 5301 um² over 1 um from any shape,
+       4531 um² of it in one void beside the Schmitt trigger's column.
+     - minor
+     - Core re-planned with the transistor columns and RT under the gate
+       dividers and R3 and R6 at the edges: 15546 um², 1320 um² over 1 um
+       from any shape. The area row is the drawn figure plus 5 %.
+     - area row of okepor_layout.toml (16300 um²)
+   * - 20c
+     - The committed picture of the core showed two M1 and two M2 devices
+       where the core has eight and four, and nothing compared it with the
+       GDS.
+     - minor
+     - ``make layout-png`` renders the picture into build/png with a fixed
+       line width, oversampling and resolution; ``make layout-doc`` copies
+       it to doc.
+     - the rebuilt check of okepor_layout.toml
