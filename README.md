@@ -65,33 +65,40 @@ The open items, with their reasons, are in signoff/pending, which CI prints.
 
 ![okepor core](doc/okepor_layout.png)
 
-The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds, and `make layout-png` renders the picture above from it. Every device reaches a channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss and reset_n are Metal2 stubs at the channel's left end, and the nets vn, vp, out and rst carry Metal2 labels so that the extracted netlist keeps their names.
+The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds. The two load resistors run the full height of the core at its left and right edges, the two gate dividers sit side by side along the top, mirrored about the lanes between them, and the transistor columns and RT stand under the gate dividers. The dividers' lower taps drop onto a band of Metal1 tracks under the gate-divider rows, and every device reaches a short channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss and reset_n are Metal2 at the bottom edge, and the nets vn, vp, out and rst carry Metal2 labels so that the extracted netlist keeps their names.
 
 | Part | Drawn as |
 |---|---|
-| R3, R6 | a row of 0.5 x 100 um rppd bars each, at the left and right edges |
-| RH, R1, R2 | one row of 0.5 x 40 um rhigh bars, R2 spread evenly among RH and R1, above RT and the ndiv transistors |
-| R4, R5 | one row of rhigh bars, R5 spread evenly among R4, mirrored about the lanes between the two gate dividers |
-| RT | a row of its own beside the ndiv transistors |
+| R3, R6 | a row of 0.5 x 100 um rppd bars each, at the left and right edges over the full height |
+| RH, R1, R2 | one row of 0.5 x 40 um rhigh bars, R2 spread evenly among RH and R1, at the top over M1 and RT |
+| R4, R5 | one row of rhigh bars, R5 spread evenly among R4, mirrored about the lanes between the two gate dividers, at the top over the comparator and the Schmitt column |
+| RT | a row of its own under the RH, R1 and R2 row, beside the M1 column |
 | xmp1a, xmp2a, xmp2b, xmp1b | 10/2 um PMOS stacked A B B A in one NWell on tail, with a dummy at each end and well ties at both ends |
 | NMOS loads | one column in the order xmn3a xmn1a xmx1 xmn2a xmn4 xmn2b xmx2 xmn1b xmn3b, under the PMOS mirror |
-| M1, M2 | series stacks xm1a to xm1h and xm2a to xm2d, each with one gate net, in columns on either side of the comparator |
+| M1 | series stack xm1a to xm1h beside R3, gates joined on Metal2 |
+| M2 | series stack xm2a to xm2d on top of the Schmitt trigger and buffer column |
 | xmh | in its own NWell above M1, with its gate on rst |
 
-Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Substrate ties (ptap1) lie along the channel and in every NMOS group, and every PMOS NWell has an ntap1 of 1 x 1 um.
+Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Every NMOS group holds its own substrate ties (ptap1), and every PMOS NWell has an ntap1 of 1 x 1 um.
 
-`signoff run signoff/okepor_layout.toml` of 2026-12-24 (corners typical, slow and fast, extracted where a figure is simulated) gives:
+`make layout-png` renders the picture above into build/png/okepor_layout.png with layout/okepor_png.py, and `make layout-doc` copies it to doc/ for committing. The rebuilt check of signoff/okepor_layout.toml compares the committed picture with the one rendered in the run.
+
+`signoff run signoff/okepor_layout.toml` and `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 (corners typical, slow and fast, extracted where a figure is simulated) give:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
 | LVS | every device and the 3 ports match |
-| Area, bounding box of okepor | 21575 um² (limit 30000 um²) |
-| Wiring capacitance, extracted | 1803 fF |
+| Area, bounding box of okepor | 15546 um² (the project's own row, at most 16300 um²) |
+| Wiring capacitance, extracted | 1687 fF |
 | Function on the extracted core | 1 at typical, slow and fast |
-| LU.b, `make lu` | 0 violations |
+| Picture against the GDS (rebuilt) | equal |
+| LU.b, layout/lu_check.py | 0 violations |
+| Wide-line spacing, layout/wide_spacing.py | 0 violations (11 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
+| Input pair, layout/matching_check.py | centroids 0.000 um apart, a dummy at each end, one rotation |
+| Gate dividers, layout/matching_check.py | RH and R1 against R2 1.686 um, R4 against R5 2.383 um (printed, no row) |
 
-signoff cannot take the LU.b figure from its command bench, so that row stays open in signoff/pending with a 'tool:' reason and `make lu` stands in.
+The specification asks for two kit rules to be measured by scripts of the project's own as well as by the kit's deck, which signoff's drc check runs. layout/lu_check.py measures LU.b point by point: every point of an N+ active outside NWell must lie within 20 um of a substrate tie, where the kit's deck flags an N+ active only when no part of it lies within 20 um of a tie. layout/wide_spacing.py measures the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with the kit's thresholds. layout/matching_check.py reads the placed devices and their gate nets from the GDS and prints the input pair's centroid distance, its dummies and its rotation, which LVS cannot see, and the centroid distance of each interleaved gate-divider pair. The three run as command benches with no cell in signoff/okepor.toml, each row at one corner, and `make lu`, `make wide` and `make matching` run them alone.
 
 ## Commands
 
@@ -100,7 +107,7 @@ make          # each bench once at the typical corner, and a table of its figure
 make test     # the unit tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make layout` draws the core into build/gds/okepor.gds and `make layout-png` renders doc/okepor_layout.png from it.
+`make layout` draws the core into build/gds/okepor.gds, `make layout-png` renders build/png/okepor_layout.png from it and `make layout-doc` copies that picture to doc/.
 
 `make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
 
@@ -110,7 +117,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
-`make lu` measures the latch-up rule LU.b on build/gds/okepor.gds with layout/lu_check.py. Every point of an N+ active outside NWell must lie within 20 um of a substrate tie, and the script prints the number of areas that do not (lu_violations) with the largest of them and its distance beyond the 20 um. The kit's deck flags an N+ active only when no part of it lies within 20 um of a tie, so a long active with a tie at one end passes there and fails here.
+`make lu`, `make wide` and `make matching` run the project's own checks of the GDS (latch-up rule LU.b, wide-line spacing and drawn matching, see Layout) outside signoff. Each prints its figures as "name = number" and stops with an error on a missing or unreadable GDS or a missing top cell.
 
 ## Tools
 
@@ -118,12 +125,12 @@ The trip model, model/trip_model.py, is fitted at each corner by the model bench
 |---|---|
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that fails is on signoff/pending. |
 | ngspice 45 | every simulation, with the kit's OSDI models |
-| KLayout 0.30 | the layout script, its picture and the LU.b measurement |
+| KLayout 0.30 | the layout script, its picture and the project's own checks of the GDS |
 | IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2) |
 | Python 3.11 with pytest | sizing, characterisation scripts and their tests |
 | matplotlib | the datasheet plots (doc/plots.py) |
 
-The kit's KLayout DRC deck holds the latch-up rule LU.b and the wide-metal spacing rules (M1.e, Mn.e and the TopMetal2 rules), and signoff's drc check judges the drawn core with that deck. The project therefore has no DRC script of its own for them.
+The kit's KLayout DRC deck holds the latch-up rule LU.b and the wide-metal spacing rules (M1.e, Mn.e and the TopMetal2 rules), and signoff's drc check judges the drawn core with that deck. The project measures both rules again with scripts of its own (Layout).
 
 ## Why R3 and R6 are rppd
 
