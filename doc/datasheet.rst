@@ -5,7 +5,7 @@ okepor holds RESET_N low while the 1.2 V core supply of an IHP SG13G2 chip
 rises, and releases it when VDD crosses a rising trip near 0.90 V. The trip
 moves by about 5 mV from -40 to 105 C at each locked process corner, with no
 reference, no bias input and no trim, and the macro draws 1.9 uA at 1.2 V.
-RESET_N is asserted again when VDD falls about 40 to 52 mV under the rising
+RESET_N is asserted again when VDD falls about 40 to 51 mV under the rising
 trip.
 
 Two dividers set the trip. The NMOS divider's tap vn is VDD less the drop of
@@ -99,13 +99,13 @@ Electrical characteristics
 --------------------------
 
 Unless a run is named otherwise, the figures come from ``signoff run
-signoff/okepor.toml`` of 2026-12-24 on the netlist extracted from the drawn
-core (capacitance only), at the locked corners typical (tt, typical
+signoff/okepor.toml --only spec,lock`` of 2026-12-25 on the netlist extracted
+from the drawn core (capacitance only), at the locked corners typical (tt, typical
 resistors, 27 C), slow (ss, high resistance, 1.08 V, -40 C) and fast (ff, low
 resistance, 1.32 V, 105 C). Trips are on the 1 ms ramp from 0 to 1.32 V, and
 temperature sweeps run from -40 to 105 C at each corner. The crossings are
 slow_rlow (ss, low resistance) and fast_rhigh (ff, high resistance), both at
-1.08 V, from ``signoff run signoff/okepor_crossings.toml`` of 2026-12-24,
+1.08 V, from ``signoff run signoff/okepor_crossings.toml`` of 2026-12-25,
 extracted.
 
 .. list-table::
@@ -120,79 +120,79 @@ extracted.
      - Source
    * - Rising trip
      - locked corners, -40 to 105 C, nominal
-     - 0.8325
-     - 0.9023
-     - 0.9696
+     - 0.8323
+     - 0.9021
+     - 0.9693
      - V
      - extracted
    * - Rising trip, 3 sigma mismatch
      - locked corners, -40, 27 and 105 C, mean and 3 sigma of 30 samples
-     - 0.8285
+     - 0.8271
      -
-     - 0.9747
+     - 0.9749
      - V
      - extracted
    * - Rising trip, 3 sigma mismatch
-     - crossings, -40 and 105 C, mean and 3 sigma of 30 samples
-     - 0.7482
+     - crossings, -40, 27 and 105 C, mean and 3 sigma of 30 samples
+     - 0.7468
      -
-     - 1.0605
+     - 1.0608
      - V
      - extracted
    * - Trip sigma from mismatch
      - 27 C, locked corners, 30 samples
-     - 1.50
-     - 1.55
-     - 1.60
+     - 1.79
+     - 1.85
+     - 1.89
      - mV
      - extracted
    * - Falling trip
      - typical 27 C, slow -40 C, fast 105 C, 1 ms ramp down
-     - 0.7947
-     - 0.8547
-     - 0.9147
+     - 0.7949
+     - 0.8549
+     - 0.9148
      - V
      - extracted
    * - Falling trip
      - crossings, -40 and 105 C, 1 ms ramp down
-     - 0.7109
+     - 0.7111
      -
-     - 1.0062
+     - 1.0063
      - V
      - extracted
    * - Hysteresis
-     - rising minus falling trip, 30 samples, five corners
-     - 39.99
-     - 47.5
-     - 52.84
+     - rising minus falling trip, nominal, locked corners and crossings
+     - 39.82
+     - 47.18
+     - 51.46
      - mV
      - extracted
    * - Drift
      - highest minus lowest rising trip, -40 to 105 C
      - 4.07
      - 4.07
-     - 5.10
+     - 5.09
      - mV
      - extracted
    * - Drift
      - crossings
      - 33.0
      -
-     - 36.9
+     - 37.0
      - mV
      - extracted
    * - Release delay
      - after VDD crosses the rising trip, 100 us ramp
-     - 2.83
-     - 3.73
-     - 5.18
+     - 2.79
+     - 3.68
+     - 5.10
      - us
      - extracted
    * - Release delay
      - crossings, -40 and 105 C
-     - 2.73
+     - 2.70
      -
-     - 5.07
+     - 5.00
      - us
      - extracted
    * - Supply current
@@ -229,17 +229,18 @@ extracted.
      -
      - 0.976
      -
-     - schematic
+     - extracted
 
-The rising trip at 27 C is 0.9023 V at typical, 0.9696 V at slow and
-0.8368 V at fast. The falling trip comes from the hyst bench at each corner's
-own temperature. The brown-out figures come from ``signoff sim
-signoff/okepor.toml brownout`` of 2026-12-24, extracted. The start-up bench
-drives the comparator alone, so that row is on its schematic. Hysteresis and
-trip sigma of 30 samples come from the sample sets recorded in the design
-notes (Timestep too small at the release).
+The rising trip at 27 C is 0.9021 V at typical, 0.9693 V at slow and
+0.8366 V at fast. The falling trip and the hysteresis come from the hyst
+bench at each corner's own temperature, nominal. The start-up bench drives
+the comparator inside the extracted core, with its taps forced through
+100 ohm and the drawn Schmitt trigger as its load. The trip sigma is that of
+the trip bench's 30 samples at 27 C. The lowest VDD with RESET_N valid was
+read on the first drawing of the core (2026-12-24) and has no bench of its
+own yet.
 
-.. list-table:: Rising trip at each corner, nominal, extracted, 1 ms ramp
+.. list-table:: Rising trip at each corner, nominal, extracted, 1 ms ramp (drift bench of the same run)
    :header-rows: 1
 
    * - Corner
@@ -250,26 +251,26 @@ notes (Timestep too small at the release).
      - 105 C
      - Drift
    * - typical
-     - 0.8990
-     - 0.9014
-     - 0.9023
-     - 0.9015
-     - 0.8982
+     - 0.8988
+     - 0.9013
+     - 0.9021
+     - 0.9013
+     - 0.8980
      - 4.07 mV
    * - slow
-     - 0.9665
-     - 0.9688
-     - 0.9696
-     - 0.9683
-     - 0.9645
-     - 5.10 mV
+     - 0.9663
+     - 0.9686
+     - 0.9693
+     - 0.9681
+     - 0.9642
+     - 5.09 mV
    * - fast
-     - 0.8325
-     - 0.8354
-     - 0.8368
-     - 0.8372
-     - 0.8348
-     - 4.72 mV
+     - 0.8323
+     - 0.8353
+     - 0.8366
+     - 0.8370
+     - 0.8347
+     - 4.73 mV
 
 .. image:: trip_temperature.png
    :alt: rising trip against temperature at the locked corners
@@ -296,19 +297,19 @@ ngspice's devices make no noise in a transient.
      - Fast
      - Limit
    * - Worst error, 1 ms ramp, five temperatures
-     - 0.47 mV
-     - 0.50 mV
-     - 0.52 mV
+     - 0.53 mV
+     - 0.56 mV
+     - 0.58 mV
      - 8 mV
    * - Worst error, 100 us ramp, -40, 27 and 105 C
-     - 0.76 mV
-     - 0.66 mV
-     - 0.69 mV
+     - 0.79 mV
+     - 0.68 mV
+     - 0.72 mV
      - 8 mV
    * - Worst error, 10 us ramp, -40, 27 and 105 C
-     - 8.78 mV
-     - 0.86 mV
-     - 9.73 mV
+     - 8.93 mV
+     - 1.01 mV
+     - 9.61 mV
      - 8 mV, missed
    * - Drift predicted on the 1 ms ramp
      - 4.13 mV
@@ -316,9 +317,9 @@ ngspice's devices make no noise in a transient.
      - 4.49 mV
      -
    * - Trip sigma at 27 C
-     - 1.55 mV
-     - 1.59 mV
-     - 1.50 mV
+     - 1.79 mV
+     - 1.80 mV
+     - 1.75 mV
      -
    * - Trip noise at 27 C, rms, estimate from .noise
      - 91 uV
@@ -326,8 +327,9 @@ ngspice's devices make no noise in a transient.
      - 83 uV
      -
 
-The model's sigma at typical, 27 C (1.55 mV) equals that of the 30 extracted
-samples (1.55 mV). Noise is integrated from 10 Hz to the corner of the
+The model's sigma at typical, 27 C (1.79 mV) lies 3 % under that of the 30
+extracted samples of the trip bench (1.85 mV), well inside the uncertainty of
+a sigma taken from 30 samples (about ±26 % at 95 %). Noise is integrated from 10 Hz to the corner of the
 comparator's delay on the 1 ms ramp, about 50 kHz, and adds under 0.1 mV rms
 to the trip.
 
@@ -376,12 +378,12 @@ Deviations and open items
      - rhigh's -2300 ppm/K and wide corner spread break the tap compensation;
        with rhigh loads the drift is 105 to 204 mV (design review, case 1)
    * - Rising trip and drift at the crossings
-     - slow_rlow reaches 1.0605 V and fast_rhigh 0.7482 V with 3 sigma, and
-       the drift is 36.9 and 33.0 mV; the hand budget and three recorded
-       attempts in the design notes (Trip spread at the crossings) show these
-       out of reach without trim
+     - slow_rlow reaches 1.0608 V and fast_rhigh 0.7468 V with 3 sigma, and
+       the drift is 37.0 and 33.0 mV; the hand budget in the design notes
+       (Trip spread at the crossings) and three recorded attempts (doc/attempts)
+       show these out of reach without trim
    * - Model on the 10 us ramp
-     - 8.78 mV at typical and 9.73 mV at fast against 8 mV; four recorded
+     - 8.93 mV at typical and 9.61 mV at fast against 8 mV; four recorded
        attempts in the design notes (Trip model)
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows; the slope is 1.47 V/V (1.43 V/V at fs) and
