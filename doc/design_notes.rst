@@ -620,7 +620,12 @@ Nominal schematic runs that stopped at fast
    finishes nominal at the three corners as well (``signoff sim
    signoff/okepor.toml BENCH --samples 0 --corner C``, 2026-12-25), with the
    trip at 0.90208, 0.96630 and 0.83467 V, drift 4.07, 5.09 and 4.73 mV and
-   hysteresis 47.18, 51.46 and 39.82 mV. The decoupling is the supply that the macro will see, not a
+   hysteresis 47.18, 51.46 and 39.82 mV. The sample sets finished too: 270
+   of 270 trip runs on the schematic (``signoff sim signoff/okepor.toml trip
+   --schematic --samples 30``, 2026-12-25, 3 sigma trips of 0.8275 to
+   0.9732 V), and 270 of 270 at the locked corners and 180 of 180 at the
+   crossings on the extracted core (``signoff run`` of signoff/okepor.toml
+   and signoff/okepor_crossings.toml, 2026-12-25). The decoupling is the supply that the macro will see, not a
    cure of the solver: the perturbed runs above show that such a stop is a
    rare point of one step sequence (98 of the same ramps with the
    decoupling, the nominal among them, finished too), and one at another

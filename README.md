@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. The trip moves by less than 6 mV from -40 to 105 C at the locked corners on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml` of 2026-12-24, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run).
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 51 mV lower (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.061 V with 3 sigma and drifts by 33 to 37 mV (`signoff run signoff/okepor_crossings.toml` of 2026-12-25, extracted), outside the specification's 0.78 to 1.02 V and 25 mV. Those two rows stand as out of reach without trim, with their analysis and three recorded attempts (Results).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -26,36 +26,38 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 ## Results
 
-okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model and the brown-out row), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area and function of the drawn core). The start-up bench drives the comparator alone, so it runs on okepor_comp's schematic. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
+okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function and picture of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The extracted columns come from `signoff run signoff/okepor.toml` of 2026-12-24, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic` of the same day, both on the present design (M1 eight 2/8.75 um, M2 four 1.4/7.5 um). Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C. In the first schematic set, 2 of the 270 trip runs stopped at the release on a stale KLU pivot (design notes, KLU pivots at the release on the schematic). With pivrel=0.1 in the [spice] options, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-24 finished all 270, and its trip figures are those in the table.
+The extracted columns come from `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 on the re-planned core, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|---|
-| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8926 to 0.9059 V | 0.8935 to 0.9072 V | 0.9586 to 0.9732 V | 0.9597 to 0.9747 V | 0.8275 to 0.8405 V | 0.8285 to 0.8415 V |
-| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.07 mV | 4.07 mV | 5.07 mV | 5.10 mV | 4.72 mV | 4.72 mV |
-| Release after the trip, 100 us ramp | 10 us | 3.46 us | 3.73 us | 4.79 us | 5.18 us | 2.60 us | 2.83 us |
-| Hysteresis | 15 to 60 mV | 45.5 mV | 47.5 mV | 49.5 mV | 51.9 mV | 38.3 mV | 40.1 mV |
-| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.6e-7 | 8.1e-7 | 8.9e-8 | 7.9e-7 | 5.3e-5 | 5.3e-5 |
+| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8926 to 0.9060 V | 0.8922 to 0.9075 V | 0.9586 to 0.9732 V | 0.9583 to 0.9749 V | 0.8275 to 0.8405 V | 0.8271 to 0.8420 V |
+| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.08 mV | 4.07 mV | 5.07 mV | 5.09 mV | 4.73 mV | 4.73 mV |
+| Release after the trip, 100 us ramp | 10 us | 3.46 us | 3.68 us | 4.79 us | 5.10 us | 2.60 us | 2.79 us |
+| Hysteresis | 15 to 60 mV | 45.5 mV | 47.2 mV | 49.5 mV | 51.5 mV | 38.4 mV | 39.8 mV |
+| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.6e-7 | 5.9e-7 | 8.9e-8 | 1.6e-7 | 5.3e-5 | 5.3e-5 |
 | Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.894 uA | 1.894 uA | | | | |
 | Function, ramp up and down | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Brown-out, dips to 0.65 and 1.0 V | 1 | | 1 | | 1 | | 1 |
-| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.47 mV | | 0.50 mV | | 0.52 mV |
-| Model, 100 us ramp | 8 mV | | 0.76 mV | | 0.66 mV | | 0.69 mV |
-| Model, 10 us ramp | 8 mV | | 8.78 mV, missed | | 0.86 mV | | 9.73 mV, missed |
+| Comparator start-up, 0.75 V, 10 mV | 0.8 | 0.950 | 0.950 | 0.976 | 0.976 | 0.880 | 0.880 |
+| Brown-out, dips to 0.65 and 1.0 V | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.53 mV | | 0.56 mV | | 0.58 mV |
+| Model, 100 us ramp | 8 mV | | 0.79 mV | | 0.68 mV | | 0.72 mV |
+| Model, 10 us ramp | 8 mV | | 8.93 mV, missed | | 1.01 mV | | 9.61 mV, missed |
 | Model drift, 1 ms ramp | 25 mV | | 4.13 mV | | 5.15 mV | | 4.49 mV |
 
-The brown-out figures are from `signoff sim signoff/okepor.toml brownout` of 2026-12-24 with the dip to 0.65 V. The model's rows are explained in the design notes (Trip model), where four recorded attempts against the 10 us row are listed. That row stands in signoff/pending with its figure.
+The model's rows are explained in the design notes (Trip model), where four recorded attempts against the 10 us row are listed. That row stands in signoff/pending with its figure.
 
-At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. Three recorded attempts and the hand budget of the spread are in the design notes (Trip spread at the crossings), and both rows stand in signoff/pending with their best figures. The figures below are from `signoff sim signoff/okepor_crossings.toml trip --samples 30` of 2026-12-24 and the drift bench of the same configuration, extracted.
+At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The figures below are from `signoff run signoff/okepor_crossings.toml` of 2026-12-25, extracted from the re-planned core. Every other row of that configuration is met there.
 
 | Row | Limit | slow_rlow | fast_rhigh |
 |---|---|---|---|
-| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0181 / 1.0377 / 1.0550 V | 0.7858 / 0.7753 / 0.7527 V |
-| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0605 V at 105 C, missed | 0.7482 V at 105 C, missed |
-| Drift | 25 mV | 36.9 mV, missed | 33.0 mV, missed |
+| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0175 / 1.0371 / 1.0544 V | 0.7853 / 0.7748 / 0.7523 V |
+| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0608 V at 105 C, missed | 0.7468 V at 105 C, missed |
+| Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
+| Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
 
-Three planted faults guard the design, and `signoff run signoff/okepor.toml` of 2026-12-24 caught each one. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.4 to -12.7 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.0 to 113.3 mV against 4.1 to 5.1 mV without it) and the drift of the model's static crossing (model_static_drift, 113.5 mV at fast from `signoff sim` of a patched copy). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. signoff's faults check applies each to a copy of the project.
+FAULTS_PARAGRAPH
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
