@@ -1380,13 +1380,15 @@ The area row of signoff/okepor_layout.toml is held at 16300 um², the
 re-planned area plus 5 % rounded down.
 
 ``signoff run signoff/okepor.toml -j 2`` of 2026-12-24 on the re-planned
-core (43 minutes) met every row as before except model_ramp_10us, which
+core (43 minutes, before the benches gained the decoupled supply) met every
+row as before except model_ramp_10us, which
 stays open with 8.93 mV at typical and 9.61 mV at fast (1.01 mV at slow). The
 rising trip was 0.8271 to 0.9749 V (mean and 3 sigma over the corners and
 temperatures), the drift 4.07, 5.09 and 4.73 mV at typical, slow and fast,
 the hysteresis 39.8 to 51.5 mV, the release 5.10 us at most and the supply
-current 1.894 uA. Its faults check caught all three planted faults. The latch-up row stays open with its
-'tool:' reason, and ``make lu`` stands in for it.
+current 1.894 uA. Its faults check caught all three planted faults of
+okepor.toml at that time. The latch-up row then still stood open in
+okepor_layout.toml with its 'tool:' reason (Own layout checks).
 
 Failures during the re-plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1400,7 +1402,8 @@ Metal1 area at the gate spines
 
 LVS and ``make lu`` passed at the first run of the re-planned core. The
 three planted faults were regenerated against the new script. Applied to
-copies, centroid_finger failed LVS, and hysteresis_switch and r3_rhigh passed
+copies, the rewired pair finger (then centroid_finger, now
+pair_finger_rewired) failed LVS, and hysteresis_switch and r3_rhigh passed
 DRC and LVS.
 
 Failures of the first drawing
