@@ -4,9 +4,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import MeasureError, load, shapes
 
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -19,38 +20,12 @@ DISC_POINTS = 256
 RESOLUTION_UM = 0.001
 
 
-class MeasureError(Exception):
-    pass
-
-
-def load(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: cannot read it as a layout: {error}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise MeasureError(f"{path}: no cell named {top}")
-    return layout, cell
-
-
-def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def derive(layout, cell):
     # same derivation as the kit's deck: nactiv, pactiv, and pwell as all that is neither NWell nor PWell:block
-    activ = flat(layout, cell, ACTIV)
-    psd = flat(layout, cell, PSD)
-    outside_pwell = flat(layout, cell, NWELL) + flat(layout, cell, PWELL_BLOCK)
-    nactiv = activ - (psd + flat(layout, cell, NSD_BLOCK))
+    activ = shapes(layout, cell, ACTIV)
+    psd = shapes(layout, cell, PSD)
+    outside_pwell = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
+    nactiv = activ - (psd + shapes(layout, cell, NSD_BLOCK))
     pactiv = activ & psd
     return nactiv - outside_pwell, pactiv - outside_pwell
 

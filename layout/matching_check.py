@@ -6,9 +6,10 @@ import math
 import sys
 from collections import defaultdict, namedtuple
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import MeasureError, load, shapes
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -31,10 +32,6 @@ DUMMY_REACH = 1.5
 Divider = namedtuple("Divider", "upper lower")
 
 
-class MeasureError(Exception):
-    pass
-
-
 @dataclass(eq=False)
 class Device:
     kind: str
@@ -43,28 +40,6 @@ class Device:
     rotation: tuple
     size: tuple
     terminals: list
-
-
-def load(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: cannot read it as a layout: {error}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise MeasureError(f"{path}: no cell named {top}")
-    return layout, cell
-
-
-def shapes(layout, cell, layer, kind=db.Region):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kind()
-    return kind(cell.begin_shapes_rec(index))
 
 
 def inside_point(polygon):

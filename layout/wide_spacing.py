@@ -4,9 +4,10 @@
 import argparse
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import MeasureError, load, shapes
 
 # drawing layers as in the kit's sg13g2.map, and the inductor marker that TM2.bR leaves out
 METAL1 = (8, 0)
@@ -37,30 +38,8 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal2"]
 Violation = namedtuple("Violation", "rule space run box")
 
 
-class MeasureError(Exception):
-    pass
-
-
-def load(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: cannot read it as a layout: {error}") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise MeasureError(f"{path}: no cell named {top}")
-    return layout, cell
-
-
 def flat(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
+    region = shapes(layout, cell, layer)
     region.merge()
     return region
 
