@@ -1383,8 +1383,9 @@ On the re-planned core with the decoupled supply, ``signoff run
 signoff/okepor.toml --only spec,lock`` of 2026-12-25 gives a trip sigma of
 the 30 samples at 27 C of 1.85, 1.89 and 1.79 mV at typical, slow and fast,
 against 1.55, 1.60 and 1.50 mV on the first drawing. The extracted netlist of
-the new core lists its devices in another order, so the fixed seeds hand
-other draws to each device. The change lies inside the uncertainty of a
+the new core lists its devices in another order, which can hand other
+draws of the fixed seeds to each device (not checked device by device). The
+change lies inside the uncertainty of a
 sigma taken from 30 samples (about ±26 % at 95 %), and the schematic's sigma
 with the same seeds stayed at 1.41 to 1.61 mV.
 
