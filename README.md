@@ -28,7 +28,7 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function and picture of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The extracted columns come from `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 on the re-planned core, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
+The extracted columns come from `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 on the re-planned core, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 (of 2026-12-25 for the start-up bench) and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|---|
