@@ -1690,6 +1690,16 @@ Failures met
    became one net. The check then found no gate divider and stopped, as it
    must, and the test layout now places the two devices apart.
 
+Faults check alone
+   ``signoff run signoff/okepor.toml --only faults -j 2`` stopped every
+   fault with an error after 60 minutes (2026-12-24, first drawing). With
+   no spec result of its own, the check first reruns the whole
+   specification on a clean copy, there on one core, and the 270 trip
+   samples alone take about 35 minutes on two. With all eight cores the
+   clean run gets two and the check finishes in about 41 minutes (Faults
+   caught in clean clones). In a whole ``signoff run`` the check reuses the
+   spec results, and the four faults took 219 s (2026-12-24, two cores).
+
 Simulation of the extracted core
 --------------------------------
 
