@@ -2082,7 +2082,8 @@ shared folder and with an empty HOME: ``git clone``, ``make layout
 layout-png``, then ``signoff run signoff/okepor.toml --only faults`` and
 ``signoff run signoff/okepor_layout.toml --only faults`` (2026-12-25). With
 --only faults, signoff first reruns the whole spec on a clean copy at two
-cores, which takes most of the time. Each fault was caught in both runs.
+cores, which takes most of the time. Each fault was caught in both runs,
+with the same figures, and okepor_layout's one fault failed LVS in both.
 
 .. list-table:: faults check in two clean clones, 2026-12-25
    :header-rows: 1
@@ -2094,24 +2095,24 @@ cores, which takes most of the time. Each fault was caught in both runs.
    * - hysteresis_switch
      - hysteresis
      - -16.63 to -12.92 mV
-     - RUN2_HYST
+     - -16.63 to -12.92 mV
    * - r3_rhigh_drift
      - drift
      - 64.05 to 113.26 mV
-     - RUN2_DRIFT
+     - 64.05 to 113.26 mV
    * - r3_rhigh_model
      - model_static_drift
      - 65.53 to 113.53 mV
-     - RUN2_MODEL
+     - 65.53 to 113.53 mV
    * - pair_aabb
      - pair_centroid
      - 6.76 um
-     - RUN2_PAIR
+     - 6.76 um
    * - pair_finger_rewired
      - lvs
      - 14 sg13_lv_pmos in the layout against 13
-     - RUN2_LVS
+     - 14 sg13_lv_pmos in the layout against 13
    * - Faults caught, okepor.toml
      -
      - 4 of 4 (2431 s)
-     - RUN2_COUNT
+     - 4 of 4 (2301 s)

@@ -57,7 +57,9 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
 | Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
 
-FAULTS_PARAGRAPH
+Four planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS.
+
+The faults check was run in two fresh clean clones of 2026-12-25, one after the other, each with an empty HOME: `signoff run signoff/okepor.toml --only faults` caught 4 of 4 in each (2431 s and 2301 s, most of it the clean rerun of the whole spec that --only faults needs), with the figures above in both, and `signoff run signoff/okepor_layout.toml --only faults` caught its one fault in each. Before each KLayout run had a temp folder of its own, a clean CI run lost one fault to a race in the kit's PCell library (design notes, Copies of the layout racing on one temp file).
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
