@@ -63,7 +63,7 @@ The faults check was run in two fresh clean clones of 2026-12-25, one after the 
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
-The open items, with their reasons, are in signoff/pending, which CI prints.
+The open items, with their reasons, are in signoff/pending, which CI prints. A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-25) took 1249 s on 8 cores and ended SIGNOFF OPEN on okepor.toml and okepor_crossings.toml, with only the pending rows open, and SIGNOFF PASS on okepor_layout.toml.
 
 ## Layout
 
