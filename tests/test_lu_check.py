@@ -1,9 +1,9 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from gds_cases import run_check, write_gds
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "lu_check.py"
 ACTIV = (1, 0)
@@ -12,31 +12,8 @@ NWELL = (31, 0)
 TIE = [(0, 0, 2, 10)]
 
 
-def write_gds(path, shapes, child_shapes=None, child_at=(0, 0)):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("okepor")
-    for layer, boxes in shapes.items():
-        for box in boxes:
-            top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    if child_shapes:
-        child = layout.create_cell("child")
-        for layer, boxes in child_shapes.items():
-            for box in boxes:
-                child.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(*child_at))))
-    layout.write(str(path))
-    return path
-
-
 def run(path, top="okepor"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_check(SCRIPT, path, top)
 
 
 def test_active_beside_tie_is_clean(tmp_path):

@@ -1,9 +1,9 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from gds_cases import run_check
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "matching_check.py"
 
@@ -157,13 +157,7 @@ def core(order="DABBAD", ndiv="DUUULLD", pdiv="DUULD", **pair_options):
 
 
 def run(path, top="okepor"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_check(SCRIPT, path, top)
 
 
 def measure(tmp_path, layout):

@@ -1,12 +1,13 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from gds_cases import run_check, write_gds
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "wide_spacing.py"
 sys.path.insert(0, str(SCRIPT.parent))
@@ -21,31 +22,8 @@ TOPMETAL2 = (134, 0)
 IND = (27, 0)
 
 
-def write_gds(path, shapes, child_shapes=None, child_at=(0, 0)):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("okepor")
-    for layer, boxes in shapes.items():
-        for box in boxes:
-            top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    if child_shapes:
-        child = layout.create_cell("child")
-        for layer, boxes in child_shapes.items():
-            for box in boxes:
-                child.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(*child_at))))
-    layout.write(str(path))
-    return path
-
-
 def run(path, top="okepor"):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), top],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_check(SCRIPT, path, top)
 
 
 def pair(width, space, run, neighbour=0.2, length=20.0):
