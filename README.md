@@ -108,7 +108,7 @@ The specification asks for two kit rules to be measured by scripts of the projec
 
 ```
 make          # each bench once at the typical corner, and a table of its figures
-make test     # the unit tests, signoff run on each configuration in signoff/, then signoff/pending
+make test     # the unit tests, signoff run on each configuration in signoff/, the own GDS checks, then signoff/pending
 ```
 
 `make layout` draws the core into build/gds/okepor.gds, `make layout-png` renders build/png/okepor_layout.png from it and `make layout-doc` copies that picture to doc/.
