@@ -11,7 +11,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lef lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -27,7 +27,7 @@ test: pytest signoff lu wide matching pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout layout-png
+signoff: layout layout-png lef
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -49,6 +49,10 @@ layout-png: layout
 
 layout-doc: layout-png
 	cp build/png/okepor_layout.png doc/okepor_layout.png
+
+# LEF abstract of the drawn core, which signoff compares with lef/okepor.lef
+lef: layout
+	$(PYTHON) layout/okepor_lef.py build/gds/okepor.gds okepor build/lef/okepor.lef
 
 # LU.b at every point of the drawn core
 lu: layout
