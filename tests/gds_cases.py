@@ -6,13 +6,16 @@ import sys
 import klayout.db as db
 
 
-def write_gds(path, shapes, child_shapes=None, child_at=(0, 0)):
+def write_gds(path, shapes, child_shapes=None, child_at=(0, 0), labels=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("okepor")
     for layer, boxes in shapes.items():
         for box in boxes:
             top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for layer, texts in (labels or {}).items():
+        for text, x, y in texts:
+            top.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
     if child_shapes:
         child = layout.create_cell("child")
         for layer, boxes in child_shapes.items():
