@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+IVERILOG ?= iverilog
+VVP ?= vvp
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # The kit's PCell library writes each device module to a fixed name in the
 # temp folder and deletes it after import, so KLayout runs side by side (the
@@ -11,7 +13,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lef lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lef sv lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -22,7 +24,7 @@ all:
 	done
 	@$(PYTHON) design/typical_table.py $(BENCHES)
 
-test: pytest signoff lu wide matching pending
+test: pytest signoff lu wide matching sv pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -53,6 +55,14 @@ layout-doc: layout-png
 # LEF abstract of the drawn core, which signoff compares with lef/okepor.lef
 lef: layout
 	$(PYTHON) layout/okepor_lef.py build/gds/okepor.gds okepor build/lef/okepor.lef
+
+# behavioural model against its self-checking testbench in Icarus
+sv:
+	@mkdir -p build/sv
+	$(IVERILOG) -g2012 -Wall -o build/sv/okepor_tb.vvp -s okepor_tb model/okepor.sv model/okepor_tb.sv
+	@$(VVP) -n build/sv/okepor_tb.vvp > build/sv/okepor_tb.log; status=$$?; \
+	  cat build/sv/okepor_tb.log; \
+	  [ $$status -eq 0 ] && grep -q "^okepor_tb: PASS" build/sv/okepor_tb.log
 
 # LU.b at every point of the drawn core
 lu: layout

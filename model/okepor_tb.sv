@@ -1,0 +1,246 @@
+module okepor_case #(
+  parameter string NAME = "typical",
+  parameter bit DEFAULTS = 1,
+  // expected figures, volts and microseconds, typed apart from the model's defaults
+  parameter real RISE_TRIP = 0.9021,
+  parameter real HYSTERESIS = 0.04718,
+  parameter real RELEASE_DELAY = 3.68,
+  parameter real FLOOR = 0.164
+) ();
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  localparam real FALL_TRIP = RISE_TRIP - HYSTERESIS;
+  localparam real STEP = 0.001;
+  localparam real TOP = 1.32;
+  localparam real RATED = 1.2;
+  localparam real DEEP_DIP = 0.65;
+  localparam real SHALLOW_DIP = (RISE_TRIP + FALL_TRIP) / 2;
+  localparam real HELD = RISE_TRIP - 0.03;
+  localparam real DEAD = 0.1;
+
+  real vdd = 0.0;
+  real vss = 0.0;
+  wire reset_n;
+
+  int checks = 0;
+  int errors = 0;
+  bit done = 0;
+
+  // the typical case runs the model as delivered, with no parameter given
+  if (DEFAULTS) begin : model
+    okepor dut (.vdd(vdd), .vss(vss), .reset_n(reset_n));
+  end else begin : model
+    okepor #(
+      .RISE_TRIP(RISE_TRIP),
+      .HYSTERESIS(HYSTERESIS),
+      .RELEASE_DELAY(RELEASE_DELAY),
+      .FLOOR(FLOOR)
+    ) dut (.vdd(vdd), .vss(vss), .reset_n(reset_n));
+  end
+
+  task automatic check(bit good, string message);
+    checks++;
+    if (!good) begin
+      errors++;
+      $display("okepor_tb: %s: %s (at %0.3f us, vdd %0.4f V)", NAME, message, $realtime / 1000.0, vdd);
+    end
+  endtask
+
+  // output state after every change, once the model has settled
+  always @(vdd or reset_n) begin
+    #0.001;
+    if (vdd >= FLOOR)
+      check(!$isunknown(reset_n), "unknown output above the floor");
+    else
+      check(reset_n === 1'bx, "defined output under the floor");
+  end
+
+  // edges between defined levels
+  logic previous = 1'bx;
+  int rises = 0;
+  int falls = 0;
+  realtime rise_time = 0;
+  real fall_level = 0.0;
+
+  always @(reset_n) begin
+    if (previous === 1'b0 && reset_n === 1'b1) begin
+      rises++;
+      rise_time = $realtime;
+    end
+    if (previous === 1'b1 && reset_n === 1'b0) begin
+      falls++;
+      fall_level = vdd;
+    end
+    previous = reset_n;
+  end
+
+  function automatic void clear_edges();
+    rises = 0;
+    falls = 0;
+  endfunction
+
+  // supply steps of 1 mV; returns the time of the step that first reaches
+  // the rising trip, or -1 when none does
+  task automatic ramp(real target, real duration_us, output realtime crossing);
+    real start = vdd;
+    bit asserted = reset_n !== 1'b1;
+    int steps = $rtoi((target > start ? target - start : start - target) / STEP + 0.5);
+    crossing = -1;
+    for (int i = 1; i <= steps; i++) begin
+      #(duration_us * 1us / steps);
+      vdd = start + (target - start) * i / steps;
+      if (crossing < 0 && start < RISE_TRIP && vdd >= RISE_TRIP)
+        crossing = $realtime;
+      #0.001;
+      if (asserted && target > start && vdd >= FLOOR && vdd < RISE_TRIP)
+        check(reset_n === 1'b0, "released under the rising trip");
+    end
+  endtask
+
+  task automatic hold(real duration_us);
+    #(duration_us * 1us);
+  endtask
+
+  task automatic expect_release(realtime crossing);
+    check(crossing >= 0, "supply never reached the rising trip");
+    check(rises == 1, $sformatf("%0d releases where one was expected", rises));
+    check(falls == 0, $sformatf("%0d assertions where none was expected", falls));
+    check(reset_n === 1'b1, "not released at the end");
+    check(rise_time - crossing > RELEASE_DELAY * 1us - 0.01 && rise_time - crossing < RELEASE_DELAY * 1us + 0.01,
+          $sformatf("released %0.3f us after the rising trip", (rise_time - crossing) / 1000.0));
+  endtask
+
+  task automatic expect_assertion();
+    check(falls == 1, $sformatf("%0d assertions where one was expected", falls));
+    check(fall_level < FALL_TRIP && fall_level > FALL_TRIP - STEP - 1e-9,
+          $sformatf("asserted at %0.4f V", fall_level));
+  endtask
+
+  // power-up ramp from 0 to 1.32 V and back down
+  task automatic power_cycle(real duration_us);
+    realtime crossing;
+    realtime ignored;
+    clear_edges();
+    ramp(TOP, duration_us, crossing);
+    hold(20);
+    expect_release(crossing);
+    clear_edges();
+    ramp(0.0, 100, ignored);
+    hold(10);
+    expect_assertion();
+    check(rises == 0, "released while the supply fell");
+  endtask
+
+  realtime crossing;
+  realtime ignored;
+
+  initial begin
+    hold(10);
+    power_cycle(1000);
+    power_cycle(100);
+    power_cycle(10);
+
+    // dip under the falling trip, then one above it
+    ramp(RATED, 100, ignored);
+    hold(20);
+    clear_edges();
+    ramp(DEEP_DIP, 10, ignored);
+    hold(50);
+    expect_assertion();
+    ramp(RATED, 10, crossing);
+    hold(20);
+    check(falls == 1, "asserted again after the deep dip");
+    check(rises == 1, $sformatf("%0d releases after the deep dip", rises));
+    check(rise_time - crossing > RELEASE_DELAY * 1us - 0.01 && rise_time - crossing < RELEASE_DELAY * 1us + 0.01,
+          "release after the deep dip not at the delay");
+
+    clear_edges();
+    ramp(SHALLOW_DIP, 10, ignored);
+    hold(50);
+    ramp(RATED, 10, ignored);
+    hold(20);
+    check(falls == 0 && rises == 0, "an edge in a dip above the falling trip");
+    check(reset_n === 1'b1, "not released after a dip above the falling trip");
+
+    // a supply that stays 30 mV under the trip, then under the floor
+    ramp(0.0, 100, ignored);
+    hold(10);
+    clear_edges();
+    ramp(HELD, 1000, ignored);
+    hold(1000);
+    check(rises == 0 && reset_n === 1'b0, "released on a supply under the trip");
+    ramp(DEAD, 100, ignored);
+    hold(100);
+    check(reset_n === 1'bx, "defined output on a supply under the floor");
+
+    done = 1;
+  end
+endmodule
+
+// a supply that is already up at time zero, as in a chip testbench that
+// never ramps it
+module okepor_up_at_start ();
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  real vdd = 1.2;
+  real vss = 0.0;
+  wire reset_n;
+  int checks = 0;
+  int errors = 0;
+  bit done = 0;
+
+  okepor dut (.vdd(vdd), .vss(vss), .reset_n(reset_n));
+
+  task automatic check(bit good, string message);
+    checks++;
+    if (!good) begin
+      errors++;
+      $display("okepor_tb: up at start: %s (at %0.3f us)", message, $realtime / 1000.0);
+    end
+  endtask
+
+  initial begin
+    #1;
+    check(reset_n === 1'b0, "not asserted at time zero");
+    #(3.68us - 2);
+    check(reset_n === 1'b0, "released before the delay");
+    #2;
+    check(reset_n === 1'b1, "not released after the delay");
+    done = 1;
+  end
+endmodule
+
+module okepor_tb;
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  okepor_up_at_start up_at_start ();
+
+  okepor_case #(.NAME("typical")) typical ();
+
+  // ends of the datasheet's ranges: highest trip, least hysteresis, longest delay
+  okepor_case #(
+    .NAME("late"),
+    .DEFAULTS(0),
+    .RISE_TRIP(0.9749),
+    .HYSTERESIS(0.03982),
+    .RELEASE_DELAY(5.10)
+  ) late ();
+
+  int errors;
+  int checks;
+
+  initial begin
+    wait (typical.done && late.done && up_at_start.done);
+    errors = typical.errors + late.errors + up_at_start.errors;
+    checks = typical.checks + late.checks + up_at_start.checks;
+    if (errors == 0) begin
+      $display("okepor_tb: PASS, %0d checks", checks);
+      $finish;
+    end
+    $display("okepor_tb: FAIL, %0d of %0d checks", errors, checks);
+    $fatal(1, "okepor_tb failed");
+  end
+endmodule
