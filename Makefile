@@ -4,6 +4,7 @@ KLAYOUT ?= klayout
 IVERILOG ?= iverilog
 VVP ?= vvp
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_DRC ?= $(KLAYOUT_PATH)/tech/drc
 # The kit's PCell library writes each device module to a fixed name in the
 # temp folder and deletes it after import, so KLayout runs side by side (the
 # faults check builds its copies at once) race on it. Every run gets a temp
@@ -13,7 +14,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lef sv lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -55,6 +56,19 @@ layout-doc: layout-png
 # LEF abstract of the drawn core, which signoff compares with lef/okepor.lef
 lef: layout
 	$(PYTHON) layout/okepor_lef.py build/gds/okepor.gds okepor build/lef/okepor.lef
+
+# the kit's antenna deck on the drawn core, one thread
+antenna: layout
+	rm -rf build/antenna
+	$(PYTHON) $(KIT_DRC)/run_drc.py --path=build/gds/okepor.gds --topcell=okepor \
+	  --antenna_only --mp=1 --density_thr=1 --run_dir=build/antenna
+
+# the kit's density deck on the drawn core, one thread; its rules bind the
+# filled chip, so the core alone misses every minimum
+density: layout
+	rm -rf build/density
+	$(PYTHON) $(KIT_DRC)/run_drc.py --path=build/gds/okepor.gds --topcell=okepor \
+	  --density_only --mp=1 --density_thr=1 --run_dir=build/density
 
 # behavioural model against its self-checking testbench in Icarus
 sv:
