@@ -163,13 +163,22 @@ module okepor_case #(
     check(falls == 0 && rises == 0, "an edge in a dip above the falling trip");
     check(reset_n === 1'b1, "not released after a dip above the falling trip");
 
-    // a supply that stays 30 mV under the trip, then under the floor
+    // a supply that stays 30 mV under the trip
     ramp(0.0, 100, ignored);
     hold(10);
     clear_edges();
     ramp(HELD, 1000, ignored);
     hold(1000);
     check(rises == 0 && reset_n === 1'b0, "released on a supply under the trip");
+
+    // a spike over the rising trip, far shorter than the delay
+    ramp(RISE_TRIP + 0.01, 0.5, crossing);
+    ramp(HELD, 0.5, ignored);
+    hold(20);
+    check(crossing >= 0, "spike never reached the rising trip");
+    check(rises == 0 && reset_n === 1'b0, "released by a spike shorter than the delay");
+
+    // and one under the floor
     ramp(DEAD, 100, ignored);
     hold(100);
     check(reset_n === 1'bx, "defined output on a supply under the floor");
