@@ -30,17 +30,30 @@ Pins
 
    * - Pin
      - Direction
+     - Layer
+     - Shape (um)
      - Description
    * - vdd
      - supply
+     - Metal2
+     - 118.74, 0 to 119.04, 0.3
      - core supply, 1.08 to 1.32 V in operation
    * - vss
      - ground
+     - Metal2
+     - 118.14, 0 to 118.44, 0.3
      - ground and substrate
    * - reset_n
      - output
+     - Metal2
+     - 119.34, 0 to 119.64, 0.3
      - reset, active low, CMOS from an inverter of 1/0.13 um PMOS and
        0.5/0.13 um NMOS; characterised with 1 pF
+
+Each pin is one rectangle at the bottom edge of the core, given by its lower
+left and upper right corners from the core's lower left corner, as
+lef/okepor.lef states them (``make lef`` of 2026-12-25, judged against the
+GDS by ``signoff run signoff/okepor_layout.toml`` of the same day).
 
 Operating conditions
 --------------------
@@ -365,6 +378,55 @@ input pair's two sides 0.000 um apart, with a dummy at each end and one
 rotation. Views: circuits/okepor.spice (schematic netlist, pins vdd vss
 reset_n), build/gds/okepor.gds from ``make layout`` (not committed), and the
 netlist that signoff extracts from it.
+
+Integration
+-----------
+
+okepor is a hard macro of 150.84 x 103.06 um. It uses Metal1 and Metal2
+only, and its abstract blocks both metals over the whole core except the
+three pins.
+
+Every figure in this datasheet was taken with vdd fed through 10 ohm and
+100 pF of decoupling at the pin. The core domain is therefore expected to
+give the macro at least 100 pF of decoupling close to its vdd pin. A supply
+with less decoupling or more series resistance has not been simulated.
+
+reset_n was characterised with a load of 1 pF, which is also the largest
+load allowed (Operating conditions). A larger reset tree must be driven
+through a buffer of its own. A lighter load has not been simulated.
+
+The gate dividers hold nodes of several megohms over the substrate along
+the top of the core. The macro must be placed away from switching logic and
+the substrate currents that it injects, and no safe distance has been
+characterised. Because the abstract blocks only Metal1 and Metal2, a router
+may cross the core on Metal3 and above. Coupling from such wires into the
+divider nodes was not simulated, and a routing blockage over the core
+avoids it.
+
+reset_n swings between vss and the core supply (1.08 to 1.32 V in
+operation). It must pass through a level shifter to reach any other
+voltage domain.
+
+.. list-table:: Views
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Abstract (LEF)
+     - lef/okepor.lef
+     - ``make lef``, from the drawn core by layout/okepor_lef.py
+   * - Behavioural model (SystemVerilog)
+     - model/okepor.sv
+     - written by hand; its testbench model/okepor_tb.sv runs in Icarus
+       Verilog with ``make sv``
+
+The behavioural model drives reset_n from a real-valued supply with this
+datasheet's typical rising trip, hysteresis and release delay, and with the
+lowest VDD with RESET_N valid as its floor, under which reset_n is X. Its
+parameters take the other corners. It leaves out supply current, the lag of
+the dividers on fast ramps beyond one fixed delay, mismatch, temperature and
+the output's edges and drive.
 
 Deviations and open items
 -------------------------
