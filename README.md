@@ -26,7 +26,7 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 ## Results
 
-okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function and picture of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
+okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function, picture and LEF abstract of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
 The extracted columns come from `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 on the re-planned core, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 (of 2026-12-25 for the start-up bench) and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
 
@@ -57,7 +57,7 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
 | Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
 
-Four planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS.
+Five planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL. On a patched copy it failed 16 of 36033 checks, and the unpatched copy passed (`make sv` by hand, 2026-12-25). signoff's faults check has not yet been run with this fifth entry.
 
 The faults check was run in two fresh clean clones of 2026-12-25, one after the other, each with an empty HOME: `signoff run signoff/okepor.toml --only faults` caught 4 of 4 in each (2431 s and 2301 s, most of it the clean rerun of the whole spec that --only faults needs), with the figures above in both, and `signoff run signoff/okepor_layout.toml --only faults` caught its one fault in each. Before each KLayout run had a temp folder of its own, a clean CI run lost one fault to a race in the kit's PCell library (design notes, Copies of the layout racing on one temp file).
 
@@ -97,6 +97,8 @@ Every row has one dummy bar at each end, tied to vss, and no bar is bent, so eac
 | Wiring capacitance, extracted | 1687 fF |
 | Function on the extracted core | 1 at typical, slow and fast |
 | Picture against the GDS (rebuilt) | equal |
+| LEF abstract (lef) | 150.84 by 103.06 um, 3 pins, no metal outside a PIN or OBS |
+| LEF against the GDS (rebuilt) | equal |
 | LU.b, layout/lu_check.py | 0 violations |
 | Wide-line spacing, layout/wide_spacing.py | 0 violations (11 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
 | Input pair, layout/matching_check.py | centroids 0.000 um apart, a dummy at each end, one rotation |
@@ -104,14 +106,40 @@ Every row has one dummy bar at each end, tied to vss, and no bar is bent, so eac
 
 The specification asks for two kit rules to be measured by scripts of the project's own as well as by the kit's deck, which signoff's drc check runs. layout/lu_check.py measures LU.b point by point: every point of an N+ active outside NWell must lie within 20 um of a substrate tie, where the kit's deck flags an N+ active only when no part of it lies within 20 um of a tie. layout/wide_spacing.py measures the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with the kit's thresholds. layout/matching_check.py reads the placed devices and their gate nets from the GDS and prints the input pair's centroid distance, its dummies and its rotation, which LVS cannot see, and the centroid distance of each interleaved gate-divider pair. The three run as command benches with no cell in signoff/okepor.toml, each row at one corner, and `make lu`, `make wide` and `make matching` run them alone.
 
+## Behavioural model
+
+model/okepor.sv is a SystemVerilog model of the macro for the chip's digital simulation, written by hand. Its ports are those of the layout: vdd and vss are real inputs in volts, and reset_n is a logic output. The model releases reset_n a fixed delay after vdd - vss rises through the rising trip, asserts it again at once when the supply falls under the rising trip less the hysteresis, and drives X while the supply lies under the floor, where RESET_N is not defined. A supply that drops back under the rising trip before the delay has passed releases nothing. Compile it with the chip's sources under `iverilog -g2012` and drive vdd from a real variable:
+
+```
+real core_supply = 0.0;
+okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n));
+```
+
+| Parameter | Default | Datasheet range | Unit |
+|---|---|---|---|
+| RISE_TRIP | 0.9021 | 0.8271 to 0.9749 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
+| HYSTERESIS | 0.04718 | 0.03982 to 0.05146 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
+| RELEASE_DELAY | 3.68 | 2.79 to 5.10 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
+| FLOOR | 0.164 | | V |
+
+The defaults are the datasheet's typical figures at 27 C (extracted core, `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25), with the release delay on the 100 us ramp. The floor is the datasheet's lowest VDD with RESET_N valid, read on the first drawing of the core, which has no bench of its own yet. The ranges are the datasheet's minimum and maximum at the locked corners, the rising trip with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (0.7468 to 1.0608 V, datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP itself, which the model accepts with a warning.
+
+The model leaves out the supply current, the lag of the dividers and the comparator, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the output's edges and drive strength, and any delay of the assertion. A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
+
+model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a supply held 30 mV under the trip and then under the floor, and a supply that is up at time zero. It fails on any X or Z on reset_n above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
+
 ## Commands
 
 ```
 make          # each bench once at the typical corner, and a table of its figures
-make test     # the unit tests, signoff run on each configuration in signoff/, the own GDS checks, then signoff/pending
+make test     # the unit tests, signoff run on each configuration in signoff/, the own GDS checks, the model's testbench, then signoff/pending
 ```
 
 `make layout` draws the core into build/gds/okepor.gds, `make layout-png` renders build/png/okepor_layout.png from it and `make layout-doc` copies that picture to doc/.
+
+`make lef` writes the LEF abstract build/lef/okepor.lef from the GDS with layout/okepor_lef.py. lef/okepor.lef is its committed copy, which signoff's lef check judges against the layout and its rebuilt check compares with a fresh build, so after a change of the layout build/lef/okepor.lef is copied to lef/. `make sv` runs the behavioural model's testbench in Icarus Verilog.
+
+`make antenna` and `make density` run the kit's antenna and density decks on the drawn core with the kit's run_drc.py, on one thread, into build/antenna and build/density. Neither is part of `make test`, and their results are in the design notes (Views for integration).
 
 `make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
 
@@ -129,7 +157,8 @@ The trip model, model/trip_model.py, is fitted at each corner by the model bench
 |---|---|
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that fails is on signoff/pending. |
 | ngspice 45 | every simulation, with the kit's OSDI models |
-| KLayout 0.30 | the layout script, its picture and the project's own checks of the GDS |
+| KLayout 0.30 | the layout script, its picture, the LEF abstract and the project's own checks of the GDS |
+| Icarus Verilog 13 | the behavioural model's testbench (`iverilog -g2012`); CI installs Debian's iverilog package where none is found |
 | IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2) |
 | Python 3.11 with pytest | sizing, characterisation scripts and their tests |
 | matplotlib | the datasheet plots (doc/plots.py) |
