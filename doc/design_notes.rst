@@ -1497,6 +1497,180 @@ runs without a configuration file (``-zz``). Two renders in this checkout
 and one in a fresh clone with an empty HOME gave the same bytes
 (2026-12-24).
 
+Views for integration
+---------------------
+
+The macro is delivered with two views besides the schematic and the GDS: a
+LEF abstract for placement and routing and a SystemVerilog model for the
+chip's digital simulation. The kit's antenna deck was run once on the drawn
+core as well.
+
+LEF abstract
+~~~~~~~~~~~~
+
+layout/okepor_lef.py reads build/gds/okepor.gds with klayout.db and writes
+build/lef/okepor.lef (``make lef``), and lef/okepor.lef is the committed
+copy, whose first line names the script. The macro is CLASS BLOCK with its
+origin at the core's lower left corner and SIZE from the bounding box of
+okepor (150.84 by 103.06 um). A pin is a label on a metal's pin layer
+(Metal2 pin, 10/2, for all three), and its shape is the pin-layer shape
+under the label, which must lie on the drawn metal of the same layer. vdd
+is USE POWER, vss USE GROUND and reset_n an OUTPUT. Every metal that holds
+a shape gets an obstruction over the whole core less the pins, which is
+Metal1 and Metal2 here. The script stops with an error on a missing or
+unreadable GDS, a missing top cell, a core whose lower left corner is not at
+the origin, a pin label that is missing or unknown, a label with no pin
+shape under it, and a pin shape off the drawn metal. Its tests write small
+GDS files with known pins.
+
+.. list-table:: Pins of lef/okepor.lef (``make lef``, 2026-12-25)
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Rectangle (um)
+   * - vdd
+     - Metal2
+     - 118.74, 0 to 119.04, 0.3
+   * - vss
+     - Metal2
+     - 118.14, 0 to 118.44, 0.3
+   * - reset_n
+     - Metal2
+     - 119.34, 0 to 119.64, 0.3
+
+``signoff run signoff/okepor_layout.toml`` of 2026-12-25, with the abstract
+listed under the lef key, passed every check. Its lef check found the size
+150.84 by 103.06 um, 3 pins on their own nets and no piece of metal outside
+a PIN or OBS, and its rebuilt check found lef/okepor.lef equal to the one
+just built. The abstract carries no antenna figures, and routing on Metal3
+and above may cross the core (datasheet, Integration).
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+model/okepor.sv is three continuous assignments. The comparator output is
+vdd - vss against the rising trip, or against the falling trip once reset
+is released. It feeds reset_n through an inertial delay of RELEASE_DELAY on
+the rising edge and none on the falling edge, so a supply that falls back
+under the rising trip before the delay has passed cancels the release.
+Under FLOOR, and for a supply of NaN, reset_n is X. The released state is
+read with ``===``, so a supply that is already up at time zero gives reset_n
+low for the delay and not X. The model sets its own time unit, so the order
+of the chip's timescale directives does not change its delay.
+
+model/okepor_tb.sv runs three cases side by side: the model with no
+parameter given, against figures typed in the testbench; the model at the
+highest trip, least hysteresis and longest delay of its ranges (0.9749 V,
+39.82 mV, 5.10 us); and a supply held at 1.2 V from time zero. The first
+two run ramps from 0 to 1.32 V in 1 ms, 100 us and 10 us and back down, a
+dip to 0.65 V, a dip half-way between the two trips, a supply held 30 mV
+under the rising trip for 1 ms, a spike 10 mV over the trip that lasts far
+less than the delay, and a supply under the floor. The supply
+moves in steps of 1 mV, and every change of the supply or of reset_n is
+followed 1 ps later by a check for X or Z above the floor and for X under
+it. On each ramp the release must come exactly one delay after the step
+that reaches the trip, with one edge only, and the assertion on the way
+down at the first step under the falling trip. ``make sv`` of 2026-12-25
+gave okepor_tb: PASS, 35973 checks, in 0.2 s under Icarus Verilog 13.0
+(/usr/local/bin) and under Debian's 12.0 (/usr/bin) alike.
+
+In a scratch copy each of these changes to the model failed ``make sv``
+(2026-12-25): the hysteresis added instead of taken away (16 checks
+failed), the delay doubled or removed, the rise and fall delays exchanged,
+the two trips exchanged, a release that a fall does not cancel, the floor
+doubled, 0 in place of X under the floor, X in place of low while the first
+delay runs, and the rising trip moved by 0.1 mV (caught only at the falling
+level, because the supply's steps are 1 mV). The planted fault
+tests/faults/model_hysteresis_sign.patch is the first of these. Applied to
+a copy by hand it failed 16 of 36033 checks and printed okepor_tb: FAIL,
+and the copy without it passed (2026-12-25). signoff's faults check was
+not run with it.
+
+Icarus and real-valued ports
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Small cases compiled with ``iverilog -g2012 -Wall`` on this machine (2026-12-25)
+behaved the same under Icarus 13.0 and 12.0:
+
+- ``input real``, ``input var real`` and ``input wire real`` ports all
+  compile, a real variable or a ``wire real`` can drive them, and a
+  continuous assignment of a real expression drives a logic output.
+- An unconnected real input reads 0.0, with only a warning about a dangling
+  port, and never changes, so the model sees 0 V and drives X.
+- A 4-state vector on a real port is converted without any warning, with X
+  and Z bits read as 0 (4'bx01x arrives as 2.0). A supply driven from a
+  logic net would look valid to the model.
+- ``always @(vdd)`` and ``always @*`` do not run at time zero, while
+  continuous assignments and ``always_comb`` do. The model uses continuous
+  assignments.
+- A comparison with NaN is false.
+- Rise and fall delays on a continuous assignment are inertial, and a time
+  literal (``1us``) scales a real parameter in a delay.
+
+Icarus 12.0 refused an assignment pattern to an unpacked array of reals
+('sorry: Assignment to an entire array or to an array slice is not yet
+supported'), which 13.0 accepted, so the testbench calls one task for each
+ramp time instead.
+
+Antenna and density
+~~~~~~~~~~~~~~~~~~~
+
+signoff's drc check runs the kit's main deck and leaves out antennas and,
+for a cell without density = true, the density rules. ``make antenna`` runs
+the kit's antenna deck through its run_drc.py with --antenna_only on one
+thread (--mp=1 --density_thr=1), with the rule values of the kit's
+technology file. The run of 2026-12-25 took 2.5 s and evaluated Ant.a to
+Ant.i (31 categories, with Ant.b to Ant.f on each metal and via) with no
+violation. Every net that reaches a pin also reaches diffusion (vdd the PMOS
+sources and ntap1, vss the NMOS sources and ptap1, reset_n the buffer's
+drains), so the chip's wiring onto the pins is judged against the ratios
+with a diode. The chip-level antenna check still has to be run on the
+routed chip.
+
+``make density`` runs the kit's density deck the same way (2026-12-25,
+2.3 s). The core alone fails every chip-wide minimum (M1.j to M5.j, TM1.c,
+TM2.c, AFil.g and GFil.g), because it holds no fill.
+
+.. list-table:: Densities of the core alone, ``make density`` of 2026-12-25
+   :header-rows: 1
+
+   * - Layer
+     - Density
+     - Kit's range
+   * - Activ
+     - 3.34 %
+     - 35 to 55 %
+   * - GatPoly
+     - 3.92 %
+     - at least 15 %
+   * - Metal1
+     - 2.32 %
+     - 35 to 60 %
+   * - Metal2
+     - 3.31 %
+     - 35 to 60 %
+   * - Metal3 to Metal5
+     - 0 %
+     - 35 to 60 %
+   * - TopMetal1, TopMetal2
+     - 0 %
+     - 25 to 70 %
+
+These rules bind the finished chip after fill, whose windows (800 um in
+the deck) are larger than the core, so the figures above are no verdict on
+the macro. Fill added over the core by the chip's flow couples to the
+divider nodes, which was not simulated.
+
+Failures met
+   The testbench's first check that reset_n stays low under the rising trip
+   also fired on the way back up from a dip between the two trips, where
+   reset_n is rightly high. It now applies only when the ramp starts with
+   reset_n low or X. The first testbench also passed a model that drives X
+   for the first delay when the supply is already up at time zero, and one
+   whose release a fall does not cancel, because no case exercised either.
+   The supply up at time zero and the short spike were added for them.
+
 Own layout checks
 -----------------
 
