@@ -1549,7 +1549,7 @@ and above may cross the core (datasheet, Integration).
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-model/okepor.sv is three continuous assignments. The comparator output is
+model/okepor.sv is four continuous assignments. The comparator output is
 vdd - vss against the rising trip, or against the falling trip once reset
 is released. It feeds reset_n through an inertial delay of RELEASE_DELAY on
 the rising edge and none on the falling edge, so a supply that falls back
@@ -1566,10 +1566,9 @@ highest trip, least hysteresis and longest delay of its ranges (0.9749 V,
 two run ramps from 0 to 1.32 V in 1 ms, 100 us and 10 us and back down, a
 dip to 0.65 V, a dip half-way between the two trips, a supply held 30 mV
 under the rising trip for 1 ms, a spike 10 mV over the trip that lasts far
-less than the delay, and a supply under the floor. The supply
-moves in steps of 1 mV, and every change of the supply or of reset_n is
-followed 1 ps later by a check for X or Z above the floor and for X under
-it. On each ramp the release must come exactly one delay after the step
+less than the delay, and a supply under the floor. The supply moves in
+steps of 1 mV, and every change of the supply or of reset_n is followed
+1 ps later by a check for X or Z above the floor and for X under it. On each ramp the release must come exactly one delay after the step
 that reaches the trip, with one edge only, and the assertion on the way
 down at the first step under the falling trip. ``make sv`` of 2026-12-25
 gave okepor_tb: PASS, 35973 checks, in 0.2 s under Icarus Verilog 13.0
@@ -1590,8 +1589,8 @@ not run with it.
 Icarus and real-valued ports
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Small cases compiled with ``iverilog -g2012 -Wall`` on this machine (2026-12-25)
-behaved the same under Icarus 13.0 and 12.0:
+Small cases compiled with ``iverilog -g2012 -Wall`` on this machine
+(2026-12-25) behaved the same under Icarus 13.0 and 12.0:
 
 - ``input real``, ``input var real`` and ``input wire real`` ports all
   compile, a real variable or a ``wire real`` can drive them, and a
