@@ -126,7 +126,7 @@ The defaults are the datasheet's typical figures at 27 C (extracted core, `signo
 
 The model leaves out the supply current, the lag of the dividers and the comparator, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the output's edges and drive strength, and any delay of the assertion. A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
 
-model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a supply held 30 mV under the trip and then under the floor, and a supply that is up at time zero. It fails on any X or Z on reset_n above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
+model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It fails on any X or Z on reset_n above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
 
 ## Commands
 
