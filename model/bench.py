@@ -17,15 +17,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
 import kit  # noqa: E402
 
 FIT_TEMPERATURES = (-40.0, 27.0, 105.0)
-COMPARED = {1e-3: (-40.0, 0.0, 27.0, 70.0, 105.0), 100e-6: (-40.0, 27.0, 105.0), 10e-6: (-40.0, 27.0, 105.0)}
-RAMPS = tuple(COMPARED)
+RAMPS = (1e-3, 100e-6, 10e-6)
+TEMPERATURES = (-40.0, 0.0, 27.0, 70.0, 105.0)
+COMPARED = {1e-3: TEMPERATURES, 100e-6: TEMPERATURES, 30e-6: TEMPERATURES, 10e-6: TEMPERATURES}
 TOP = model.TOP
 START = 0.7
 SWEEP_STEP = 2e-3
 OFFSET_SPAN = 0.015
 OFFSET_STEP = 1e-4
-SEEDS = tuple(range(1, 13))
-MISMATCH_TEMPERATURE = 27.0
+# supplies of the forced crossings, above the static crossing
+CROSSING_RISES = (0.0, 0.12, 0.24, 0.36)
+CROSSING_CEILING = TOP - 0.01
+LEAD = 0.05
+SEEDS = tuple(range(1, 31))
+DRAW_SPAN = 8e-3
 NOISE_LOW = 10.0
 NOISE_TEMPERATURE = 27.0
 TIMEOUT = 900
@@ -123,6 +128,14 @@ def ramp_label(ramp):
     return f"{ramp * 1e6:g}us"
 
 
+def point_label(temperature, ramp):
+    return f"{temperature:g} {ramp_label(ramp)}"
+
+
+def fitted(temperature, ramp):
+    return temperature in FIT_TEMPERATURES and ramp in RAMPS
+
+
 # block runs
 
 def tap_sweeps(simulator):
@@ -166,91 +179,145 @@ def step_bound(ramp):
     return {1e-3: 80e-9, 100e-6: 50e-9}.get(ramp, 10e-9)
 
 
-def stop_time(ramp, start, static):
-    """Long enough for the release after the supply passes the static trip."""
-    passing = (static - start) / (TOP - start) * ramp
-    return min(ramp + 20e-6, passing + max(20e-6, 0.05 * ramp))
+def stop_time(ramp, start, level):
+    """Long enough for the release after the supply passes level."""
+    passing = (level - start) / TOP * ramp
+    return min((TOP - start) / TOP * ramp + 20e-6, passing + max(10e-6, 0.02 * ramp))
 
 
-def transient(simulator, name, title, body, ramp, temperature, measures, start, static):
-    """One supply ramp at one temperature, from start to TOP in the time of a ramp from 0; the measured values."""
+def early(ramp, start):
+    # crossings of half VDD under 0.6 V are not the trip
+    return max(0.0, (0.6 - start) / TOP * ramp)
+
+
+def ramp_deck(simulator, name, title, body, ramp, start, temperatures, stop, measures, saves, written=()):
+    """Supply ramps at the rate of a ramp from 0 to TOP in ramp, from start, through the supply line and the
+    decoupling at the pin, one after the other at each temperature; the measured values by temperature."""
     step = step_bound(ramp)
     rise = (TOP - start) / TOP * ramp
-    lines = [f"vsrc src 0 pwl(0 {start:g} {rise:.6g} {TOP})", "rsupply src vdd 10", body,
-             "bhalf half 0 v=v(vdd)/2", ".save v(vdd) v(reset_n) v(half) v(delta)",
-             ".control", f"option temp={temperature:g}",
-             f"tran {step:.3g} {stop_time(ramp, start, static):.6g} 0 {step:.3g}"]
-    for key, measure in measures.items():
-        lines += [f"let {key} = -1", f"meas tran {key} {measure}",
-                  f"if {key} < 0", f"  echo no {key}", "  quit 1", "end", f"echo result_{key} = $&{key}"]
+    lines = [f"vsrc src 0 pwl(0 {start:.6f} {rise:.6g} {TOP})", "rsupply src vdd 10", "cdecouple vdd 0 100p",
+             body, "bhalf half 0 v=v(vdd)/2", "bdelta delta 0 v=v(vp)-v(vn)", ".save " + " ".join(saves),
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for temperature in temperatures:
+        lines += [f"option temp={temperature:g}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
+        for key, measure in measures(temperature).items():
+            result = f"{key}_{label(temperature)}"
+            lines += [f"let {key} = -1", f"meas tran {key} {measure}",
+                      f"if {key} < 0", f"  echo no {result}", "  quit 1", "end", f"echo result_{result} = $&{key}"]
+        if written:
+            lines.append(f"wrdata {name}_{label(temperature)}.dat " + " ".join(written))
+        lines.append("destroy all")
     lines.append(".endc")
-    log = simulator.run(f"{name}_{label(temperature)}_{ramp_label(ramp)}", simulator.deck(title, "\n".join(lines)))
-    return {key: printed(log, f"result_{key}") for key in measures}
+    log = simulator.run(name, simulator.deck(title, "\n".join(lines)))
+    return {temperature: {key: printed(log, f"result_{key}_{label(temperature)}") for key in measures(temperature)}
+            for temperature in temperatures}
 
 
-def release(ramp, start):
-    # crossings of half VDD under 0.6 V are not the trip
-    early = max(0.0, (0.6 - start) / TOP * ramp)
-    return {"t_release": f"when v(reset_n)=v(half) rise=1 td={early:.6g}",
+def release_measures(ramp, start):
+    return {"t_release": f"when v(reset_n)=v(half) rise=1 td={early(ramp, start):.6g}",
             "v_release": "find v(vdd) at=t_release"}
 
 
-def whole_detector(simulator, ramp, temperature, static):
-    """The trip of the whole detector on a ramp from 0, as the trip bench measures it."""
-    body = "xdut vdd 0 reset_n vn vp rst out okepor_probe\ncload reset_n 0 1p\nbdelta delta 0 v=v(vp)-v(vn)"
-    return transient(simulator, "whole", "okepor on a supply ramp", body, ramp, temperature, release(ramp, 0.0),
-                     0.0, static)["v_release"]
+def whole_detector(simulator, ramp, temperatures, statics):
+    """Release time and trip of the whole detector on a ramp from 0, as the trip bench measures them."""
+    stop = max(stop_time(ramp, 0.0, statics[temperature]) for temperature in temperatures)
+    values = ramp_deck(simulator, f"whole_{ramp_label(ramp)}", "okepor on a supply ramp",
+                       "xdut vdd 0 reset_n vn vp rst out okepor_probe\ncload reset_n 0 1p", ramp, 0.0, temperatures,
+                       stop, lambda temperature: release_measures(ramp, 0.0), ("v(vdd)", "v(reset_n)", "v(half)"))
+    return {temperature: (value["t_release"], value["v_release"]) for temperature, value in values.items()}
 
 
-def lag(simulator, ramp, temperature, static, offset):
-    """The time by which the loaded taps reach the offset after their static curves do."""
-    body = ("xdut vdd 0 reset_n vn vp rst out okepor_probe\nvhold rst vdd 0\ncload reset_n 0 1p\n"
-            "bdelta delta 0 v=v(vp)-v(vn)")
-    measures = {"t_static": f"when v(vdd)={static:.6f} rise=1",
-                "t_cross": f"when v(delta)={offset:.6f} rise=1"}
-    values = transient(simulator, "lag", "okepor taps on a supply ramp, hysteresis switch open", body, ramp,
-                       temperature, measures, start_for(ramp), static)
-    return values["t_cross"] - values["t_static"]
-
-
-def comparator_delay(simulator, ramp, temperature, sweep, static):
-    """RESET_N after taps that follow their static curves without lag cross the offset."""
+def lag(simulator, ramp, statics, offsets):
+    """The time by which the loaded taps reach the offset after their static curves do, the supply there, and
+    the taps' waveforms (in lag_<ramp>_<temperature>.dat)."""
     start = start_for(ramp)
-    rise = (TOP - start) / TOP * ramp
-    above = sweep.x >= start
-    times = (sweep.x[above] - start) / (TOP - start) * rise
+    name = f"lag_{ramp_label(ramp)}"
+    body = "xdut vdd 0 reset_n vn vp rst out okepor_probe\nvhold rst vdd 0\ncload reset_n 0 1p"
 
-    def pwl(column):
-        values = sweep.columns[column][above]
-        return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in zip(times, values)) + ")"
+    def measures(temperature):
+        return {"t_static": f"when v(vdd)={statics[temperature]:.6f} rise=1",
+                "t_cross": f"when v(delta)={offsets[temperature]:.6f} rise=1",
+                "v_cross": "find v(vdd) at=t_cross"}
 
-    body = "\n".join(["xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
-                      f"vforcen vn 0 {pwl('v(vn)')}", f"vforcep vp 0 {pwl('v(vp)')}",
-                      "bdelta delta 0 v=v(vp)-v(vn)"])
-    measures = {"t_static": f"when v(vdd)={static:.6f} rise=1"}
-    measures.update(release(ramp, start))
-    values = transient(simulator, "delay", "okepor comparator and output on static taps", body, ramp, temperature,
-                       measures, start, static)
-    return values["t_release"] - values["t_static"]
+    stop = max(stop_time(ramp, start, statics[temperature]) for temperature in FIT_TEMPERATURES)
+    values = ramp_deck(simulator, name, "okepor taps on a supply ramp, hysteresis switch open", body, ramp, start,
+                       FIT_TEMPERATURES, stop, measures, ("v(vdd)", "v(vn)", "v(vp)", "v(delta)"),
+                       ("v(vn)", "v(vp)"))
+    return {temperature: (value["t_cross"] - value["t_static"], value["t_cross"], value["v_cross"],
+                          model.read_sweep(simulator.folder / f"{name}_{label(temperature)}.dat", ("v(vn)", "v(vp)")))
+            for temperature, value in values.items()}
 
 
-def mismatch_run(simulator, header, seed, supply, common):
-    """The tap difference and the offset of one seeded draw, at the nominal trip."""
+def forced_taps(waveform, shift, interval):
+    """PWL sources that replay the taps of a lag run shifted later by shift, holding the first value before."""
+    # a PWL corner is a breakpoint of the transient, so the taps are resampled on a coarser grid
+    times = np.arange(0.0, waveform.x[-1] + shift, interval)
+    sources = []
+    for net in ("vn", "vp"):
+        values = np.interp(times - shift, waveform.x, waveform.columns[f"v({net})"])
+        sources.append(f"vforce{net} {net} 0 pwl(" + " ".join(f"{time:.6e} {value:.6f}"
+                                                              for time, value in zip(times, values)) + ")")
+    return "\n".join(sources)
+
+
+def comparator_delay(simulator, ramp, temperature, static, offset, lag_run):
+    """Delay from the comparator's input crossing to RESET_N, with the loaded taps of the lag run replayed so that
+    they cross at each supply of CROSSING_RISES; (supplies, delays)."""
+    start = start_for(ramp)
+    rate = TOP / ramp
+    _, crossing_time, crossing_supply, waveform = lag_run
+    supplies, delays = [], []
+    for index, rise in enumerate(CROSSING_RISES):
+        target = min(CROSSING_CEILING, static + rise)
+        # a ramp from 0 keeps its start and the taps move in time, so that the comparator keeps the history of the
+        # ramp; the 1 ms ramp, slow enough to start from an operating point, starts LEAD under the crossing
+        if start > 0:
+            supply_start, shift = target - LEAD, LEAD / rate - crossing_time
+        else:
+            supply_start, shift = 0.0, (target - crossing_supply) / rate
+        body = "\n".join(["xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
+                          forced_taps(waveform, shift, 4 * step_bound(ramp))])
+        measures = {"t_cross": f"when v(delta)={offset:.6f} rise=1 td={early(ramp, supply_start):.6g}",
+                    "v_cross": "find v(vdd) at=t_cross"}
+        measures.update(release_measures(ramp, supply_start))
+        stop = stop_time(ramp, supply_start, max(target, supply_start))
+        name = f"delay_{label(temperature)}_{ramp_label(ramp)}_{index}"
+        values = ramp_deck(simulator, name, "okepor comparator and output on the replayed taps of the lag run", body,
+                           ramp, supply_start, (temperature,), stop, lambda _: measures,
+                           ("v(vdd)", "v(reset_n)", "v(half)", "v(delta)"))[temperature]
+        supplies.append(values["v_cross"])
+        delays.append(values["t_release"] - values["t_cross"])
+    return supplies, delays
+
+
+def draw_run(simulator, header, seed, points, offsets):
+    """Tap difference at the static crossing and comparator offset of one seeded draw at each fitted
+    temperature, with one instance of the core so that the draw is that of the trip bench's sample seed."""
     simulator.folder.joinpath(f"header_{seed}.sp").write_text(mismatch_header(header, seed))
-    body = "\n".join([
-        f"vsup vdd 0 {supply:.6f}",
-        "xtaps vdd 0 reset_t vn_t vp_t rst_t out_t okepor_probe", "vhold rst_t vdd 0", "cload_t reset_t 0 1p",
-        f"vcommon common 0 {common:.6f}", "vdifference difference 0 0",
-        "bvp vp_c 0 v=v(common)+v(difference)/2", "bvn vn_c 0 v=v(common)-v(difference)/2",
-        "xcomp vdd 0 reset_c vn_c vp_c rst_c out_c okepor_probe", "cload_c reset_c 0 1p",
-        ".control", f"option temp={MISMATCH_TEMPERATURE:g}", "set wr_singlescale", "set wr_vecnames",
-        f"dc vdifference {-OFFSET_SPAN} {OFFSET_SPAN} {OFFSET_STEP}",
-        f"wrdata mismatch_{seed}.dat v(rst_c) v(vdd) v(vn_t) v(vp_t)", ".endc"])
-    simulator.run(f"mismatch_{seed}", simulator.deck(f"okepor mismatch draw {seed}", body, f"header_{seed}.sp"))
-    sweep = model.read_sweep(simulator.folder / f"mismatch_{seed}.dat", ("v(rst_c)", "v(vdd)", "v(vn_t)", "v(vp_t)"))
-    difference = float(sweep.columns["v(vp_t)"][0] - sweep.columns["v(vn_t)"][0])
-    offset = model.comparator_offset(sweep.x, sweep.columns["v(rst_c)"], sweep.columns["v(vdd)"])
-    return difference, offset
+    lines = ["vsup vdd 0 1", "xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
+             "rhold rst vdd 1", "vcommon common 0 0.3", "vdifference difference 0 0",
+             "bvp vp_drive 0 v=v(common)+v(difference)/2", "bvn vn_drive 0 v=v(common)-v(difference)/2",
+             "rdrivep vp_drive vp 1e12", "rdriven vn_drive vn 1e12",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for temperature in FIT_TEMPERATURES:
+        supply, common = points[temperature]
+        centre = offsets[temperature]
+        # rst held and the taps free, then rst free and the taps driven through 1 ohm
+        lines += [f"option temp={temperature:g}", f"alter vsup dc={supply:.6f}", f"alter vcommon dc={common:.6f}",
+                  "alter rhold = 1", "alter rdrivep = 1e12", "alter rdriven = 1e12", "op",
+                  "let difference = v(vp) - v(vn)", f"echo result_difference_{label(temperature)} = $&difference",
+                  "destroy all", "alter rhold = 1e12", "alter rdrivep = 1", "alter rdriven = 1",
+                  f"dc vdifference {centre - DRAW_SPAN:.6f} {centre + DRAW_SPAN:.6f} {OFFSET_STEP}",
+                  f"wrdata draw_{seed}_{label(temperature)}.dat v(rst) v(vdd)", "destroy all"]
+    lines.append(".endc")
+    log = simulator.run(f"draw_{seed}", simulator.deck(f"okepor mismatch draw {seed}", "\n".join(lines),
+                                                       f"header_{seed}.sp"))
+    draws = {}
+    for temperature in FIT_TEMPERATURES:
+        sweep = model.read_sweep(simulator.folder / f"draw_{seed}_{label(temperature)}.dat", ("v(rst)", "v(vdd)"))
+        draws[temperature] = (printed(log, f"result_difference_{label(temperature)}"),
+                              model.comparator_offset(sweep.x, sweep.columns["v(rst)"], sweep.columns["v(vdd)"]))
+    return draws
 
 
 def noise(simulator, supply, corner_frequency):
@@ -264,6 +331,10 @@ def noise(simulator, supply, corner_frequency):
         "setplot noise2", "echo result_noise = $&inoise_total", ".endc"])
     log = simulator.run("noise", simulator.deck("okepor noise referred to the supply", body))
     return printed(log, "result_noise")
+
+
+def figure_name(temperature):
+    return f"sigma_{label(temperature)}_mv"
 
 
 def main(arguments=()):
@@ -281,11 +352,12 @@ def main(arguments=()):
         points[temperature] = (first, model.tap_value(sweep.x, sweep.columns["v(vn)"], first))
     offsets = {temperature: model.comparator_offset(sweep.x, sweep.columns["v(rst)"], sweep.columns["v(vdd)"])
                for temperature, sweep in offset_sweeps(simulator, points).items()}
-    statics, slopes = {}, {}
+    statics, slopes, crossing_points = {}, {}, {}
     for temperature, sweep in sweeps.items():
         vn, vp = sweep.columns["v(vn)"], sweep.columns["v(vp)"]
         statics[temperature] = model.static_trip(sweep.x, vn, vp, offsets[temperature])
         slopes[temperature] = model.tap_slope(sweep.x, vn, vp, statics[temperature])
+        crossing_points[temperature] = (statics[temperature], model.tap_value(sweep.x, vn, statics[temperature]))
     crossing = model.quadratic(FIT_TEMPERATURES, [statics[t] for t in FIT_TEMPERATURES])
     static_drift = model.drift_mv(model.evaluate(crossing, float(t)) for t in range(-40, 106))
     if static_only:
@@ -296,61 +368,106 @@ def main(arguments=()):
         return 0
 
     # dividers and comparator, on ramps
-    delays, lags = {}, {}
+    lags, crossings, delays = {}, {}, {}
     for ramp in RAMPS:
-        for temperature in FIT_TEMPERATURES:
-            delays[temperature, ramp] = comparator_delay(simulator, ramp, temperature, sweeps[temperature],
-                                                         statics[temperature])
-            lags[temperature, ramp] = lag(simulator, ramp, temperature, statics[temperature], offsets[temperature])
+        for temperature, run in lag(simulator, ramp, statics, offsets).items():
+            lags[temperature, ramp], crossings[temperature, ramp] = run[0], run[2]
+            delays[temperature, ramp] = comparator_delay(simulator, ramp, temperature, statics[temperature],
+                                                         offsets[temperature], run)
 
-    # mismatch and noise at the nominal trip
-    supply = statics[MISMATCH_TEMPERATURE]
-    sweep = sweeps[MISMATCH_TEMPERATURE]
-    common = model.tap_value(sweep.x, sweep.columns["v(vn)"], supply)
-    draws = [mismatch_run(simulator, header, seed, supply, common) for seed in SEEDS]
-    sigma_taps = model.spread(difference for difference, _ in draws)
-    sigma_offset = model.spread(offset for _, offset in draws)
-    # noise faster than the comparator's delay on the 1 ms ramp averages out
-    corner_frequency = 1 / (2 * np.pi * delays[NOISE_TEMPERATURE, 1e-3])
-    noise_trip = noise(simulator, statics[NOISE_TEMPERATURE], corner_frequency)
+    # mismatch, one draw of the whole core for each seed of the trip bench
+    by_seed = {seed: draw_run(simulator, header, seed, crossing_points, offsets) for seed in SEEDS}
+    shifts, sigma_inputs = {}, {}
+    for temperature in FIT_TEMPERATURES:
+        inputs = [by_seed[seed][temperature][1] - by_seed[seed][temperature][0] for seed in SEEDS]
+        sigma_inputs[temperature] = model.spread(inputs)
+        shifts[temperature] = [model.draw_shift(by_seed[seed][temperature][1], by_seed[seed][temperature][0],
+                                                slopes[temperature]) for seed in SEEDS]
 
     trip = model.TripModel(
-        crossing=crossing,
-        lag=model.surface_fit(lags), delay=model.surface_fit(delays),
+        crossing=crossing, lag=model.surface_fit(lags), delay=model.volume_fit(delays),
         slope=model.quadratic(FIT_TEMPERATURES, [slopes[t] for t in FIT_TEMPERATURES]),
-        sigma_input=float(np.hypot(sigma_taps, sigma_offset)), noise=noise_trip)
+        sigma_input=model.quadratic(FIT_TEMPERATURES, [sigma_inputs[t] for t in FIT_TEMPERATURES]), noise=0.0)
+
+    # noise faster than the comparator's delay on the 1 ms ramp averages out
+    delay_1ms = trip.release(NOISE_TEMPERATURE, 1e-3) - trip.cross(NOISE_TEMPERATURE, 1e-3)[0]
+    corner_frequency = 1 / (2 * np.pi * delay_1ms)
+    trip = model.TripModel(**{**trip.__dict__, "noise": noise(simulator, statics[NOISE_TEMPERATURE],
+                                                              corner_frequency)})
 
     # the whole detector
-    measured = {(temperature, ramp): whole_detector(simulator, ramp, temperature, trip.static(temperature))
-                for ramp, temperatures in COMPARED.items() for temperature in temperatures}
-    predicted = {key: trip.trip(*key) for key in measured}
-    errors = {ramp: model.error_mv({t: predicted[t, ramp] for t in temperatures},
-                                   {t: measured[t, ramp] for t in temperatures})
-              for ramp, temperatures in COMPARED.items()}
+    measured = {}
+    for ramp, temperatures in COMPARED.items():
+        for temperature, value in whole_detector(simulator, ramp, temperatures,
+                                                 {t: trip.static(t) for t in temperatures}).items():
+            measured[temperature, ramp] = value
+    predicted = {key: (trip.release(*key), trip.trip(*key)) for key in measured}
+    differences = {key: model.difference_mv(key[1], predicted[key], measured[key]) for key in measured}
+
+    def worst(keep):
+        chosen = [key for key in measured if keep(*key)]
+        return model.error_mv({key: predicted[key] for key in chosen}, {key: measured[key] for key in chosen})
+
+    errors = {
+        "error_mv": worst(lambda t, r: r == 1e-3),
+        "error_100us_mv": worst(lambda t, r: r == 100e-6 and fitted(t, r)),
+        "error_10us_mv": worst(lambda t, r: r == 10e-6 and fitted(t, r)),
+        "error_30us_mv": worst(lambda t, r: r == 30e-6),
+        "error_100us_unfitted_mv": worst(lambda t, r: r == 100e-6 and not fitted(t, r)),
+        "error_10us_unfitted_mv": worst(lambda t, r: r == 10e-6 and not fitted(t, r)),
+        "error_fitted_mv": worst(fitted),
+        "error_unfitted_mv": worst(lambda t, r: not fitted(t, r)),
+    }
     drift = model.drift_mv(trip.trip(float(t), 1e-3) for t in range(-40, 106))
+    draw_trips = {temperature: [trip.trip(temperature, 1e-3, shift) for shift in shifts[temperature]]
+                  for temperature in FIT_TEMPERATURES}
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "fit_temperatures": FIT_TEMPERATURES,
-        "offset_v": offsets, "static_v": statics, "slope": slopes,
-        "delay_s": {f"{t:g} {ramp_label(r)}": value for (t, r), value in delays.items()},
-        "lag_s": {f"{t:g} {ramp_label(r)}": value for (t, r), value in lags.items()},
-        "whole_detector_v": {f"{t:g} {ramp_label(r)}": value for (t, r), value in measured.items()},
-        "model_v": {f"{t:g} {ramp_label(r)}": value for (t, r), value in predicted.items()},
-        "sigma_taps_v": sigma_taps, "sigma_offset_v": sigma_offset, "seeds": SEEDS,
-        "mismatch_temperature": MISMATCH_TEMPERATURE, "noise_temperature": NOISE_TEMPERATURE,
-        "noise_band_hz": (NOISE_LOW, corner_frequency), "model": trip.__dict__,
+        "fit_ramps_s": RAMPS, "offset_v": offsets, "static_v": statics, "slope": slopes,
+        "lag_s": {point_label(*key): value for key, value in lags.items()},
+        "crossing_supply_v": {point_label(*key): value for key, value in crossings.items()},
+        "delay_points": {point_label(*key): {"supply_v": supplies, "delay_s": values}
+                         for key, (supplies, values) in delays.items()},
+        "whole_detector_v": {point_label(*key): value[1] for key, value in measured.items()},
+        "whole_detector_s": {point_label(*key): value[0] for key, value in measured.items()},
+        "model_v": {point_label(*key): value[1] for key, value in predicted.items()},
+        "model_s": {point_label(*key): value[0] for key, value in predicted.items()},
+        "difference_mv": {point_label(*key): value for key, value in differences.items()},
+        "compared_by_time": [point_label(*key) for key in measured if model.by_time(key[1], predicted[key],
+                                                                                     measured[key])],
+        "unfitted": [point_label(*key) for key in measured if not fitted(*key)],
+        "errors_mv": errors,
+        "seeds": SEEDS,
+        "draws": {f"{t:g}": {"difference_v": [by_seed[seed][t][0] for seed in SEEDS],
+                             "offset_v": [by_seed[seed][t][1] for seed in SEEDS],
+                             "trip_1ms_v": draw_trips[t]} for t in FIT_TEMPERATURES},
+        "sigma_v": {f"{t:g}": trip.sigma(t) for t in FIT_TEMPERATURES},
+        "noise_temperature": NOISE_TEMPERATURE, "noise_band_hz": (NOISE_LOW, corner_frequency),
+        "model": trip.__dict__,
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=str))
 
-    for (temperature, ramp), value in measured.items():
-        print(f"trip at {temperature:g} C on the {ramp_label(ramp)} ramp: model {predicted[temperature, ramp]:.5f} V, "
-              f"whole detector {value:.5f} V")
-    print(f"error_mv = {errors[1e-3]:.3f}")
-    print(f"error_100us_mv = {errors[100e-6]:.3f}")
-    print(f"error_10us_mv = {errors[10e-6]:.3f}")
+    for ramp in COMPARED:
+        for temperature in COMPARED[ramp]:
+            key = (temperature, ramp)
+            (model_time, model_trip), (whole_time, whole_trip) = predicted[key], measured[key]
+            rule = "release times" if model.by_time(ramp, predicted[key], measured[key]) else "trips"
+            print(f"trip at {temperature:g} C on the {ramp_label(ramp)} ramp, "
+                  f"{'fitted' if fitted(*key) else 'unfitted'}: "
+                  f"model {model_trip:.5f} V at {model_time * 1e6:.4f} us, "
+                  f"whole detector {whole_trip:.5f} V at {whole_time * 1e6:.4f} us, "
+                  f"{differences[key]:.2f} mV apart by the {rule}")
+    for temperature in FIT_TEMPERATURES:
+        print(f"mismatch at {temperature:g} C over seeds {SEEDS[0]} to {SEEDS[-1]}: "
+              f"spread of offset - difference {sigma_inputs[temperature] * 1e3:.3f} mV, "
+              f"slope {slopes[temperature]:.3f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
     print(f"drift_mv = {drift:.3f}")
     print(f"static_drift_mv = {static_drift:.3f}")
-    print(f"sigma_mv = {trip.sigma(MISMATCH_TEMPERATURE) * 1e3:.4f}")
+    for temperature in FIT_TEMPERATURES:
+        print(f"{figure_name(temperature)} = {trip.sigma(temperature) * 1e3:.4f}")
     print(f"noise_uv = {trip.noise * 1e6:.3f}")
     return 0
 

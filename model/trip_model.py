@@ -5,20 +5,29 @@ At temperature T the taps of the two dividers, vn(VDD, T) and vp(VDD, T), cross 
     vp(Vx, T) - vn(Vx, T) = offset(T)
 
 with offset(T) the tap difference at which the comparator drives rst through half of VDD. On a supply ramp
-from 0 to TOP in a time ramp_time the supply rises at r = TOP / ramp_time, the taps lag their static curves by
-the time lag(T, ramp_time), and RESET_N follows their crossing after the comparator-to-RESET_N delay
-delay(T, ramp_time), so that
+from 0 to TOP in a time ramp_time the supply rises at r = TOP / ramp_time. The taps lag their static curves by
+the time lag(T, ramp_time), so that they cross at
 
-    trip(T, ramp_time) = min(TOP, Vx(T) + r * (lag(T, ramp_time) + delay(T, ramp_time)))
+    t_cross = Vx(T) / r + lag(T, ramp_time),    V_cross = min(TOP, r * t_cross)
 
-lag and delay are each a quadratic in L = log10(ramp_time / 1 ms), and Vx, S and every coefficient in L a
-quadratic in T, fitted to the block runs. Mismatch enters through the input:
+and RESET_N follows after the comparator-to-RESET_N delay, which depends on the supply at which the comparator
+resolves:
 
-    sigma_trip(T) = sqrt(sigma_div**2 + sigma_offset**2) / S(T),    S = d(vp - vn)/dVDD at Vx
+    t_release = t_cross + delay(T, ramp_time, V_cross),    trip(T, ramp_time) = min(TOP, r * t_release)
 
-with sigma_div the spread of vp - vn at the trip and sigma_offset that of the offset over seeded mismatch draws.
-The noise on the trip is an estimate from .noise, the rms noise at the comparator output over the gain from VDD
-to that output, because ngspice's devices make no noise in a transient.
+lag is a quadratic in L = log10(ramp_time / 1 ms) and delay a quadratic in V_cross whose coefficients are
+quadratics in L. Vx, S and every coefficient in L are quadratics in T, fitted to the block runs. Mismatch
+draw k moves the crossing by
+
+    shift_k(T) = (offset_k(T) - diff_k(T)) / S(T),    S = d(vp - vn)/dVDD at Vx
+
+with diff_k the draw's tap difference vp - vn at Vx and offset_k its comparator offset, and
+
+    sigma_trip(T) = sigma_input(T) / S(T)
+
+with sigma_input the spread of offset_k - diff_k over the draws, a quadratic in T through its values at the
+fitted temperatures. The noise on the trip is an estimate from .noise, the rms noise at the comparator output
+over the gain from VDD to that output, because ngspice's devices make no noise in a transient.
 """
 
 import math
@@ -151,36 +160,87 @@ def surface(coefficients, temperature, ramp_time):
     return float(np.polyval([evaluate(row, temperature) for row in coefficients], log_ramp(ramp_time)))
 
 
+def supply_fit(supplies, values):
+    """Coefficients of a quadratic in VDD through the points, least squares."""
+    supplies, values = np.asarray(supplies, float), np.asarray(values, float)
+    if not np.all(np.isfinite(supplies)) or not np.all(np.isfinite(values)):
+        raise ModelError("a value to fit is not finite")
+    if len(supplies) != len(values) or len(set(supplies.tolist())) < 3:
+        raise ModelError("a quadratic in the supply needs three or more distinct supplies")
+    return [float(value) for value in np.polyfit(supplies, values, 2)]
+
+
+def volume_fit(points):
+    """Coefficients in VDD, each a surface in T and L, from {(T, ramp_time): (supplies, values)}."""
+    rows = {key: supply_fit(*pair) for key, pair in points.items()}
+    return [surface_fit({key: row[index] for key, row in rows.items()}) for index in range(3)]
+
+
+def volume(coefficients, temperature, ramp_time, supply):
+    return float(np.polyval([surface(row, temperature, ramp_time) for row in coefficients], supply))
+
+
 @dataclass(frozen=True)
 class TripModel:
     crossing: list      # Vx(T), V
     lag: list           # lag(T, L), s
-    delay: list         # delay(T, L), s
+    delay: list         # delay(T, L, V_cross), s
     slope: list         # S(T), V/V
-    sigma_input: float  # sqrt(sigma_div**2 + sigma_offset**2), V
+    sigma_input: list   # spread of offset - diff over the draws, V, against T
     noise: float        # rms trip noise at the temperature of the noise run, V
 
     def static(self, temperature):
         return evaluate(self.crossing, temperature)
 
-    def late(self, temperature, ramp_time):
-        return surface(self.lag, temperature, ramp_time) + surface(self.delay, temperature, ramp_time)
-
-    def trip(self, temperature, ramp_time):
+    def cross(self, temperature, ramp_time, shift=0.0):
+        """t_cross and V_cross, the taps' crossing on the ramp; shift moves the static crossing (mismatch)."""
         rate = TOP / ramp_time
-        return min(TOP, self.static(temperature) + rate * self.late(temperature, ramp_time))
+        time = (self.static(temperature) + shift) / rate + surface(self.lag, temperature, ramp_time)
+        return time, min(TOP, rate * time)
+
+    def release(self, temperature, ramp_time, shift=0.0):
+        """t_release, from the start of the ramp at 0 V."""
+        time, supply = self.cross(temperature, ramp_time, shift)
+        return time + volume(self.delay, temperature, ramp_time, supply)
+
+    def trip(self, temperature, ramp_time, shift=0.0):
+        return min(TOP, TOP / ramp_time * self.release(temperature, ramp_time, shift))
 
     def sigma(self, temperature):
-        return self.sigma_input / evaluate(self.slope, temperature)
+        return evaluate(self.sigma_input, temperature) / evaluate(self.slope, temperature)
+
+
+def draw_shift(offset, difference, slope):
+    """shift_k, the move of a mismatch draw's static crossing."""
+    if slope <= 0:
+        raise ModelError("the tap difference must rise with the supply at the crossing")
+    return (offset - difference) / slope
 
 
 # against the transistors
 
+def difference_mv(ramp_time, model, measured):
+    """Model against the runs at one point, each a (release time, trip) pair, in mV of supply.
+
+    Where either releases after the top of the ramp, both trips read TOP, so the release times are compared,
+    converted to supply at the ramp's rate."""
+    (model_time, model_trip), (measured_time, measured_trip) = model, measured
+    if by_time(ramp_time, model, measured):
+        return abs(model_time - measured_time) * TOP / ramp_time * 1e3
+    return abs(model_trip - measured_trip) * 1e3
+
+
+def by_time(ramp_time, model, measured):
+    """Whether the model or the runs release after the top of the ramp."""
+    return max(model[0], measured[0]) > ramp_time
+
+
 def error_mv(predicted, measured):
-    """Largest difference in mV between the model and the runs, over the points that both hold."""
+    """Largest difference in mV between the model and the runs over the points that both hold, each point
+    keyed (temperature, ramp time) and valued (release time, trip)."""
     if not predicted or set(predicted) != set(measured):
         raise ModelError("the model and the runs do not hold the same points")
-    return max(abs(predicted[key] - measured[key]) for key in predicted) * 1e3
+    return max(difference_mv(key[1], predicted[key], measured[key]) for key in predicted)
 
 
 def drift_mv(trips):

@@ -1,10 +1,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import bench  # noqa: E402
+import trip_model as model  # noqa: E402
 
 NETLIST = """* okepor, extracted
 .subckt okepor vdd vss reset_n
@@ -69,3 +71,44 @@ def test_printed_value_must_appear_once():
         bench.printed("result_gain = 22.1\nresult_gain = 3\n", "result_gain")
     with pytest.raises(bench.BenchError):
         bench.printed("no value here\n", "result_gain")
+
+
+def lag_waveform():
+    times = np.arange(0, 4.01e-6, 0.5e-6)
+    return model.Sweep(times, {"v(vn)": 0.1 * times / 1e-6, "v(vp)": 0.05 * times / 1e-6})
+
+
+def pwl_points(text, net):
+    line = next(line for line in text.splitlines() if line.startswith(f"vforce{net} {net} 0 pwl("))
+    numbers = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_forced_taps_replay_the_lag_run_later():
+    times, values = pwl_points(bench.forced_taps(lag_waveform(), 1e-6, 0.25e-6), "vn")
+    assert times[0] == 0 and np.all(np.diff(times) == pytest.approx(0.25e-6))
+    assert np.interp(3e-6, times, values) == pytest.approx(0.2)
+    assert np.interp(0.5e-6, times, values) == pytest.approx(0.0)
+    _, vp = pwl_points(bench.forced_taps(lag_waveform(), 1e-6, 0.25e-6), "vp")
+    assert np.interp(3e-6, times, vp) == pytest.approx(0.1)
+
+
+def test_forced_taps_replay_the_lag_run_earlier():
+    times, values = pwl_points(bench.forced_taps(lag_waveform(), -1e-6, 0.25e-6), "vn")
+    assert values[0] == pytest.approx(0.1)
+    assert np.interp(2e-6, times, values) == pytest.approx(0.3)
+    assert times[-1] <= 3e-6
+
+
+def test_points_fitted_and_not():
+    assert bench.fitted(27.0, 10e-6)
+    assert not bench.fitted(0.0, 10e-6)
+    assert not bench.fitted(27.0, 30e-6)
+    assert bench.point_label(-40.0, 30e-6) == "-40 30us"
+    assert bench.point_label(70.0, 1e-3) == "70 1000us"
+
+
+def test_stop_leaves_room_after_the_level():
+    assert bench.stop_time(10e-6, 0.0, 0.9) == pytest.approx(0.9 / 1.32e5 + 10e-6)
+    assert bench.stop_time(1e-3, 0.7, 0.9) == pytest.approx(0.2 / 1.32e3 + 20e-6)
+    assert bench.stop_time(10e-6, 0.0, 1.32) == pytest.approx(20e-6)

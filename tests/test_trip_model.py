@@ -101,42 +101,145 @@ def test_surface_needs_three_ramps():
         model.surface_fit(points)
 
 
+def test_supply_fit_of_a_known_quadratic():
+    supplies = [0.9, 1.02, 1.14, 1.26]
+    delays = [1e-6 + 2e-6 * (v - 1.2) ** 2 - 0.5e-6 * (v - 1.2) for v in supplies]
+    coefficients = model.supply_fit(supplies, delays)
+    assert np.polyval(coefficients, 1.2) == pytest.approx(1e-6, rel=1e-9)
+    assert np.polyval(coefficients, 1.0) == pytest.approx(1e-6 + 2e-6 * 0.04 + 0.5e-6 * 0.2, rel=1e-9)
+    doubled = model.supply_fit(supplies, [2 * delay for delay in delays])
+    assert np.polyval(doubled, 1.2) == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_supply_fit_needs_three_distinct_finite_supplies():
+    with pytest.raises(model.ModelError, match="three or more distinct supplies"):
+        model.supply_fit([0.9, 0.9, 1.0, 1.0], [1e-6, 1e-6, 0.9e-6, 0.9e-6])
+    with pytest.raises(model.ModelError, match="three or more distinct supplies"):
+        model.supply_fit([0.9, 1.0, 1.1], [1e-6, 0.9e-6])
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.supply_fit([0.9, 1.0, 1.1], [1e-6, float("nan"), 0.8e-6])
+
+
+def volume_points(delay):
+    supplies = (0.9, 1.02, 1.14, 1.26)
+    return {(temperature, ramp): (supplies, [delay(temperature, ramp, supply) for supply in supplies])
+            for temperature in (-40.0, 27.0, 105.0) for ramp in (1e-3, 100e-6, 10e-6)}
+
+
+def known_delay(temperature, ramp, supply):
+    return 1e-6 * (2 + 0.002 * temperature + 0.5 * math.log10(ramp / 1e-3) - 1.5 * (supply - 0.9))
+
+
+def test_volume_returns_the_fitted_points_and_interpolates():
+    coefficients = model.volume_fit(volume_points(known_delay))
+    for temperature, ramp, supply in ((27.0, 10e-6, 1.14), (-40.0, 1e-3, 0.9), (0.0, 30e-6, 1.05)):
+        assert model.volume(coefficients, temperature, ramp, supply) == pytest.approx(
+            known_delay(temperature, ramp, supply), rel=1e-9)
+
+
+def test_volume_falls_with_the_supply_and_not_the_other_way():
+    coefficients = model.volume_fit(volume_points(known_delay))
+    faster = model.volume(coefficients, 27.0, 10e-6, 1.2)
+    slower = model.volume(coefficients, 27.0, 10e-6, 1.0)
+    assert slower - faster == pytest.approx(0.3e-6, rel=1e-9)
+
+
 # the trip
 
-def flat_model(late=5e-6, static=0.9):
-    constant = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, late / 2]]
-    return model.TripModel(crossing=[0.0, 0.0, static], lag=constant, delay=constant, slope=[0.0, 0.0, 2.5],
-                           sigma_input=5e-3, noise=1e-4)
+def flat_model(lag=2e-6, delay=3e-6, per_volt=0.0, static=0.9, sigma_input=5e-3):
+    def constant(value):
+        return [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, value]]
+
+    # delay = delay + per_volt * (V_cross - 1)
+    delay_rows = [constant(0.0), constant(per_volt), constant(delay - per_volt)]
+    return model.TripModel(crossing=[0.0, 0.0, static], lag=constant(lag), delay=delay_rows, slope=[0.0, 0.0, 2.5],
+                           sigma_input=[0.0, 0.0, sigma_input], noise=1e-4)
 
 
-def test_trip_adds_ramp_rate_times_late_time():
-    trip = flat_model(late=5e-6)
+def test_trip_adds_ramp_rate_times_lag_and_delay():
+    trip = flat_model(lag=2e-6, delay=3e-6)
     assert trip.trip(27.0, 1e-3) == pytest.approx(0.9 + 1.32e3 * 5e-6, abs=1e-12)
     assert trip.trip(27.0, 100e-6) == pytest.approx(0.9 + 1.32e4 * 5e-6, abs=1e-12)
     assert trip.trip(27.0, 1e-3) != pytest.approx(0.9 + 1.32e3 * 10e-6, abs=1e-3)
+    assert trip.release(27.0, 1e-3) == pytest.approx(0.9 / 1.32e3 + 5e-6, rel=1e-12)
 
 
-def test_trip_stops_at_the_top_of_the_ramp():
-    assert flat_model(late=5e-6).trip(27.0, 10e-6) == pytest.approx(model.TOP)
+def test_delay_is_taken_at_the_supply_where_the_taps_cross():
+    # taps cross at 0.9 + 13.2 mV/us * 2 us = 0.9264 V on the 100 us ramp, where the delay is 3 us - 1 us/V * 0.0736
+    trip = flat_model(lag=2e-6, delay=3e-6, per_volt=-1e-6)
+    time, supply = trip.cross(27.0, 100e-6)
+    assert supply == pytest.approx(0.9264, abs=1e-12)
+    delay = 3e-6 + 1e-6 * 0.0736
+    assert trip.release(27.0, 100e-6) == pytest.approx(time + delay, rel=1e-12)
+    assert trip.trip(27.0, 100e-6) == pytest.approx(0.9264 + 1.32e4 * delay, abs=1e-12)
+    assert trip.trip(27.0, 100e-6) != pytest.approx(0.9264 + 1.32e4 * (3e-6 - 1e-6 * 0.0736), abs=1e-4)
+
+
+def test_trip_stops_at_the_top_of_the_ramp_but_the_release_does_not():
+    trip = flat_model(lag=2e-6, delay=3e-6)
+    assert trip.trip(27.0, 10e-6) == pytest.approx(model.TOP)
+    assert trip.release(27.0, 10e-6) == pytest.approx(0.9 / 1.32e5 + 5e-6, rel=1e-12)
+
+
+def test_taps_crossing_after_the_top_take_the_delay_at_the_top():
+    trip = flat_model(lag=4e-6, delay=3e-6, per_volt=-1e-6)
+    time, supply = trip.cross(27.0, 10e-6)
+    assert supply == model.TOP
+    assert trip.release(27.0, 10e-6) == pytest.approx(time + 3e-6 - 1e-6 * 0.32, rel=1e-12)
+
+
+def test_shift_moves_the_crossing():
+    trip = flat_model()
+    assert trip.trip(27.0, 1e-3, 2e-3) - trip.trip(27.0, 1e-3) == pytest.approx(2e-3, abs=1e-12)
+    assert trip.trip(27.0, 1e-3, -2e-3) - trip.trip(27.0, 1e-3) == pytest.approx(-2e-3, abs=1e-12)
 
 
 def test_sigma_divides_by_the_slope():
-    assert flat_model().sigma(27.0) == pytest.approx(2e-3)
+    assert flat_model(sigma_input=5e-3).sigma(27.0) == pytest.approx(2e-3)
+    assert flat_model(sigma_input=10e-3).sigma(27.0) == pytest.approx(4e-3)
+
+
+def test_draw_shift_of_a_known_draw():
+    assert model.draw_shift(1e-3, -1.5e-3, 2.5) == pytest.approx(1e-3)
+    assert model.draw_shift(-1.5e-3, 1e-3, 2.5) == pytest.approx(-1e-3)
+    with pytest.raises(model.ModelError):
+        model.draw_shift(1e-3, 0.0, 0.0)
 
 
 # against the transistors
 
+def test_difference_by_trips_below_the_top():
+    assert model.difference_mv(100e-6, (72.0e-6, 0.9504), (72.1e-6, 0.9510)) == pytest.approx(0.6)
+    assert model.difference_mv(100e-6, (72.1e-6, 0.9510), (72.0e-6, 0.9504)) == pytest.approx(0.6)
+
+
+def test_difference_by_release_times_past_the_top():
+    # 100 ns on the 10 us ramp is 13.2 mV, whichever side releases after the top
+    assert model.difference_mv(10e-6, (10.3e-6, 1.32), (10.2e-6, 1.32)) == pytest.approx(13.2)
+    assert model.difference_mv(10e-6, (9.95e-6, 1.3134), (10.05e-6, 1.32)) == pytest.approx(13.2)
+    assert model.difference_mv(10e-6, (10.05e-6, 1.32), (9.95e-6, 1.3134)) == pytest.approx(13.2)
+    assert model.by_time(10e-6, (10.05e-6, 1.32), (9.95e-6, 1.3134))
+    assert not model.by_time(10e-6, (9.9e-6, 1.3068), (9.95e-6, 1.3134))
+
+
 def test_error_takes_the_largest_difference_either_way():
-    measured = {-40: 0.899, 27: 0.902, 105: 0.898}
-    assert model.error_mv({-40: 0.899, 27: 0.905, 105: 0.897}, measured) == pytest.approx(3.0)
-    assert model.error_mv({-40: 0.899, 27: 0.899, 105: 0.897}, measured) == pytest.approx(3.0)
-    assert model.error_mv({-40: 0.892, 27: 0.902, 105: 0.898}, measured) == pytest.approx(7.0)
-    assert model.error_mv({-40: 0.899, 27: 0.902, 105: 0.905}, measured) == pytest.approx(7.0)
+    def point(trip):
+        return (trip / 1.32e3, trip)
+
+    measured = {(-40, 1e-3): point(0.899), (27, 1e-3): point(0.902), (105, 1e-3): point(0.898)}
+
+    def error(trips):
+        return model.error_mv({key: point(trip) for key, trip in zip(measured, trips)}, measured)
+
+    assert error((0.899, 0.905, 0.897)) == pytest.approx(3.0)
+    assert error((0.899, 0.899, 0.897)) == pytest.approx(3.0)
+    assert error((0.892, 0.902, 0.898)) == pytest.approx(7.0)
+    assert error((0.899, 0.902, 0.905)) == pytest.approx(7.0)
 
 
 def test_error_of_unequal_points_fails():
     with pytest.raises(model.ModelError):
-        model.error_mv({-40: 0.9, 27: 0.9}, {-40: 0.9, 105: 0.9})
+        model.error_mv({(-40, 1e-3): (0.7e-3, 0.9)}, {(105, 1e-3): (0.7e-3, 0.9)})
     with pytest.raises(model.ModelError):
         model.error_mv({}, {})
 
