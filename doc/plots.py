@@ -67,11 +67,15 @@ def load_model(path, corner):
     if not isinstance(record, dict):
         raise PlotError(f"{path}: not a JSON object")
 
-    for key in ("corner", "whole_detector_v", "model"):
+    for key in ("corner", "fit_temperatures", "whole_detector_v", "model"):
         if key not in record:
             raise PlotError(f"{path}: no '{key}'")
     if not isinstance(record["whole_detector_v"], dict) or not isinstance(record["model"], dict):
         raise PlotError(f"{path}: 'whole_detector_v' and 'model' must be objects")
+    try:
+        fit_temperatures = [float(value) for value in record["fit_temperatures"]]
+    except (TypeError, ValueError):
+        raise PlotError(f"{path}: 'fit_temperatures' is not a list of numbers") from None
     if record["corner"] != corner:
         raise PlotError(f"{path}: corner is '{record['corner']}', expected '{corner}'")
     missing = [name for name in MODEL_PARAMETERS if name not in record["model"]]
@@ -88,7 +92,8 @@ def load_model(path, corner):
             raise PlotError(f"{path}: {error}") from None
     if not points:
         raise PlotError(f"{path}: no whole detector trips")
-    return {"coefficients": {name: record["model"][name] for name in MODEL_PARAMETERS}, "points": points}
+    return {"coefficients": {name: record["model"][name] for name in MODEL_PARAMETERS}, "points": points,
+            "fit_temperatures": fit_temperatures}
 
 
 def load_brownout(path):
@@ -172,10 +177,10 @@ def plot_trip_ramp(models, run, path):
     corners = list(models)
     colors = corner_colors(corners)
 
-    # the short-ramp block runs may be at another temperature, so their curves are drawn too
+    # curves at the temperatures of the block runs, with the whole detector's trips there
     temperatures = {RAMP_TEMPERATURE}
     for model in models.values():
-        temperatures |= {t for t, ramp, v in model["points"] if not math.isclose(ramp, FITTED_RAMP)}
+        temperatures |= set(model["fit_temperatures"])
     temperatures = sorted(temperatures, reverse=True)
     labels = " and ".join(f"{t:g} °C" for t in temperatures)
     figure, axes = new_figure(f"Rising trip against ramp time, {labels}, {', '.join(corners)}")

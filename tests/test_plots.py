@@ -114,3 +114,13 @@ def test_waveform_without_header_fails(tmp_path):
     path.write_text("".join(path.read_text().splitlines(keepends=True)[1:]))
     with pytest.raises(plots.PlotError, match="first line"):
         draw(models, brownout, tmp_path / "out")
+
+
+def test_model_record_without_fit_temperatures_fails(tmp_path):
+    models, brownout = copy_cases(tmp_path)
+    edit_record(models, "slow", lambda record: record.pop("fit_temperatures"))
+    with pytest.raises(plots.PlotError, match="no 'fit_temperatures'"):
+        draw(models, brownout, tmp_path / "out")
+    edit_record(models, "slow", lambda record: record.update(fit_temperatures=["cold"]))
+    with pytest.raises(plots.PlotError, match="not a list of numbers"):
+        draw(models, brownout, tmp_path / "out")

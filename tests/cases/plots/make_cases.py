@@ -18,30 +18,40 @@ TRIPS = {
     "fast": (0.833, 0.835, 0.831),
 }
 TEMPERATURES = (-40.0, 27.0, 105.0)
-POINTS = ("-40 1000us", "0 1000us", "27 1000us", "70 1000us", "105 1000us", "-40 100us", "-40 10us")
+POINTS = ("-40 1000us", "0 1000us", "27 1000us", "70 1000us", "105 1000us", "-40 100us", "0 100us", "-40 30us",
+          "27 30us", "-40 10us", "70 10us")
+FITTED_RAMPS = ("1000us", "100us", "10us")
 
 
 def record(corner, trips):
     crossing = numpy.polyfit(TEMPERATURES, trips, 2)
-    model_v = {}
-    whole_detector_v = {}
+    model_v, model_s, whole_detector_v, whole_detector_s = {}, {}, {}, {}
     for index, key in enumerate(POINTS):
         temperature, ramp = key.split()
         ramp_time = float(ramp[:-2]) * 1e-6
         model_v[key] = round(float(numpy.polyval(crossing, float(temperature))) + 1e-6 / ramp_time, 5)
         whole_detector_v[key] = round(model_v[key] + 0.001 * (index % 3 - 1), 5)
+        model_s[key] = model_v[key] / 1.32 * ramp_time
+        whole_detector_s[key] = whole_detector_v[key] / 1.32 * ramp_time
     return {
         "source": "written by tests/cases/plots/make_cases.py, made-up values",
         "corner": corner,
+        "fit_temperatures": TEMPERATURES,
         "static_v": {f"{t:g}": round(float(numpy.polyval(crossing, t)), 5) for t in TEMPERATURES},
         "whole_detector_v": whole_detector_v,
+        "whole_detector_s": whole_detector_s,
         "model_v": model_v,
+        "model_s": model_s,
+        "unfitted": [key for key in POINTS
+                     if float(key.split()[0]) not in TEMPERATURES or key.split()[1] not in FITTED_RAMPS],
         "model": {
             "crossing": [float(c) for c in crossing],
             "lag": [[0.0, 0.0, 0.0], [0.0, 0.0, -0.5e-6], [0.0, 1e-9, 1.5e-6]],
-            "delay": [[0.0, 0.0, 0.0], [0.0, 0.0, -1e-6], [0.0, 2e-9, 2.5e-6]],
-            "slope": 1.8,
-            "sigma_input": 0.004,
+            "delay": [[[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]],
+                      [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, -1e-6]],
+                      [[0.0, 0.0, 0.0], [0.0, 0.0, -1e-6], [0.0, 2e-9, 3.5e-6]]],
+            "slope": [0.0, 0.0, 1.8],
+            "sigma_input": [0.0, 0.0, 0.004],
             "noise": 0.0001,
         },
     }
