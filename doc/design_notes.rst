@@ -1878,6 +1878,9 @@ core, and model/bench.py is the command bench (bench ``model``) that makes
 those runs at the corner that signoff sets, fits the model and compares it
 with the whole detector. The bench brings the nets vn, vp, rst and out of the
 extracted okepor out as ports, so every block run probes the drawn core.
+Every ramp deck feeds the core through the 10 ohm line with 100 pF at the pin
+and holds several temperatures, each set with ``option temp`` before its
+analysis.
 
 .. list-table:: Block runs of the model bench at each corner
    :header-rows: 1
@@ -1895,46 +1898,100 @@ extracted okepor out as ports, so every block run probes the drawn core.
    * - Lag
      - ramp, taps loaded by the comparator, rst held at VDD
      - lag, the time by which vp - vn reaches the offset after its static
-       curve does
-   * - Delay
-     - ramp, taps driven along their static curves without lag
-     - delay, from the static crossing to RESET_N at VDD/2
+       curve does, the supply there (V_cross) and the taps' waveforms
+   * - Forced crossings
+     - the ramp of the lag run, with the lag run's taps replayed by sources
+       and moved in time so that they cross at VDD = Vx + 0, 0.12, 0.24 and
+       0.36 V
+     - delay, from the comparator's input crossing to RESET_N at VDD/2,
+       against the supply at the crossing
    * - Mismatch
-     - DC at the nominal trip, 27 C, the corner's mismatch sections, seeds 1
-       to 12
-     - spread of vp - vn and of the offset
+     - DC at the static crossing, -40, 27 and 105 C, one instance of the core
+       with the corner's mismatch sections for each seed 1 to 30
+     - each draw's vp - vn and offset
    * - Noise
      - ``.noise`` at the nominal trip, 27 C, sparse solver
      - input noise referred to VDD from 10 Hz to 1/(2 pi delay) of the 1 ms
        ramp
    * - Whole detector
-     - ramps of 1 ms at -40, 0, 27, 70 and 105 C, 100 us and 10 us at -40, 27
-       and 105 C
-     - the trip that the model is compared with
+     - ramps of 1 ms, 100 us, 30 us and 10 us at -40, 0, 27, 70 and 105 C
+     - release time and trip, which the model is compared with
 
-Lag and delay are run on the 10 us, 100 us and 1 ms ramps. Each is a
-quadratic in the logarithm of the ramp time, and the crossing, the slope and
-every coefficient a quadratic in temperature through -40, 27 and 105 C, so the
-comparisons at 0 and 70 C are predictions between the fitted temperatures.
-Above 1 ms the ramp term is extrapolated. Ramps of 10 and 100 us start at
-0 V, and the 1 ms ramp's block runs start at 0.7 V from their operating point,
-because the taps settle in a few microseconds and the crossing lies 150 us
-later. The whole detector always ramps from 0 V, as the trip bench does.
+The taps cross at t_cross = Vx/r + lag on a ramp of rate r from 0 V, at the
+supply V_cross, and RESET_N is released after delay(T, ramp, V_cross). The
+lag is a quadratic in the logarithm of the ramp time, and the delay a
+quadratic in V_cross whose coefficients are quadratics in that logarithm.
+The crossing, the slope and every coefficient in the ramp time are
+quadratics in temperature through -40, 27 and 105 C. The lag and the forced
+crossings are run on the 10 us, 100 us and 1 ms ramps, so the points at 0
+and 70 C and every point of the 30 us ramp are predictions that the model
+was not fitted on. The bench labels them unfitted in its printout and in
+model.json. Above 1 ms the ramp term is extrapolated.
 
-The bench prints error_mv (1 ms ramp, row model_agreement), error_100us_mv
-and error_10us_mv (rows model_ramp_100us and model_ramp_10us of
-signoff/okepor.toml), drift_mv (the model's drift on the 1 ms ramp over every
-degree from -40 to 105 C, row model_drift), sigma_mv (trip sigma at 27 C) and
-noise_uv (rms trip noise at 27 C, an estimate from ``.noise`` because
-ngspice's devices make no noise in a transient).
+Ramps of 10 and 100 us start at 0 V, because the taps' lag is still
+building up 1 to 2 us before the crossing. The 1 ms lag run starts at 0.7 V
+from its operating point, and the 1 ms forced crossings start 50 mV under
+their crossing, because the taps settle in a few microseconds. The whole
+detector always ramps from 0 V, as the trip bench does. The forced taps
+replay the lag run's loaded waveforms through ideal sources, since sources
+that drove the taps through the dividers' output resistance would count the
+comparator's load on the taps a second time (attempt 3 below). The replay
+from 0 V gives the delay of the whole detector to 0.2 ns on the 10 us ramp at
+typical, 27 C (attempt 5), although the lag run holds rst high.
 
-The fast-ramp rows use the same 8 mV as model_agreement. The specification
+The trip bench measures the trip as VDD at the release, so a release after
+the top of the ramp reads 1.32 V whenever it comes. Where the model or the
+whole detector releases after the top, the bench therefore compares the
+release times and converts their difference to supply at the ramp's rate
+(100 ns on the 10 us ramp is 13.2 mV). Elsewhere it compares the trips.
+
+The bench prints, for each point, the model's and the whole detector's trip
+and release time, whether the point is fitted and which of the two is
+compared. The figures are:
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - Points
+     - Row
+   * - error_mv
+     - 1 ms ramp, -40, 0, 27, 70 and 105 C
+     - model_agreement
+   * - error_100us_mv, error_10us_mv
+     - 100 us and 10 us ramps, -40, 27 and 105 C
+     - model_ramp_100us, model_ramp_10us
+   * - error_30us_mv
+     - 30 us ramp, -40, 0, 27, 70 and 105 C, unfitted
+     - model_ramp_30us
+   * - error_100us_unfitted_mv, error_10us_unfitted_mv
+     - 100 us and 10 us ramps, 0 and 70 C
+     -
+   * - error_fitted_mv, error_unfitted_mv
+     - every fitted point, every unfitted point
+     -
+   * - drift_mv
+     - the model on the 1 ms ramp at every degree from -40 to 105 C
+     - model_drift
+   * - sigma_m40_mv, sigma_27_mv, sigma_105_mv
+     - the model's trip sigma at -40, 27 and 105 C
+     -
+   * - noise_uv
+     - rms trip noise at 27 C, an estimate from ``.noise`` because ngspice's
+       devices make no noise in a transient
+     -
+
+The ramp rows use the same 8 mV as model_agreement. The specification
 gives one figure for the model's agreement with the transistors and names no
 ramp, so the same figure is held on every ramp that the model predicts.
 
-The figures below are from ``signoff sim`` of the model bench at each locked
-corner on 2026-12-24, extracted, with the kept form of the model (attempt 4
-below).
+The figures below are from ``signoff sim signoff/okepor.toml model --corner
+C -j 1 --out build/signoff/okepor.sim.model_C`` of 2026-12-25 at typical,
+slow and fast, extracted, with the kept form of the model (attempt 5
+below). The three runs ran side by side on one core each. From the first to
+the last file of its run folder the bench took 296, 309 and 283 s at
+typical, slow and fast, and the whole ``signoff sim`` at typical, extraction
+included, took 4 min 58 s.
 
 .. list-table:: Model against the extracted detector
    :header-rows: 1
@@ -1946,7 +2003,7 @@ below).
    * - Static crossing at -40 / 27 / 105 C (V)
      - 0.8913 / 0.8951 / 0.8911
      - 0.9571 / 0.9614 / 0.9565
-     - 0.8262 / 0.8307 / 0.8287
+     - 0.8262 / 0.8306 / 0.8287
    * - Offset at -40 / 27 / 105 C (mV)
      - -0.15 / -0.45 / -1.05
      - -0.05 / -0.35 / -0.85
@@ -1956,48 +2013,145 @@ below).
      - 3.65 / 2.82 / 2.00
      - 2.96 / 2.16 / 1.47
    * - Lag + delay on the 1 ms ramp, 27 C (us)
-     - 2.61 + 3.01
-     - 2.99 + 3.38
-     - 2.18 + 2.66
+     - 2.57 + 2.94
+     - 2.94 + 3.30
+     - 2.15 + 2.60
+   * - Lag + delay on the 10 us ramp, 27 C (us)
+     - 2.10 + 1.03
+     - 2.31 + 1.29
+     - 1.82 + 0.82
+   * - V_cross on the 10 us ramp, -40 / 27 / 105 C (V)
+     - 1.173 / 1.172 / 1.155
+     - 1.265 / 1.267 / 1.251
+     - 1.072 / 1.071 / 1.055
    * - error_mv, 1 ms ramp (limit 8)
-     - 0.47
-     - 0.50
-     - 0.52
+     - 0.53
+     - 0.55
+     - 0.57
    * - error_100us_mv (limit 8)
-     - 0.76
      - 0.66
-     - 0.69
+     - 0.65
+     - 0.52
    * - error_10us_mv (limit 8)
-     - 8.78, missed
-     - 0.86
-     - 9.73, missed
+     - 0.87
+     - 1.19, by release time
+     - 0.56
+   * - error_30us_mv, unfitted (limit 8)
+     - 4.66
+     - 3.87
+     - 3.65
+   * - error_100us_unfitted_mv, 0 and 70 C
+     - 0.29
+     - 0.90
+     - 0.64
+   * - error_10us_unfitted_mv, 0 and 70 C
+     - 1.68
+     - 1.69, by release time
+     - 1.45
    * - drift_mv, model
      - 4.13
      - 5.15
      - 4.49
-   * - Spread of vp - vn / offset over 12 seeds (mV)
-     - 3.69 / 1.17
-     - 4.33 / 1.19
-     - 3.02 / 1.15
-   * - sigma_mv, 27 C
-     - 1.55
-     - 1.59
-     - 1.50
+   * - Spread of vp - vn / offset over 30 seeds, -40 / 27 / 105 C (mV)
+     - 5.53 / 4.43 / 2.96, 1.13 / 1.13 / 1.15
+     - 6.23 / 5.13 / 3.66, 1.17 / 1.15 / 1.16
+     - 4.84 / 3.66 / 2.41, 1.10 / 1.10 / 1.18
+   * - sigma at -40 / 27 / 105 C (mV)
+     - 1.74 / 1.88 / 1.92
+     - 1.78 / 1.90 / 1.97
+     - 1.72 / 1.82 / 1.92
    * - noise_uv, 27 C, estimate
      - 91
      - 85
      - 83
 
-The static crossing lies 5 to 8 mV under the trip on the 1 ms ramp. The
-divider lag and the comparator delay, about 5.6 us together, make up the
-rest. On the 10 us ramp the release comes 3 us after the static crossing,
-within the last microsecond of the ramp or after it (at slow the supply has
-reached 1.32 V, which is why the error there is small).
+The static crossing lies 6 to 8 mV under the trip on the 1 ms ramp. The
+divider lag and the comparator delay, 4.8 to 6.2 us together, make up the
+rest. On the 10 us ramp the loaded taps cross 2 us after the static crossing,
+when the supply is already 0.23 to 0.31 V higher, and the comparator resolves
+at that supply. At slow the release comes after the top of the ramp at every
+temperature, and at typical at -40 C. The 30 us ramp, the worst of the
+unfitted points, finds the model early by 120 ns at typical, 27 C: a lag run
+and a forced crossing on that ramp (scratch runs of the bench's functions on
+the same netlist, 2026-12-25) gave 2.396 us of lag against the model's 2.354
+us and 1.346 us of delay against 1.267 us, so both quadratics in the ramp
+time sag between their 10 and 100 us points.
+
+The bench's ramp decks carried the 10 ohm supply line without the 100 pF at
+the pin until this form of the model. With it the whole detector's trips
+moved by 0.07 mV at most at typical (``signoff sim signoff/okepor.toml model
+--corner typical`` of 2026-12-25, before and after).
+
+Mismatch of the model
+~~~~~~~~~~~~~~~~~~~~~
+
+Mismatch draw k moves the static crossing by (offset_k - diff_k)/S, with
+diff_k the draw's vp - vn at the nominal static crossing and offset_k its
+comparator offset, and the model's sigma is the spread of that shift over
+the draws at each temperature. For each seed k the bench writes one deck with
+the corner's mismatch sections and ``seed=k``, as signoff gives the trip
+bench's sample k. At each of -40, 27 and 105 C the deck first holds rst at
+VDD through 1 ohm with the taps free and reads vp - vn. It then frees rst,
+drives the taps through 1 ohm at the crossing's common mode and sweeps their
+difference over the nominal offset ±8 mV in 0.1 mV steps. The earlier deck
+held one instance of the core for the taps and another for the comparator,
+at 27 C alone and with seeds 1 to 12.
+
+ngspice draws the kit's mismatch parameters as it expands the netlist, so one
+instance of the same extracted netlist draws, device for device, what the
+trip bench's sample k draws. A whole-detector run on the 1 ms ramp with one
+instance and seeds 5 and 17 at 27 and 105 C gave the trips of the trip
+bench's samples 5 and 17 to all seven printed digits (0.9029384, 0.8993227,
+0.8985630 and 0.8952516 V; scratch decks beside ``signoff sim
+signoff/okepor.toml trip --corner typical --samples 30`` of 2026-12-25). The
+model's trip for seed k can therefore be set against sample k itself.
+Every element that the bench adds to its decks (sources, resistors, B
+sources) has no mismatch, so the draws do not depend on them.
+
+``python3 doc/sigma_table.py`` reads the spec folder of a signoff run, the
+trip bench's sample runs and each corner's model.json, and prints the two
+sigmas at each corner and temperature, with the range that holds the true
+sigma at 95 %, and the seed-by-seed difference of the trips. The sigma of 30
+samples falls between 0.744 and 1.256 times the true sigma at 95 %
+(chi-square with 29 degrees of freedom). At typical, from ``signoff sim
+signoff/okepor.toml trip --corner typical --samples 30`` and the model run
+above (both of 2026-12-25, extracted, ``python3 doc/sigma_table.py --trip
+build/signoff/okepor.sim.trip/spec/trip --model
+build/signoff/okepor.sim.model_typical/spec/model``):
+
+.. list-table:: Trip sigma at typical, 30 seeds, 1 ms ramp
+   :header-rows: 1
+
+   * - Temperature
+     - Model (mV)
+     - Transistors (mV)
+     - Model minus transistors, seed by seed: mean / sigma / worst (mV)
+   * - -40 C
+     - 1.742 (1.39 to 2.34)
+     - 1.753 (1.40 to 2.36)
+     - +0.173 / 0.069 / +0.320
+   * - 27 C
+     - 1.880 (1.50 to 2.53)
+     - 1.846 (1.47 to 2.48)
+     - +0.235 / 0.055 / +0.401
+   * - 105 C
+     - 1.921 (1.53 to 2.58)
+     - 1.915 (1.52 to 2.57)
+     - +0.164 / 0.039 / +0.279
+
+The mean of the seed-by-seed difference is the model's nominal error on the 1
+ms ramp, and its sigma of 0.04 to 0.07 mV is what the linear shift leaves of
+each draw. Before, the model drew 4.45 mV of input spread at 27 C alone and
+divided it by S at every temperature, which gives 1.34 mV at -40 C and 2.59
+mV at 105 C (``signoff sim signoff/okepor.toml model --corner typical`` of
+2026-12-25, before the change) against 1.75 and 1.92 mV of the transistors.
+The spread of vp - vn falls when hot by about as much as S does. The other
+corners' tables come from the whole CI run.
 
 Attempts against the 10 us ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt below ran the model bench at typical and fast on 2026-12-24 (the
+Attempts 1 to 4 ran the model bench at typical and fast on 2026-12-24 (the
 1 ms agreement stayed between 0.47 and 0.53 mV in all of them).
 
 Attempt 1, ideal taps and block runs from 0.7 V
@@ -2020,16 +2174,58 @@ Attempt 3, attempt 2 with fast block ramps from 0 V
    attempt 2 had counted the comparator's load twice, once in the lag and
    once in the delay.
 
-Attempt 4, ideal taps with fast block ramps from 0 V (kept)
+Attempt 4, ideal taps with fast block ramps from 0 V
    The delay run went back to ideal sources with the start of attempt 3.
-   error_10us_mv is 8.78 mV at typical and 9.73 mV at fast (0.86 mV at slow),
-   the model late by about 70 ns of the 3 us between the static crossing and
-   the release. It is kept because it has the smallest worst error on the
-   10 us ramp and the model's parts are each measured once.
+   error_10us_mv was 8.78 mV at typical and 9.73 mV at fast (0.86 mV at
+   slow), the model late by about 70 ns of the 3 us between the static
+   crossing and the release. On the re-planned core the same form gave 8.93
+   mV at typical (``signoff sim signoff/okepor.toml model --corner typical``
+   of 2026-12-25) and 9.61 mV at fast (``signoff run signoff/okepor.toml
+   --only spec,lock`` of 2026-12-25).
 
-The 10 us row stays in signoff/pending with these figures. The residue is
-about 2 % of the time from the crossing to the release, where the 10 us ramp
-turns 1 ns into 0.13 mV.
+Attempt 5, delay against the supply at the crossing (kept)
+   The hysteresis switch is not the cause. With the gate of MH held at VDD
+   in a copy of the extracted netlist, the whole detector on the 10 us ramp
+   released 0.55 mV lower at 27 C and 0.63 mV lower at 105 C (1.30697 to
+   1.30642 V and 1.26939 to 1.26876 V, typical). The error lay in the delay
+   run. Its static taps crossed at 0.895 V with a common mode of 0.29 V,
+   while the loaded taps on the 10 us ramp cross at 1.172 V with a common
+   mode of 0.59 V, because vn overshoots to 0.69 V while the dividers lag
+   the ramp. Scratch runs at typical, 27 C (2026-12-25) split the delay:
+
+   .. list-table:: Delay on the 10 us ramp, typical, 27 C
+      :header-rows: 1
+
+      * - Taps at the comparator
+        - Delay (us)
+      * - static curves, crossing at 0.895 V (attempt 4)
+        - 1.089
+      * - static curves, moved to cross at 1.172 V
+        - 0.858
+      * - the same, both raised to a common mode of 0.59 V
+        - 1.118
+      * - lag run's loaded taps replayed from 0 V
+        - 1.029
+      * - the whole detector
+        - 1.029
+      * - loaded taps replayed from an operating point 3 us before the
+          crossing
+        - 0.982
+      * - loaded taps replayed with VDD held at 1.17 V
+        - 1.063
+
+   The higher supply makes the comparator 231 ns faster and the higher common
+   mode 260 ns slower, and the ideal sources hide nothing once they replay
+   the loaded taps from 0 V. Started from an operating point, the replay is
+   up to 64 ns faster because the comparator's slow nodes have not caught
+   up with the ramp. The forced crossings of the table of block runs
+   therefore replay the lag run's taps along the ramp from 0 V, moved in time
+   so that they cross at four supplies, and the model takes the delay at its
+   own V_cross. error_10us_mv became 0.87 mV at typical, 1.19 mV at slow
+   (now by release time) and 0.56 mV at fast (runs above), and every other
+   figure of the table above is met.
+
+The 10 us row is met at every locked corner and left signoff/pending.
 
 Planted faults
 --------------
