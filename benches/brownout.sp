@@ -74,11 +74,6 @@ let kept = (shallow_edges lt 0.5) and (ratio_shallow gt 0.8)
 let ok = released and cycled and kept
 print ok dip_assert_v
 
-* highest VDD on the ramp below 0.6 V at which RESET_N is still above 0.2 VDD
-let invalid = (v(ratio) gt 0.2) and (time le t_up)
-let lowest_valid_v = vecmax(v(vdd) * invalid)
-print lowest_valid_v
-
 linearize v(vdd) v(reset_n)
 set wr_singlescale
 set wr_vecnames

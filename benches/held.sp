@@ -18,11 +18,42 @@ bratio ratio 0 v=v(reset_n)/max(v(vdd),1m)
 * steps of 80 ns at most, so that truncation control sees the Schmitt trigger
 * start to regenerate before one step carries it through
 tran 0.5u 0.85m 0 80n
+
+* a failed measure keeps the value it had, so each starts from -1
+let t_start = -1
+let t_release = -1
 meas tran t_start when v(vdd)=0.6 rise=1
 meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
+if (t_start lt 0) or (t_release lt 0)
+  echo "held: a measure failed"
+  quit 1
+end
 
 * the ramp rises 1.32 mV/us, so 30 mV under the trip is 22.7 us before it
 let t_stop = t_release - 22.73u
+let ratio_max = -1
 meas tran ratio_max max v(ratio) from=$&t_start to=$&t_stop
+if ratio_max lt 0
+  echo "held: no ratio_max"
+  quit 1
+end
+
+* highest VDD, before the release edge, at which RESET_N is over 0.2 VDD or
+* over 0.1 V. The edge is the last sample to rise over the bound, taken from
+* the samples because a measured time keeps only seven digits.
+let over_ratio = v(ratio) gt 0.2
+let over_abs = v(reset_n) gt 0.1
+let last = length(time) - 1
+let before = length(time) - 2
+let moment = time[1,$&last]
+let edge_ratio = vecmax(moment * (over_ratio[1,$&last] and not(over_ratio[0,$&before])))
+let edge_abs = vecmax(moment * (over_abs[1,$&last] and not(over_abs[0,$&before])))
+if (edge_ratio le 0) or (edge_abs le 0)
+  echo "held: no release edge"
+  quit 1
+end
+let lowest_valid_v = vecmax(v(vdd) * (over_ratio and (time lt edge_ratio)))
+let lowest_valid_abs_v = vecmax(v(vdd) * (over_abs and (time lt edge_abs)))
+print lowest_valid_v lowest_valid_abs_v
 .endc
 .end
