@@ -9,13 +9,34 @@ cdecouple vdd 0 100p
 xdut vdd 0 reset_n okepor
 cload reset_n 0 1p
 bhalf half 0 v=v(vdd)/2
+bratio ratio 0 v=v(reset_n)/max(v(vdd),1m)
 
-.save v(vdd) v(reset_n) v(half)
+.save v(vdd) v(reset_n) v(half) v(ratio)
+
+.control
 * steps of 80 ns at most, so that truncation control sees the Schmitt trigger
 * start to regenerate before one step carries it through
-.tran 0.5u 1.7m 0 80n
+tran 0.5u 1.7m 0 80n
 
-.meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
-.meas tran fall_v find v(vdd) when v(reset_n)=v(half) fall=1 td=1.1m
-.meas tran width_mv param='(rise_v-fall_v)*1000'
+* a failed measure keeps the value it had, so each starts from -1
+let rise_v = -1
+let fall_v = -1
+let t_rise = -1
+let t_fall = -1
+meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
+meas tran fall_v find v(vdd) when v(reset_n)=v(half) fall=1 td=1.1m
+
+* RESET_N's edges into 1 pF, 10 to 90 % of VDD, at the release and the assertion
+meas tran t_rise trig v(ratio) val=0.1 rise=1 td=0.455m targ v(ratio) val=0.9 rise=1 td=0.455m
+meas tran t_fall trig v(ratio) val=0.9 fall=1 td=1.1m targ v(ratio) val=0.1 fall=1 td=1.1m
+let failed = (rise_v lt 0) or (fall_v lt 0) or (t_rise lt 0) or (t_fall lt 0)
+if failed
+  echo "hyst: a measure failed"
+  quit 1
+end
+let width_mv = (rise_v - fall_v) * 1000
+let rise_ns = t_rise * 1e9
+let fall_ns = t_fall * 1e9
+print width_mv rise_ns fall_ns
+.endc
 .end
