@@ -11,7 +11,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size characterise datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -95,6 +95,29 @@ budget:
 
 size:
 	$(PYTHON) design/size.py
+
+# datasheet figures on the extracted core, outside CI; each bench's log lands
+# in build/characterise, and the figures go into the design notes
+CHARACTERISE_JOBS ?= 3
+SIM = $(SIGNOFF) sim --samples 0 -j $(CHARACTERISE_JOBS)
+LOCKED = signoff/okepor.toml
+CROSSED = signoff/okepor_crossings.toml
+characterise: layout
+	@mkdir -p build/characterise
+	@set -e; run() { name=$$1; shift; \
+	  $(SIM) --out build/characterise/$$name "$$@" > build/characterise/$$name.log 2>&1 \
+	    || { echo "$$name: signoff sim failed, see build/characterise/$$name.log"; exit 1; }; \
+	  echo "$$name: build/characterise/$$name.log"; }; \
+	run held_locked $(LOCKED) held --corner typical,slow,fast --at temp=-40,105; \
+	run held_crossed $(CROSSED) held --at temp=-40,105; \
+	run release_locked $(LOCKED) release --corner typical,slow,fast --at temp=-40,105; \
+	run release_crossed $(CROSSED) release --at temp=-40,105; \
+	run valid_locked $(LOCKED) valid --corner typical,slow,fast --at temp=-40,105; \
+	run valid_crossed $(CROSSED) valid --corner slow_rlow,fast_rhigh --at temp=-40,105; \
+	run idd $(LOCKED) idd --corner typical,slow,fast --at vdd=1.08,1.2,1.32 --at temp=-40,27,105; \
+	run hyst $(LOCKED) hyst --corner typical,slow,fast; \
+	run drive $(LOCKED) drive --corner typical,slow,fast --at vdd=1.08; \
+	run dip $(LOCKED) dip --corner typical,slow,fast
 
 # datasheet plots from the records of the last signoff run; RUN names that run
 datasheet:
