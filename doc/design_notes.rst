@@ -1700,6 +1700,395 @@ Faults check alone
    caught in clean clones). In a whole ``signoff run`` the check reuses the
    spec results, and the four faults took 219 s (2026-12-24, two cores).
 
+Datasheet characterisation
+--------------------------
+
+The datasheet states figures that no row of the specification holds: the
+lowest supply with RESET_N valid, the supply current over supply and
+temperature with RESET_N asserted and released, RESET_N's edges and drive,
+and the response to brown-out dips. Each comes from a bench of
+signoff/include/okepor_benches.toml on the extracted core, nominal (no
+mismatch), fed through the 10 ohm line with 100 pF at the pin and with 1 pF
+on RESET_N. ``signoff run`` simulates only the benches that a row names (it
+notes the others as not run), so the valid, drive and dip benches run only
+under ``make characterise``. The held, release, hyst and idd benches run in
+CI for their rows as well and print the same figures there, at each locked
+corner's own temperature, and held, release and hyst also at the crossings
+at -40 and 105 C.
+
+.. list-table:: Benches of the datasheet figures
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+     - In CI
+   * - held
+     - 0 to 1.32 V in 1 ms
+     - lowest_valid_v, lowest_valid_abs_v
+     - rows reset_held and reset_valid
+   * - release
+     - 0 to 1.32 V in 100 us, after the 1 ms ramp that finds the trip
+     - lowest_valid_v, lowest_valid_abs_v
+     - rows release and reset_valid_100us
+   * - valid
+     - 132 mV/ms (0 to 1.32 V in 10 ms) up to vdd
+     - lowest_valid_v, lowest_valid_abs_v, ratio_max
+     - no
+   * - idd
+     - 13.2 mV/us up to a hold at 0.7 V, then on to vdd
+     - idd_held_ua, idd_ua
+     - row supply_current (idd_ua)
+   * - hyst
+     - 0 to 1.32 V in 1 ms and back
+     - rise_ns, fall_ns
+     - row hysteresis (width_mv)
+   * - drive
+     - 1.32 V/ms up to a hold at 0.6 V, then on to vdd, with RESET_N swept
+       by a voltage source
+     - pull_down_ua, pull_down_kohm, pull_up_ua, pull_up_kohm
+     - no
+   * - dip
+     - 1.32 V/ms down from vdd, then dips to 0.65 V with 0.55 V/us edges
+     - fall_v, dip_delay_us, dip_width_us, dip_under_us, dip_pulse_us,
+       kept_ratio
+     - no
+
+The figures below are from ``make characterise`` of 2026-12-25 on the
+extracted core, which runs these commands (``--samples 0 -j 3`` and
+``--out build/characterise/NAME`` left out) and writes each log to
+build/characterise/NAME.log. It took 14 minutes on three cores, 9 of them
+for the ten runs of the 10 ms ramp (about 2 minutes each).
+
+.. code-block:: text
+
+   held_locked      signoff sim signoff/okepor.toml held --corner typical,slow,fast --at temp=-40,105
+   held_crossed     signoff sim signoff/okepor_crossings.toml held --at temp=-40,105
+   release_locked   signoff sim signoff/okepor.toml release --corner typical,slow,fast --at temp=-40,105
+   release_crossed  signoff sim signoff/okepor_crossings.toml release --at temp=-40,105
+   valid_locked     signoff sim signoff/okepor.toml valid --corner typical,slow,fast --at temp=-40,105
+   valid_crossed    signoff sim signoff/okepor_crossings.toml valid --corner slow_rlow,fast_rhigh --at temp=-40,105
+   idd              signoff sim signoff/okepor.toml idd --corner typical,slow,fast --at vdd=1.08,1.2,1.32 --at temp=-40,27,105
+   hyst             signoff sim signoff/okepor.toml hyst --corner typical,slow,fast
+   drive            signoff sim signoff/okepor.toml drive --corner typical,slow,fast --at vdd=1.08
+   dip              signoff sim signoff/okepor.toml dip --corner typical,slow,fast
+
+Lowest supply with RESET_N valid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lowest_valid_v is the highest VDD, before RESET_N's release edge, at which
+RESET_N lies over 0.2 VDD, and lowest_valid_abs_v the same for 0.1 V, so
+RESET_N stays valid from that VDD up to the release. 0 means that RESET_N is
+valid from the start of the ramp. The benches read both from every time point
+of the run, and find the release edge from the time points as well, because
+ngspice keeps a measured time to seven digits. On the 10 ms ramp a measured
+edge time 1 ns late once counted the first point of the edge itself, and the
+first run read 0.827 V at fast, -40 C.
+
+Under about 0.2 V every device of the buffer is in weak inversion. RESET_N
+then settles where the pull-down, driven by rst, balances the PMOS's
+leakage, but only when the ramp is slow against the time that the leakage
+takes to charge the 1 pF line, and rst itself lags VDD on a faster ramp. The
+figure therefore moves with the ramp in both directions. Copies of the held
+run's deck with ramps of 10 us to 1 s, run to 0.5 V (scratch decks, not
+kept, run with ngspice on 2026-12-25), gave at slow, 105 C 0 on the 1 ms
+ramp, 0.167 V on 10 ms and 0.133 V on 1 s. At fast, 105 C they gave 0.208,
+0.162, 0.144 and 0.142 V on the 100 us, 1 ms, 10 ms and 1 s ramps. At -40 C
+RESET_N stayed under 0.2 VDD from 0 V on every ramp up to 10 ms, while
+ramps slower than rated let it rise over 0.2 VDD there too (up to 0.155 V at
+fast on 30 ms and 0.139 V at typical on 1 s), and slow stayed valid from
+0 V. The 10 us ramp, the fastest rated, gave 0 at every corner and
+temperature there, and no bench runs it for this figure.
+
+The 1 ms ramp of the held bench is therefore not slow enough, since at slow,
+105 C it misses the leakage that a 10 ms ramp shows. The valid bench takes
+the slowest rated ramp, 10 ms, which is the worst ramp at slow and slow_rlow
+and lies within 2 mV of the 1 s ramp at fast and fast_rhigh. The faster
+rated ramps give higher figures elsewhere, so the held (1 ms) and release
+(100 us) benches print the figure as well, and the datasheet takes the
+highest of the three at each condition.
+
+.. list-table:: Lowest VDD with RESET_N under 0.2 VDD / under 0.1 V (V), extracted, make characterise of 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - 10 ms ramp (valid)
+     - 1 ms ramp (held)
+     - 100 us ramp (release)
+   * - typical
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - typical
+     - 105
+     - 0.1470 / 0.1257
+     - 0.1825 / 0
+     - 0 / 0
+   * - slow
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - slow
+     - 105
+     - 0.1674 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast
+     - 105
+     - 0.1437 / 0.1273
+     - 0.1625 / 0.1425
+     - 0.2076 / 0
+   * - slow_rlow
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - slow_rlow
+     - 105
+     - 0.1665 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast_rhigh
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast_rhigh
+     - 105
+     - 0.1466 / 0.1339
+     - 0.1659 / 0.1496
+     - 0.2129 / 0
+
+Over the three rated ramps RESET_N is under 0.2 VDD from 0.213 V up and
+under 0.1 V from 0.150 V up at every corner, both at fast_rhigh, 105 C, and
+valid from 0 V at -40 C. On the 10 ms ramp RESET_N stays under 5.3e-5 VDD
+from 0.6 V to 30 mV under the trip (ratio_max, fast and fast_rhigh at
+105 C), as the reset_held row asks on the 1 ms ramp.
+
+Until these runs the brownout bench printed a lowest_valid_v of its own, read
+only up to VDD 0.6 V on its ramp to vdd in 1 ms, which is 1.32 V/ms at fast
+alone. The held bench now prints the figure on the specification's ramp up
+to the release, and the brownout bench no longer does.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The idd bench averages the current of the supply source over 100 us twice:
+from 100 to 200 us, in the hold at 0.7 V, and from 350 to 450 us, at vdd,
+at least 100 us after the release. 0.7 V lies under every rising trip (the
+lowest, fast_rhigh at 105 C, is 0.747 V with 3 sigma) and every falling trip
+(0.711 V there), so RESET_N is asserted in the hold on any path. The bench
+fails unless RESET_N stays under 0.2 VDD through the first window and over
+0.8 VDD through the second. The held current does not depend on vdd, and the
+three runs at each corner and temperature give the same figure.
+
+.. list-table:: Supply current (uA), extracted, make characterise of 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Asserted, 0.7 V
+     - Released, 1.08 V
+     - Released, 1.2 V
+     - Released, 1.32 V
+   * - typical
+     - -40
+     - 0.424
+     - 1.546
+     - 1.885
+     - 2.169
+   * - typical
+     - 27
+     - 0.514
+     - 1.554
+     - 1.894
+     - 2.197
+   * - typical
+     - 105
+     - 0.644
+     - 1.639
+     - 1.969
+     - 2.282
+   * - slow
+     - -40
+     - 0.296
+     - 1.268
+     - 1.606
+     - 1.880
+   * - slow
+     - 27
+     - 0.374
+     - 1.268
+     - 1.585
+     - 1.882
+   * - slow
+     - 105
+     - 0.486
+     - 1.332
+     - 1.633
+     - 1.929
+   * - fast
+     - -40
+     - 0.618
+     - 1.923
+     - 2.271
+     - 2.588
+   * - fast
+     - 27
+     - 0.719
+     - 1.955
+     - 2.320
+     - 2.659
+   * - fast
+     - 105
+     - 0.884
+     - 2.081
+     - 2.453
+     - 2.811
+
+The released current at typical, 1.2 V, 27 C is that of the supply_current
+row (1.894 uA). The supply_current_stretch row (2.5 uA) is rated at typical
+only, and fast exceeds 2.5 uA at 1.32 V at every temperature.
+
+RESET_N edges and drive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The hyst bench measures RESET_N's edges from 10 to 90 % of VDD into the
+1 pF load, rising at the release and falling at the assertion of its 1 ms
+ramp up and down, so each edge is taken at its own trip. The drive bench
+holds the supply at 0.6 V, where the specification starts to hold RESET_N
+and the pull-down has the least gate drive of that window, and then at the
+lowest rated supply, 1.08 V. A voltage source on RESET_N (part of the bench,
+at the output pin) sweeps 20 mV either side of 0.2 x 0.6 V and of
+0.8 x 1.08 V at 1 mV/us. The figures are its current at the middle and the
+slope resistance over 10 mV either side. The bench fails unless rst is high
+in the first hold and low in the second, and unless each current has the
+sign of its state. The supply at the pin sits 1 mV under the 1.08 V setting
+while the pull-up drives.
+
+.. list-table:: RESET_N edges and drive, extracted, make characterise of 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 105 C
+   * - Rise time at the release (VDD at the rising trip)
+     - 32.2 ns (0.902 V)
+     - 27.8 ns (0.966 V)
+     - 42.8 ns (0.835 V)
+   * - Fall time at the assertion (VDD at the falling trip)
+     - 43.8 ns (0.855 V)
+     - 39.5 ns (0.915 V)
+     - 49.7 ns (0.795 V)
+   * - Pull-down current at 0.12 V, VDD 0.6 V, asserted
+     - 5.00 uA
+     - 1.23 uA
+     - 11.7 uA
+   * - Pull-down slope resistance there
+     - 65.1 kohm
+     - 388 kohm
+     - 19.2 kohm
+   * - Pull-up current at 0.864 V, VDD 1.08 V, released
+     - 77.9 uA
+     - 67.5 uA
+     - 95.9 uA
+   * - Pull-up slope resistance there
+     - 3.84 kohm
+     - 4.81 kohm
+     - 2.96 kohm
+
+The pull-down at 0.6 V is weak at slow, -40 C (1.23 uA, 388 kohm), because
+the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive, little more than its
+threshold when cold (0.45 V at typical, 27 C, Transistors). It still holds
+RESET_N under 1.6e-7 VDD in the held window there (held bench, slow,
+-40 C), since only leakage pulls against it.
+
+Brown-out response
+~~~~~~~~~~~~~~~~~~
+
+The dip bench starts from the operating point at vdd, above every rising
+trip, where released is the only state, and fails unless RESET_N is over
+0.8 VDD before each dip. A first run ramps the supply down at 1.32 V/ms to
+0.6 V and takes the falling trip where RESET_N crosses VDD/2. The dips go
+to 0.65 V, under every falling trip and above the 0.6 V from which reset is
+held, with edges of 0.55 V/us (1.2 to 0.65 V in 1 us) and steps of at most
+10 ns. A dip asserts RESET_N when RESET_N falls under 0.2 VDD. The delay runs
+from VDD falling through the falling trip to RESET_N under 0.2 VDD, in a dip
+with 10 us of flat bottom, which must assert and release again. A dip with
+no flat bottom comes next, and then eight steps of bisection over the flat
+width from 0 to 10 us find the shortest that asserts to 39 ns. The bench
+prints that width, the time the dip spends under the falling trip, how long
+it holds RESET_N under 0.2 VDD, and the lowest RESET_N over VDD in the widest
+dip that did not assert.
+
+.. list-table:: Brown-out response, dips to 0.65 V, extracted, make characterise of 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 105 C
+   * - Falling trip, 1.32 V/ms
+     - 0.8549 V
+     - 0.9148 V
+     - 0.7949 V
+   * - Delay from the falling trip to RESET_N under 0.2 VDD
+     - 3.33 us
+     - 3.52 us
+     - 3.34 us
+   * - Shortest flat bottom that asserts
+     - 1.84 us
+     - 1.33 us
+     - 2.23 us
+   * - That dip's time under the falling trip
+     - 2.58 us
+     - 2.29 us
+     - 2.75 us
+   * - RESET_N under 0.2 VDD in that dip
+     - 0.20 us
+     - 0.70 us
+     - 0.29 us
+   * - Lowest RESET_N over VDD, widest dip that did not assert
+     - 0.995
+     - 0.990
+     - 0.996
+
+The falling trips equal those of the hyst bench. The shortest asserting dip
+spends less time under the falling trip than the delay, because the
+comparator, once tipped, finishes the assertion after VDD has come back. That
+dip gives a reset pulse of only 0.20 to 0.70 us, while a dip 39 ns shorter
+leaves RESET_N at 0.99 VDD or more, so no partial pulse was seen. The
+brownout bench's stimulus (the 1 ms ramp from 0 and two fixed dips with
+10 us edges) serves neither the falling trip nor the search, so the dip
+bench is a deck of its own and brownout keeps its row.
+
+Rows and CI
+~~~~~~~~~~~
+
+The lowest supply with RESET_N valid gates something the specification
+leaves open below 0.6 V, so reset_valid (held.lowest_valid_v) and
+reset_valid_100us (release.lowest_valid_v) are rows of the project's own in
+signoff/okepor.toml, at each locked corner's temperature, and in
+signoff/okepor_crossings.toml, at -40 and 105 C. Their limit, 0.25 V, lies
+under the threshold of the kit's minimum-length lv devices (0.40 to 0.45 V
+at typical, 27 C, Transistors), so RESET_N is valid before the core's logic
+can switch. Both read the runs that reset_held and release already make, so
+CI gains no run, and both are met (highest 0.1659 and 0.2129 V, at
+fast_rhigh, 105 C). The idd run of the supply_current row now simulates
+450 us in place of 300 us (12 s, ``signoff sim signoff/okepor.toml idd
+--corner typical`` of 2026-12-25, 1.8937 uA as before). The other figures
+have no limit in the specification and no row. The edges and the asserted
+current print in every CI log. Nothing is pending.
+
 Simulation of the extracted core
 --------------------------------
 
