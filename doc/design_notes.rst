@@ -2006,6 +2006,11 @@ while the pull-up drives.
      - 4.81 kohm
      - 2.96 kohm
 
+At the crossings the edges are slowest at fast_rhigh, 105 C, 52.5 ns rising
+and 64.6 ns falling, and fastest at slow_rlow, -40 C, 24.4 and 32.6 ns
+(``signoff sim signoff/okepor_crossings.toml hyst --samples 0`` of
+2026-12-25, -40 and 105 C).
+
 The pull-down at 0.6 V is weak at slow, -40 C (1.23 uA, 388 kohm), because
 the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive, little more than its
 threshold when cold (0.45 V at typical, 27 C, Transistors). It still holds
