@@ -3,7 +3,7 @@ module okepor #(
   parameter real RISE_TRIP = 0.9021,
   parameter real HYSTERESIS = 0.04718,
   parameter real RELEASE_DELAY = 3.68,
-  parameter real FLOOR = 0.164,
+  parameter real FLOOR = 0.1825,
 
   // datasheet range at the locked corners, rising trip with 3 sigma of mismatch
   parameter real RISE_TRIP_MIN = 0.8271,

@@ -5,7 +5,7 @@ module okepor_case #(
   parameter real RISE_TRIP = 0.9021,
   parameter real HYSTERESIS = 0.04718,
   parameter real RELEASE_DELAY = 3.68,
-  parameter real FLOOR = 0.164
+  parameter real FLOOR = 0.1825
 ) ();
   timeunit 1ns;
   timeprecision 1ps;
