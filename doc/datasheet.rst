@@ -90,36 +90,66 @@ Operation
 
    * - VDD
      - RESET_N
-   * - under about 0.2 V
-     - not defined; at fast, 105 C it follows VDD up to 0.11 V and is valid
-       from 0.164 V
-   * - from the valid level up to the rising trip
-     - asserted, under 0.2 VDD (under 5.4e-5 VDD from 0.6 V to 30 mV under
+   * - under 0.213 V
+     - not defined; it can follow VDD at 105 C on a slow ramp, and is under
+       0.2 VDD from 0 V at -40 C
+   * - from 0.213 V up to the rising trip
+     - asserted, under 0.2 VDD (under 5.3e-5 VDD from 0.6 V to 30 mV under
        the trip)
    * - rising through the trip
-     - one rising edge, a few microseconds after VDD passes the trip
+     - one rising edge, 2.8 to 5.1 us after VDD passes the trip on a 100 us
+       ramp
    * - 1.08 to 1.32 V
      - released, high
    * - falling through the falling trip
-     - one falling edge
+     - one falling edge, RESET_N under 0.2 VDD about 3.4 us later
 
 On a fast ramp the dividers and the comparator lag, so RESET_N is released
-above the trip by the ramp rate times their delay (Trip model, below). On a
-10 us ramp at typical and slow the release comes at or after the top of the
-ramp.
+above the trip by the ramp rate times their delay (Trip model). On a 10 us
+ramp the release comes near the top of the ramp, and at slow and at -40 C
+at typical after the ramp has reached 1.32 V.
+
+Runs
+----
+
+Every figure below names one of these runs. Simulated figures come from the
+netlist extracted from the drawn core (capacitance only), with VDD fed
+through 10 ohm and 100 pF of decoupling at the pin and 1 pF on RESET_N. The
+locked corners are typical (tt, typical resistors, 27 C), slow (ss, high
+resistance, 1.08 V, -40 C) and fast (ff, low resistance, 1.32 V, 105 C). The
+crossings are slow_rlow (ss, low resistance) and fast_rhigh (ff, high
+resistance), both at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Date
+   * - CI
+     - ``signoff run signoff/okepor.toml``, within ``bash .ci/run`` on a
+       clean clone with an empty HOME
+     - 2026-12-25
+   * - CI crossings
+     - ``signoff run signoff/okepor_crossings.toml``, same CI run
+     - 2026-12-25
+   * - CI layout
+     - ``signoff run signoff/okepor_layout.toml``, same CI run
+     - 2026-12-25
+   * - characterise
+     - ``make characterise`` (the ``signoff sim`` commands of the design
+       notes, Datasheet characterisation), nominal
+     - 2026-12-25
+   * - views
+     - ``make lef``, ``make antenna``, ``make density`` and ``make sv``
+     - 2026-12-25
 
 Electrical characteristics
 --------------------------
 
-Unless a run is named otherwise, the figures come from ``signoff run
-signoff/okepor.toml --only spec,lock`` of 2026-12-25 on the netlist extracted
-from the drawn core (capacitance only), at the locked corners typical (tt, typical
-resistors, 27 C), slow (ss, high resistance, 1.08 V, -40 C) and fast (ff, low
-resistance, 1.32 V, 105 C). Trips are on the 1 ms ramp from 0 to 1.32 V, and
-temperature sweeps run from -40 to 105 C at each corner. The crossings are
-slow_rlow (ss, low resistance) and fast_rhigh (ff, high resistance), both at
-1.08 V, from ``signoff run signoff/okepor_crossings.toml`` of 2026-12-25,
-extracted.
+Trips are taken on the 1 ms ramp from 0 to 1.32 V where RESET_N crosses
+VDD/2, and 3-sigma figures are the mean and 3 sigma of 30 mismatch samples
+at -40, 27 and 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -130,130 +160,210 @@ extracted.
      - Typ
      - Max
      - Unit
-     - Source
+     - Run
    * - Rising trip
-     - locked corners, -40 to 105 C, nominal
+     - locked corners, -40 to 105 C, nominal (drift bench)
      - 0.8323
      - 0.9021
      - 0.9693
      - V
-     - extracted
+     - CI
    * - Rising trip, 3 sigma mismatch
-     - locked corners, -40, 27 and 105 C, mean and 3 sigma of 30 samples
+     - locked corners (trip bench)
      - 0.8271
      -
      - 0.9749
      - V
-     - extracted
+     - CI
    * - Rising trip, 3 sigma mismatch
-     - crossings, -40, 27 and 105 C, mean and 3 sigma of 30 samples
+     - crossings (trip bench)
      - 0.7468
      -
      - 1.0608
      - V
-     - extracted
+     - CI crossings
    * - Trip sigma from mismatch
-     - 27 C, locked corners, 30 samples
-     - 1.79
-     - 1.85
-     - 1.89
+     - locked corners, -40, 27 and 105 C, 30 samples
+     - 1.711
+     - 1.846
+     - 1.956
      - mV
-     - extracted
+     - CI
    * - Falling trip
-     - typical 27 C, slow -40 C, fast 105 C, 1 ms ramp down
+     - typical 27 C, slow -40 C, fast 105 C, 1 ms ramp down (hyst bench)
      - 0.7949
      - 0.8549
      - 0.9148
      - V
-     - extracted
+     - CI
    * - Falling trip
-     - crossings, -40 and 105 C, 1 ms ramp down
+     - crossings, -40 and 105 C (hyst bench)
      - 0.7111
      -
      - 1.0063
      - V
-     - extracted
+     - CI crossings
    * - Hysteresis
-     - rising minus falling trip, nominal, locked corners and crossings
+     - rising minus falling trip, locked corners (hyst bench)
      - 39.82
      - 47.18
      - 51.46
      - mV
-     - extracted
+     - CI
+   * - Hysteresis
+     - crossings, -40 and 105 C (hyst bench)
+     - 41.24
+     -
+     - 48.19
+     - mV
+     - CI crossings
    * - Drift
-     - highest minus lowest rising trip, -40 to 105 C
+     - highest minus lowest rising trip, -40 to 105 C, locked corners
      - 4.07
      - 4.07
      - 5.09
      - mV
-     - extracted
+     - CI
    * - Drift
      - crossings
-     - 33.0
+     - 32.98
      -
-     - 37.0
+     - 36.95
      - mV
-     - extracted
+     - CI crossings
    * - Release delay
-     - after VDD crosses the rising trip, 100 us ramp
+     - after VDD crosses the rising trip, 100 us ramp, locked corners
      - 2.79
      - 3.68
      - 5.10
      - us
-     - extracted
+     - CI
    * - Release delay
      - crossings, -40 and 105 C
      - 2.70
      -
      - 5.00
      - us
-     - extracted
-   * - Supply current
+     - CI crossings
+   * - Lowest VDD with RESET_N under 0.2 VDD
+     - every corner and crossing, -40 and 105 C, ramps of 10 ms, 1 ms and
+       100 us from 0 V
+     - 0
+     - 0.1825
+     - 0.2129
+     - V
+     - characterise
+   * - Lowest VDD with RESET_N under 0.1 V
+     - as above
+     - 0
+     - 0.1257
+     - 0.1496
+     - V
+     - characterise
+   * - Supply current, released
      - 1.2 V, 27 C, typical
      -
      - 1.894
      -
      - uA
-     - extracted
-   * - Lowest VDD with RESET_N valid
-     - RESET_N under 0.2 VDD from this VDD up, rising ramp
+     - CI
+   * - Supply current, released
+     - 1.08 to 1.32 V, -40 to 105 C, locked corners
+     - 1.268
      -
-     - 0
-     - 0.164
-     - V
-     - extracted
-   * - Brown-out
-     - dip to 0.65 V, 10 us edges, 50 us flat
-     - asserted and released once
+     - 2.811
+     - uA
+     - characterise
+   * - Supply current, asserted
+     - VDD 0.7 V, -40 to 105 C, locked corners
+     - 0.296
+     - 0.514
+     - 0.884
+     - uA
+     - characterise
+   * - RESET_N rise time
+     - 10 to 90 % into 1 pF, at the release, locked corners
+     - 27.8
+     - 32.2
+     - 42.8
+     - ns
+     - CI
+   * - RESET_N rise time
+     - crossings, -40 and 105 C
+     - 24.4
      -
+     - 52.5
+     - ns
+     - CI crossings
+   * - RESET_N fall time
+     - 90 to 10 % into 1 pF, at the assertion, locked corners
+     - 39.5
+     - 43.8
+     - 49.7
+     - ns
+     - CI
+   * - RESET_N fall time
+     - crossings, -40 and 105 C
+     - 32.6
      -
-     -
-     - extracted
-   * - Brown-out immunity
-     - dip to 1.0 V, 10 us edges, 50 us flat
-     - no edge
-     -
-     -
-     -
-     - extracted
+     - 64.6
+     - ns
+     - CI crossings
+   * - RESET_N sink current
+     - asserted, VDD 0.6 V, RESET_N at 0.12 V (0.2 VDD)
+     - 1.23
+     - 5.00
+     - 11.7
+     - uA
+     - characterise
+   * - RESET_N source current
+     - released, VDD 1.08 V, RESET_N at 0.864 V (0.8 VDD)
+     - 67.5
+     - 77.9
+     - 95.9
+     - uA
+     - characterise
+   * - Brown-out delay
+     - VDD falling through the falling trip to RESET_N under 0.2 VDD, dip
+       to 0.65 V with 0.55 V/us edges, locked corners
+     - 3.33
+     - 3.33
+     - 3.52
+     - us
+     - characterise
+   * - Shortest dip that asserts RESET_N
+     - flat bottom at 0.65 V, 0.55 V/us edges, locked corners
+     - 1.33
+     - 1.84
+     - 2.23
+     - us
+     - characterise
    * - Comparator start-up
-     - ramp to VDD 0.75 V, 10 mV input, output swing over VDD
+     - ramp to VDD 0.75 V, 10 mV input, output swing over VDD, locked
+       corners
      - 0.880
-     -
+     - 0.950
      - 0.976
      -
-     - extracted
+     - CI
+   * - Comparator start-up
+     - crossings, -40 and 105 C
+     - 0.867
+     -
+     - 0.975
+     -
+     - CI crossings
 
-The rising trip at 27 C is 0.9021 V at typical, 0.9693 V at slow and
-0.8366 V at fast. The falling trip and the hysteresis come from the hyst
-bench at each corner's own temperature, nominal. The start-up bench drives
-the comparator inside the extracted core, with its taps forced through
-100 ohm and the drawn Schmitt trigger as its load. The trip sigma is that of
-the trip bench's 30 samples at 27 C. The lowest VDD with RESET_N valid was
-read on the first drawing of the core (2026-12-24) and has no bench of its
-own yet.
+The typical column is the typical corner at 27 C, or at 105 C where the
+figure is worst hot (the lowest valid VDD). The start-up bench drives the
+comparator inside the extracted core, with its taps forced through 100 ohm
+and the drawn Schmitt trigger as its load. The lowest valid VDD is the
+highest of the three ramps at each condition. The 10 ms ramp gives the
+highest figure at slow, because the buffer's leakage needs that long to
+charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
+-40 C RESET_N is valid from 0 V at every corner.
 
-.. list-table:: Rising trip at each corner, nominal, extracted, 1 ms ramp (drift bench of the same run)
+.. list-table:: Rising trip at each corner, nominal, 1 ms ramp (drift bench, run CI)
    :header-rows: 1
 
    * - Corner
@@ -288,63 +398,231 @@ own yet.
 .. image:: trip_temperature.png
    :alt: rising trip against temperature at the locked corners
 
+.. list-table:: Supply current (uA), nominal (idd bench, run characterise)
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Asserted, 0.7 V
+     - Released, 1.08 V
+     - Released, 1.2 V
+     - Released, 1.32 V
+   * - typical
+     - -40
+     - 0.424
+     - 1.546
+     - 1.885
+     - 2.169
+   * - typical
+     - 27
+     - 0.514
+     - 1.554
+     - 1.894
+     - 2.197
+   * - typical
+     - 105
+     - 0.644
+     - 1.639
+     - 1.969
+     - 2.282
+   * - slow
+     - -40
+     - 0.296
+     - 1.268
+     - 1.606
+     - 1.880
+   * - slow
+     - 27
+     - 0.374
+     - 1.268
+     - 1.585
+     - 1.882
+   * - slow
+     - 105
+     - 0.486
+     - 1.332
+     - 1.633
+     - 1.929
+   * - fast
+     - -40
+     - 0.618
+     - 1.923
+     - 2.271
+     - 2.588
+   * - fast
+     - 27
+     - 0.719
+     - 1.955
+     - 2.320
+     - 2.659
+   * - fast
+     - 105
+     - 0.884
+     - 2.081
+     - 2.453
+     - 2.811
+
+The asserted current is taken in a hold at 0.7 V, under every rising and
+falling trip, and the released current at least 100 us after the release,
+each averaged over 100 us of a transient.
+
 Trip model
 ----------
 
 model/trip_model.py predicts the rising trip from block runs of the
 extracted core at each corner. It finds the static crossing of the two tap
-curves plus the comparator offset, and adds the ramp rate times the lag of
-the loaded taps and the comparator-to-RESET_N delay. Lag and delay are
-measured on the 10 us, 100 us and 1 ms ramps, and above 1 ms the model
+curves plus the comparator offset, adds the time by which the loaded taps
+lag their static curves, and then the comparator-to-RESET_N delay, which
+depends on the supply at which the taps cross. The release is where the
+ramp, the lag and that delay agree. Lag and delay come from the 10 us,
+100 us and 1 ms ramps at -40, 27 and 105 C, and above 1 ms the model
 extrapolates. Its trip sigma comes from the spread of the tap difference and
-of the offset over 12 seeded mismatch draws at 27 C, divided by the slope of
-the tap difference. The noise figure is an estimate from ``.noise``, because
-ngspice's devices make no noise in a transient.
+of the offset over the trip bench's 30 mismatch seeds at -40, 27 and 105 C,
+divided by the slope of the tap difference. The noise figure is an estimate
+from ``.noise``, because ngspice's devices make no noise in a transient.
 
-.. list-table:: Model against the extracted detector (model bench of the same run)
+The model is fitted at -40, 27 and 105 C on the 10 us, 100 us and 1 ms
+ramps. The points at 0 and 70 C, and every point of the 30 us ramp, are not
+fitted and test the model between its points. Where either side releases
+after the ramp has reached 1.32 V, both trips read 1.32 V, so the release
+times are compared instead, converted to millivolts at the ramp's rate.
+This applies to the 10 us ramp at slow and at -40 C at typical.
+
+.. list-table:: Model against the extracted detector, worst error (model bench, run CI)
    :header-rows: 1
 
-   * - Figure
+   * - Ramp
+     - Points
      - Typical
      - Slow
      - Fast
      - Limit
-   * - Worst error, 1 ms ramp, five temperatures
+   * - 1 ms
+     - fitted, -40, 27, 105 C
+     - 0.27 mV
+     - 0.28 mV
+     - 0.31 mV
+     - 8 mV
+   * - 1 ms
+     - not fitted, 0 and 70 C
      - 0.53 mV
+     - 0.55 mV
+     - 0.57 mV
+     - 8 mV
+   * - 100 us
+     - fitted
+     - 0.66 mV
+     - 0.65 mV
+     - 0.52 mV
+     - 8 mV
+   * - 100 us
+     - not fitted, 0 and 70 C
+     - 0.29 mV
+     - 0.90 mV
+     - 0.64 mV
+     -
+   * - 30 us
+     - not fitted, five temperatures
+     - 4.66 mV
+     - 3.87 mV
+     - 3.65 mV
+     - 8 mV
+   * - 10 us
+     - fitted
+     - 0.87 mV
+     - 1.19 mV
      - 0.56 mV
-     - 0.58 mV
      - 8 mV
-   * - Worst error, 100 us ramp, -40, 27 and 105 C
-     - 0.79 mV
-     - 0.68 mV
-     - 0.72 mV
-     - 8 mV
-   * - Worst error, 10 us ramp, -40, 27 and 105 C
-     - 8.93 mV
-     - 1.01 mV
-     - 9.61 mV
-     - 8 mV, missed
+   * - 10 us
+     - not fitted, 0 and 70 C
+     - 1.68 mV
+     - 1.69 mV
+     - 1.45 mV
+     -
    * - Drift predicted on the 1 ms ramp
+     -
      - 4.13 mV
      - 5.15 mV
      - 4.49 mV
      -
-   * - Trip sigma at 27 C
-     - 1.79 mV
-     - 1.80 mV
-     - 1.75 mV
-     -
    * - Trip noise at 27 C, rms, estimate from .noise
+     -
      - 91 uV
      - 85 uV
      - 83 uV
      -
 
-The model's sigma at typical, 27 C (1.79 mV) lies 3 % under that of the 30
-extracted samples of the trip bench (1.85 mV), well inside the uncertainty of
-a sigma taken from 30 samples (about ±26 % at 95 %). Noise is integrated from 10 Hz to the corner of the
-comparator's delay on the 1 ms ramp, about 50 kHz, and adds under 0.1 mV rms
-to the trip.
+The 30 us ramp is the largest error, with the model early by about 120 ns
+of release at typical, 27 C, because lag and delay there are interpolated
+between the 10 us and 100 us fits. Noise is integrated from 10 Hz to the
+corner of the comparator's delay on the 1 ms ramp, about 50 kHz, and adds
+under 0.1 mV rms to the trip.
+
+Each mismatch draw of the model uses one instance of the extracted core
+with the seed of the trip bench's sample of the same number, and draws the
+same devices, so the two can be compared seed by seed as well as by their
+sigma. A sigma taken from 30 samples lies between 0.744 and 1.256 times the
+true sigma at 95 % confidence (chi-square, 29 degrees of freedom), about
+±26 %, so two sigmas of 30 samples are told apart only by a larger ratio.
+
+.. list-table:: Trip sigma, model beside the 30 extracted samples of the trip bench (run CI)
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Model (mV)
+     - Transistors (mV)
+     - Seed by seed, model minus transistors, mean / worst (mV)
+   * - typical
+     - -40
+     - 1.742
+     - 1.753
+     - +0.17 / +0.32
+   * - typical
+     - 27
+     - 1.880
+     - 1.846
+     - +0.24 / +0.40
+   * - typical
+     - 105
+     - 1.921
+     - 1.915
+     - +0.16 / +0.28
+   * - slow
+     - -40
+     - 1.776
+     - 1.797
+     - +0.00 / -0.23
+   * - slow
+     - 27
+     - 1.904
+     - 1.894
+     - +0.24 / +0.36
+   * - slow
+     - 105
+     - 1.972
+     - 1.956
+     - +0.18 / +0.28
+   * - fast
+     - -40
+     - 1.723
+     - 1.711
+     - +0.29 / +0.41
+   * - fast
+     - 27
+     - 1.822
+     - 1.793
+     - +0.23 / +0.39
+   * - fast
+     - 105
+     - 1.920
+     - 1.914
+     - +0.16 / +0.22
+
+``python3 doc/sigma_table.py`` prints this table from the spec folder of a
+signoff run. The seed-by-seed differences are those of the model's
+predicted trip for each draw against the trip bench's sample, both on the
+1 ms ramp.
 
 .. image:: trip_ramp.png
    :alt: rising trip against ramp time from 10 us to 10 ms
@@ -357,9 +635,43 @@ Brown-out
 
 A dip under the falling trip asserts RESET_N, and it is released again once
 VDD rises through the rising trip. A dip that stays above the rising trip
-leaves RESET_N high. At the crossing fast_rhigh the falling trip is 0.711 V
-at 105 C, so a dip must go under that level to be seen at every corner. The
-brown-out row runs at the locked corners only.
+leaves RESET_N high. The brownout bench (run CI) checks both at the locked
+corners with dips to 0.65 and 1.0 V. At the crossing fast_rhigh the falling
+trip is 0.711 V at 105 C, so a dip must go under that level to be seen at
+every corner.
+
+.. list-table:: Brown-out response, dips to 0.65 V with 0.55 V/us edges (dip bench, run characterise)
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 105 C
+   * - Falling trip, 1.32 V/ms
+     - 0.8549 V
+     - 0.9148 V
+     - 0.7949 V
+   * - Delay from the falling trip to RESET_N under 0.2 VDD
+     - 3.33 us
+     - 3.52 us
+     - 3.34 us
+   * - Shortest flat bottom that asserts
+     - 1.84 us
+     - 1.33 us
+     - 2.23 us
+   * - That dip's time under the falling trip
+     - 2.58 us
+     - 2.29 us
+     - 2.75 us
+   * - RESET_N under 0.2 VDD in that dip
+     - 0.20 us
+     - 0.70 us
+     - 0.29 us
+
+The shortest flat bottom is found to 39 ns. A dip that short still asserts
+RESET_N, but only briefly, because the comparator finishes the assertion
+after VDD has come back. A dip 39 ns shorter leaves RESET_N at 0.99 VDD or
+more.
 
 Layout
 ------
@@ -369,15 +681,18 @@ Layout
 
 The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
 15546 um² (bounding box), with the comparator pair in common centroid, the
-gate dividers above the transistors and the load resistors at either side. It
-passes the kit's DRC deck and LVS in ``signoff run
-signoff/okepor_layout.toml``. The project's own GDS checks in ``signoff run
-signoff/okepor.toml`` find no N+ active point over 20 um from a substrate tie
-(LU.b), no violation of the wide-line spacing rules, and the centroids of the
-input pair's two sides 0.000 um apart, with a dummy at each end and one
-rotation. Views: circuits/okepor.spice (schematic netlist, pins vdd vss
-reset_n), build/gds/okepor.gds from ``make layout`` (not committed), and the
-netlist that signoff extracts from it.
+gate dividers above the transistors and the load resistors at either side.
+It passes the kit's DRC deck and LVS (run CI layout). The project's own GDS
+checks (run CI) find no N+ active point over 20 um from a substrate tie
+(LU.b), no violation of the wide-line spacing rules, and the centroids of
+the input pair's two sides 0.000 um apart, with a dummy at each end and one
+rotation. The kit's antenna deck finds no violation on the core (run views).
+The kit's density deck, run on the core alone (run views), finds every
+minimum missed, because the core has no fill and the density rules bind the
+filled chip. Density is therefore checked on the chip after fill. Views:
+circuits/okepor.spice (schematic netlist, pins vdd vss reset_n),
+build/gds/okepor.gds from ``make layout`` (not committed), and the netlist
+that signoff extracts from it.
 
 Integration
 -----------
@@ -437,19 +752,17 @@ Deviations and open items
    * - Item
      - Reason
    * - R3 and R6 are rppd, not rhigh
-     - rhigh's -2300 ppm/K and wide corner spread break the tap compensation;
-       with rhigh loads the drift is 105 to 204 mV (design review, case 1)
+     - rhigh's -2300 ppm/K and wide corner spread break the tap compensation,
+       and with rhigh loads the drift is 105 to 204 mV (design review, case 1)
    * - Rising trip and drift at the crossings
      - slow_rlow reaches 1.0608 V and fast_rhigh 0.7468 V with 3 sigma, and
-       the drift is 37.0 and 33.0 mV; the hand budget in the design notes
-       (Trip spread at the crossings) and three recorded attempts (doc/attempts)
-       show these out of reach without trim
-   * - Model on the 10 us ramp
-     - 8.93 mV at typical and 9.61 mV at fast against 8 mV; four recorded
-       attempts in the design notes (Trip model)
+       the drift is 36.95 and 32.98 mV (run CI crossings). The hand budget in
+       the design notes (Trip spread at the crossings) and three recorded
+       attempts (doc/attempts) show these out of reach without trim.
    * - Divider slope and M1 saturation at fast, 105 C
-     - design targets, not rows; the slope is 1.47 V/V (1.43 V/V at fs) and
+     - design targets, not rows. The slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met
+       (design notes, Open targets of the plan).
 
 okepor has no digital logic, so there is no logic bench, flow or logic
 fault.

@@ -2712,8 +2712,11 @@ each draw. Before, the model drew 4.45 mV of input spread at 27 C alone and
 divided it by S at every temperature, which gives 1.34 mV at -40 C and 2.59
 mV at 105 C (``signoff sim signoff/okepor.toml model --corner typical`` of
 2026-12-25, before the change) against 1.75 and 1.92 mV of the transistors.
-The spread of vp - vn falls when hot by about as much as S does. The other
-corners' tables come from the whole CI run.
+The spread of vp - vn falls when hot by about as much as S does. The whole
+CI run of 2026-12-25 gave the same typical table, and its slow and fast
+tables are in the datasheet (Trip model). Over the nine corners and
+temperatures the model's sigma lies within 0.988 and 1.019 of the
+transistors', and no seed differs by more than 0.41 mV.
 
 Attempts against the 10 us ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

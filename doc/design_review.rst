@@ -85,8 +85,9 @@ reading of the plan later added case 8.
      - The model must take the comparator-to-RESET_N delay from block
        transients at each corner, and be compared with the transistors on the
        100 us and 10 us ramps as well as the 1 ms ramp.
-     - model bench (model/bench.py), rows model_agreement, model_ramp_100us
-       and model_ramp_10us (the last in signoff/pending with its figure)
+     - model bench (model/bench.py), rows model_agreement, model_ramp_100us,
+       model_ramp_10us and model_ramp_30us (a ramp that is not fitted), all
+       met at the locked corners
 
 Changes after the review
 ------------------------

@@ -182,8 +182,7 @@ def plot_trip_ramp(models, run, path):
     for model in models.values():
         temperatures |= set(model["fit_temperatures"])
     temperatures = sorted(temperatures, reverse=True)
-    labels = " and ".join(f"{t:g} °C" for t in temperatures)
-    figure, axes = new_figure(f"Rising trip against ramp time, {labels}, {', '.join(corners)}")
+    figure, axes = new_figure(f"Rising trip against ramp time, {', '.join(corners)}")
 
     ramps = numpy.logspace(-5, -2, 61)
     styles = ["-", "--", ":", "-."]

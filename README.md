@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 51 mV lower (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.061 V with 3 sigma and drifts by 33 to 37 mV (`signoff run signoff/okepor_crossings.toml` of 2026-12-25, extracted), outside the specification's 0.78 to 1.02 V and 25 mV. Those two rows stand as out of reach without trim, with their analysis and three recorded attempts (Results).
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 51 mV lower (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.061 V with 3 sigma and drifts by 33 to 37 mV (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV. Those two rows stand as out of reach without trim, with their analysis and three recorded attempts (Results).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -28,7 +28,7 @@ The trip is the supply at which the taps of two transistor dividers cross. The N
 
 okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function, picture and LEF abstract of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The extracted columns come from `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 on the re-planned core, and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 (of 2026-12-25 for the start-up bench) and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
+The extracted columns come from `signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 (of 2026-12-25 for the start-up bench) and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|---|
@@ -40,15 +40,18 @@ The extracted columns come from `signoff run signoff/okepor.toml --only spec,loc
 | Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.894 uA | 1.894 uA | | | | |
 | Function, ramp up and down | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Comparator start-up, 0.75 V, 10 mV | 0.8 | 0.950 | 0.950 | 0.976 | 0.976 | 0.880 | 0.880 |
-| Brown-out, dips to 0.65 and 1.0 V | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.53 mV | | 0.56 mV | | 0.58 mV |
-| Model, 100 us ramp | 8 mV | | 0.79 mV | | 0.68 mV | | 0.72 mV |
-| Model, 10 us ramp | 8 mV | | 8.93 mV, missed | | 1.01 mV | | 9.61 mV, missed |
-| Model drift, 1 ms ramp | 25 mV | | 4.13 mV | | 5.15 mV | | 4.49 mV |
+| Brown-out, dips to 0.65 and 1.0 V (own row) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Lowest VDD with RESET_N under 0.2 VDD, 1 ms ramp (own row) | 0.25 V | | 0 | | 0 | | 0.162 V |
+| Same, 100 us ramp (own row) | 0.25 V | | 0 | | 0 | | 0.208 V |
+| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.53 mV | | 0.55 mV | | 0.57 mV |
+| Model, 100 us ramp (own row) | 8 mV | | 0.66 mV | | 0.65 mV | | 0.52 mV |
+| Model, 10 us ramp (own row) | 8 mV | | 0.87 mV | | 1.19 mV | | 0.56 mV |
+| Model, 30 us ramp, not fitted (own row) | 8 mV | | 4.66 mV | | 3.87 mV | | 3.65 mV |
+| Model drift, 1 ms ramp (own row) | 25 mV | | 4.13 mV | | 5.15 mV | | 4.49 mV |
 
-The model's rows are explained in the design notes (Trip model), where four recorded attempts against the 10 us row are listed. That row stands in signoff/pending with its figure.
+The model is fitted to block runs at -40, 27 and 105 C on the 10 us, 100 us and 1 ms ramps. Its 1 ms row also holds 0 and 70 C, which are not fitted, and the 30 us ramp is fitted at no temperature. The datasheet gives the fitted and unfitted errors apart, and the model's trip sigma beside that of the trip bench's 30 samples at each corner and temperature, and the design notes (Trip model) give its parts and the five recorded attempts against the 10 us ramp.
 
-At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The figures below are from `signoff run signoff/okepor_crossings.toml` of 2026-12-25, extracted from the re-planned core. Every other row of that configuration is met there.
+At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The figures below are from `signoff run signoff/okepor_crossings.toml` in the same CI run, extracted. Every other row of that configuration is met there, the lowest valid VDD rows among them (at most 0.166 V on the 1 ms ramp and 0.213 V on the 100 us ramp, fast_rhigh, 105 C).
 
 | Row | Limit | slow_rlow | fast_rhigh |
 |---|---|---|---|
@@ -57,13 +60,13 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
 | Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
 
-Five planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL. On a patched copy it failed 16 of 36033 checks, and the unpatched copy passed (`make sv` by hand, 2026-12-25). signoff's faults check has not yet been run with this fifth entry.
+Five planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL. On a patched copy it failed 16 of 36033 checks, and the unpatched copy passed (`make sv` by hand, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 5 of 5 faults of okepor.toml and the one of okepor_layout.toml.
 
 The faults check was run in two fresh clean clones of 2026-12-25, one after the other, each with an empty HOME: `signoff run signoff/okepor.toml --only faults` caught 4 of 4 in each (2431 s and 2301 s, most of it the clean rerun of the whole spec that --only faults needs), with the figures above in both, and `signoff run signoff/okepor_layout.toml --only faults` caught its one fault in each. Before each KLayout run had a temp folder of its own, a clean CI run lost one fault to a race in the kit's PCell library (design notes, Copies of the layout racing on one temp file).
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
-The open items, with their reasons, are in signoff/pending, which CI prints. A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-25) took 1249 s on 8 cores and ended SIGNOFF OPEN on okepor.toml and okepor_crossings.toml, with only the pending rows open, and SIGNOFF PASS on okepor_layout.toml.
+The open items, with their reasons, are in signoff/pending, which CI prints. The whole CI run (`bash .ci/run` in a clean clone beside the project with an empty HOME, 2026-12-25) took 1323 s on 8 cores and ended SIGNOFF PASS on okepor.toml and okepor_layout.toml and SIGNOFF OPEN on okepor_crossings.toml, where only the two pending rows are open.
 
 ## Layout
 
@@ -120,9 +123,9 @@ okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n));
 | RISE_TRIP | 0.9021 | 0.8271 to 0.9749 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
 | HYSTERESIS | 0.04718 | 0.03982 to 0.05146 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
 | RELEASE_DELAY | 3.68 | 2.79 to 5.10 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
-| FLOOR | 0.164 | | V |
+| FLOOR | 0.1825 | | V |
 
-The defaults are the datasheet's typical figures at 27 C (extracted core, `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25), with the release delay on the 100 us ramp. The floor is the datasheet's lowest VDD with RESET_N valid, read on the first drawing of the core, which has no bench of its own yet. The ranges are the datasheet's minimum and maximum at the locked corners, the rising trip with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (0.7468 to 1.0608 V, datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP itself, which the model accepts with a warning.
+The defaults are the datasheet's typical figures at 27 C (extracted core, `signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25), with the release delay on the 100 us ramp. The floor is the datasheet's typical lowest VDD with RESET_N under 0.2 VDD, the highest at the typical corner over the 10 ms, 1 ms and 100 us ramps at -40 and 105 C (0.1825 V, 1 ms ramp at 105 C, `make characterise` of 2026-12-25). Over every corner it reaches 0.2129 V, so a simulation that must hold at every corner sets FLOOR to that. The ranges are the datasheet's minimum and maximum at the locked corners, the rising trip with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (0.7468 to 1.0608 V, datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP itself, which the model accepts with a warning.
 
 The model leaves out the supply current, the lag of the dividers and the comparator, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the output's edges and drive strength, and any delay of the assertion. A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
 
@@ -146,6 +149,8 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 `make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
 `make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models and --brownout options.
+
+`make characterise` runs the datasheet's benches on the extracted core with `signoff sim` at each corner (lowest VDD with RESET_N valid on ramps of 10 ms, 1 ms and 100 us, supply current over supply and temperature, RESET_N's drive and the brown-out dip search), writes their logs to build/characterise, and takes about 14 minutes on three cores. Its figures are in the design notes (Datasheet characterisation) and the datasheet. `python3 doc/sigma_table.py` prints the model's trip sigma beside that of the trip bench's samples from the spec folder of the last `signoff run signoff/okepor.toml`.
 
 The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
