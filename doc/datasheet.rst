@@ -363,6 +363,65 @@ highest figure at slow, because the buffer's leakage needs that long to
 charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
 -40 C RESET_N is valid from 0 V at every corner.
 
+.. list-table:: Lowest VDD with RESET_N under 0.2 VDD / under 0.1 V (V), nominal (valid, held and release benches, run characterise)
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - 10 ms ramp (valid)
+     - 1 ms ramp (held)
+     - 100 us ramp (release)
+   * - typical
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - typical
+     - 105
+     - 0.1470 / 0.1257
+     - 0.1825 / 0
+     - 0 / 0
+   * - slow
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - slow
+     - 105
+     - 0.1674 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast
+     - 105
+     - 0.1437 / 0.1273
+     - 0.1625 / 0.1425
+     - 0.2076 / 0
+   * - slow_rlow
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - slow_rlow
+     - 105
+     - 0.1665 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast_rhigh
+     - -40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - fast_rhigh
+     - 105
+     - 0.1466 / 0.1339
+     - 0.1659 / 0.1496
+     - 0.2129 / 0
+
 .. list-table:: Rising trip at each corner, nominal, 1 ms ramp (drift bench, run CI)
    :header-rows: 1
 

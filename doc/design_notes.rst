@@ -1981,68 +1981,12 @@ rated ramps give higher figures elsewhere, so the held (1 ms) and release
 (100 us) benches print the figure as well, and the datasheet takes the
 highest of the three at each condition.
 
-.. list-table:: Lowest VDD with RESET_N under 0.2 VDD / under 0.1 V (V), extracted, make characterise of 2026-12-25
-   :header-rows: 1
+The figures at each corner, temperature and ramp are in the datasheet
+(Electrical characteristics).
 
-   * - Corner
-     - T (C)
-     - 10 ms ramp (valid)
-     - 1 ms ramp (held)
-     - 100 us ramp (release)
-   * - typical
-     - -40
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - typical
-     - 105
-     - 0.1470 / 0.1257
-     - 0.1825 / 0
-     - 0 / 0
-   * - slow
-     - -40
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - slow
-     - 105
-     - 0.1674 / 0
-     - 0 / 0
-     - 0 / 0
-   * - fast
-     - -40
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - fast
-     - 105
-     - 0.1437 / 0.1273
-     - 0.1625 / 0.1425
-     - 0.2076 / 0
-   * - slow_rlow
-     - -40
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - slow_rlow
-     - 105
-     - 0.1665 / 0
-     - 0 / 0
-     - 0 / 0
-   * - fast_rhigh
-     - -40
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - fast_rhigh
-     - 105
-     - 0.1466 / 0.1339
-     - 0.1659 / 0.1496
-     - 0.2129 / 0
-
-Over the three rated ramps RESET_N is under 0.2 VDD from 0.213 V up and
-under 0.1 V from 0.150 V up at every corner, both at fast_rhigh, 105 C, and
-valid from 0 V at -40 C. On the 10 ms ramp RESET_N stays under 5.3e-5 VDD
+Over the three rated ramps the highest figures, both under 0.2 VDD and
+under 0.1 V, come at fast_rhigh, 105 C, and RESET_N is valid from 0 V at
+-40 C. On the 10 ms ramp RESET_N stays under 5.3e-5 VDD
 from 0.6 V to 30 mV under the trip (ratio_max, fast and fast_rhigh at
 105 C), as the reset_held row asks on the 1 ms ramp.
 
@@ -2063,69 +2007,7 @@ fails unless RESET_N stays under 0.2 VDD through the first window and over
 0.8 VDD through the second. The held current does not depend on vdd, and the
 three runs at each corner and temperature give the same figure.
 
-.. list-table:: Supply current (uA), extracted, make characterise of 2026-12-25
-   :header-rows: 1
-
-   * - Corner
-     - T (C)
-     - Asserted, 0.7 V
-     - Released, 1.08 V
-     - Released, 1.2 V
-     - Released, 1.32 V
-   * - typical
-     - -40
-     - 0.424
-     - 1.546
-     - 1.885
-     - 2.169
-   * - typical
-     - 27
-     - 0.514
-     - 1.554
-     - 1.894
-     - 2.197
-   * - typical
-     - 105
-     - 0.644
-     - 1.639
-     - 1.969
-     - 2.282
-   * - slow
-     - -40
-     - 0.296
-     - 1.268
-     - 1.606
-     - 1.880
-   * - slow
-     - 27
-     - 0.374
-     - 1.268
-     - 1.585
-     - 1.882
-   * - slow
-     - 105
-     - 0.486
-     - 1.332
-     - 1.633
-     - 1.929
-   * - fast
-     - -40
-     - 0.618
-     - 1.923
-     - 2.271
-     - 2.588
-   * - fast
-     - 27
-     - 0.719
-     - 1.955
-     - 2.320
-     - 2.659
-   * - fast
-     - 105
-     - 0.884
-     - 2.081
-     - 2.453
-     - 2.811
+The figures are in the datasheet (Electrical characteristics).
 
 The released current at typical, 1.2 V, 27 C is that of the supply_current
 row (1.894 uA). The supply_current_stretch row (2.5 uA) is rated at typical
@@ -2147,48 +2029,19 @@ in the first hold and low in the second, and unless each current has the
 sign of its state. The supply at the pin sits 1 mV under the 1.08 V setting
 while the pull-up drives.
 
-.. list-table:: RESET_N edges and drive, extracted, make characterise of 2026-12-25
-   :header-rows: 1
+The figures are in the datasheet (Electrical characteristics), where the
+rise and fall times come from the CI run's hyst bench, which gave the same
+figures as make characterise.
 
-   * - Figure
-     - Typical, 27 C
-     - Slow, -40 C
-     - Fast, 105 C
-   * - Rise time at the release (VDD at the rising trip)
-     - 32.2 ns (0.902 V)
-     - 27.8 ns (0.966 V)
-     - 42.8 ns (0.835 V)
-   * - Fall time at the assertion (VDD at the falling trip)
-     - 43.8 ns (0.855 V)
-     - 39.5 ns (0.915 V)
-     - 49.7 ns (0.795 V)
-   * - Pull-down current at 0.12 V, VDD 0.6 V, asserted
-     - 5.00 uA
-     - 1.23 uA
-     - 11.7 uA
-   * - Pull-down slope resistance there
-     - 65.1 kohm
-     - 388 kohm
-     - 19.2 kohm
-   * - Pull-up current at 0.864 V, VDD 1.08 V, released
-     - 77.9 uA
-     - 67.5 uA
-     - 95.9 uA
-   * - Pull-up slope resistance there
-     - 3.84 kohm
-     - 4.81 kohm
-     - 2.96 kohm
+At the crossings the edges are slowest at fast_rhigh, 105 C, and fastest at
+slow_rlow, -40 C (``signoff sim signoff/okepor_crossings.toml hyst
+--samples 0`` of 2026-12-25, which gave the figures of the CI run).
 
-At the crossings the edges are slowest at fast_rhigh, 105 C, 52.5 ns rising
-and 64.6 ns falling, and fastest at slow_rlow, -40 C, 24.4 and 32.6 ns
-(``signoff sim signoff/okepor_crossings.toml hyst --samples 0`` of
-2026-12-25, -40 and 105 C).
-
-The pull-down at 0.6 V is weak at slow, -40 C (1.23 uA, 388 kohm), because
-the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive, little more than its
-threshold when cold (0.45 V at typical, 27 C, Transistors). It still holds
-RESET_N under 1.6e-7 VDD in the held window there (held bench, slow,
--40 C), since only leakage pulls against it.
+The pull-down at 0.6 V is weakest at slow, -40 C (388 kohm of slope
+resistance), because the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive,
+little more than its threshold when cold (0.45 V at typical, 27 C,
+Transistors). It still holds RESET_N under 1.6e-7 VDD in the held window there
+(held bench, slow, -40 C), since only leakage pulls against it.
 
 Brown-out response
 ~~~~~~~~~~~~~~~~~~
@@ -2208,43 +2061,13 @@ prints that width, the time the dip spends under the falling trip, how long
 it holds RESET_N under 0.2 VDD, and the lowest RESET_N over VDD in the widest
 dip that did not assert.
 
-.. list-table:: Brown-out response, dips to 0.65 V, extracted, make characterise of 2026-12-25
-   :header-rows: 1
-
-   * - Figure
-     - Typical, 27 C
-     - Slow, -40 C
-     - Fast, 105 C
-   * - Falling trip, 1.32 V/ms
-     - 0.8549 V
-     - 0.9148 V
-     - 0.7949 V
-   * - Delay from the falling trip to RESET_N under 0.2 VDD
-     - 3.33 us
-     - 3.52 us
-     - 3.34 us
-   * - Shortest flat bottom that asserts
-     - 1.84 us
-     - 1.33 us
-     - 2.23 us
-   * - That dip's time under the falling trip
-     - 2.58 us
-     - 2.29 us
-     - 2.75 us
-   * - RESET_N under 0.2 VDD in that dip
-     - 0.20 us
-     - 0.70 us
-     - 0.29 us
-   * - Lowest RESET_N over VDD, widest dip that did not assert
-     - 0.995
-     - 0.990
-     - 0.996
+The figures are in the datasheet (Brown-out).
 
 The falling trips equal those of the hyst bench. The shortest asserting dip
 spends less time under the falling trip than the delay, because the
 comparator, once tipped, finishes the assertion after VDD has come back. That
-dip gives a reset pulse of only 0.20 to 0.70 us, while a dip 39 ns shorter
-leaves RESET_N at 0.99 VDD or more, so no partial pulse was seen. The
+dip gives only a short reset pulse, while a dip 39 ns shorter leaves RESET_N
+at 0.99 VDD or more, so no partial pulse was seen. The
 brownout bench's stimulus (the 1 ms ramp from 0 and two fixed dips with
 10 us edges) serves neither the falling trip nor the search, so the dip
 bench is a deck of its own and brownout keeps its row.
@@ -2560,7 +2383,7 @@ the last file of its run folder the bench took 296, 309 and 283 s at
 typical, slow and fast, and the whole ``signoff sim`` at typical, extraction
 included, took 4 min 58 s.
 
-.. list-table:: Model against the extracted detector
+.. list-table:: Parts of the model
    :header-rows: 1
 
    * - Figure
@@ -2591,46 +2414,16 @@ included, took 4 min 58 s.
      - 1.173 / 1.172 / 1.155
      - 1.265 / 1.267 / 1.251
      - 1.072 / 1.071 / 1.055
-   * - error_mv, 1 ms ramp (limit 8)
-     - 0.53
-     - 0.55
-     - 0.57
-   * - error_100us_mv (limit 8)
-     - 0.66
-     - 0.65
-     - 0.52
-   * - error_10us_mv (limit 8)
-     - 0.87
-     - 1.19, by release time
-     - 0.56
-   * - error_30us_mv, unfitted (limit 8)
-     - 4.66
-     - 3.87
-     - 3.65
-   * - error_100us_unfitted_mv, 0 and 70 C
-     - 0.29
-     - 0.90
-     - 0.64
-   * - error_10us_unfitted_mv, 0 and 70 C
-     - 1.68
-     - 1.69, by release time
-     - 1.45
-   * - drift_mv, model
-     - 4.13
-     - 5.15
-     - 4.49
    * - Spread of vp - vn / offset over 30 seeds, -40 / 27 / 105 C (mV)
      - 5.53 / 4.43 / 2.96, 1.13 / 1.13 / 1.15
      - 6.23 / 5.13 / 3.66, 1.17 / 1.15 / 1.16
      - 4.84 / 3.66 / 2.41, 1.10 / 1.10 / 1.18
-   * - sigma at -40 / 27 / 105 C (mV)
-     - 1.74 / 1.88 / 1.92
-     - 1.78 / 1.90 / 1.97
-     - 1.72 / 1.82 / 1.92
-   * - noise_uv, 27 C, estimate
-     - 91
-     - 85
-     - 83
+
+The model's errors against the whole detector, fitted and unfitted, its sigma
+and its noise are given in the datasheet (Trip model), from the whole CI run
+of 2026-12-25, whose model bench gave the same figures as these runs. The 10
+us ramp's error fell from 8.93 / 1.01 / 9.61 mV to 0.87 / 1.19 / 0.56 mV
+(attempt 5).
 
 The static crossing lies 6 to 8 mV under the trip on the 1 ms ramp. The
 divider lag and the comparator delay, 4.8 to 6.2 us together, make up the
@@ -2680,31 +2473,13 @@ trip bench's sample runs and each corner's model.json, and prints the two
 sigmas at each corner and temperature, with the range that holds the true
 sigma at 95 %, and the seed-by-seed difference of the trips. The sigma of 30
 samples falls between 0.744 and 1.256 times the true sigma at 95 %
-(chi-square with 29 degrees of freedom). At typical, from ``signoff sim
-signoff/okepor.toml trip --corner typical --samples 30`` and the model run
-above (both of 2026-12-25, extracted, ``python3 doc/sigma_table.py --trip
-build/signoff/okepor.sim.trip/spec/trip --model
-build/signoff/okepor.sim.model_typical/spec/model``):
-
-.. list-table:: Trip sigma at typical, 30 seeds, 1 ms ramp
-   :header-rows: 1
-
-   * - Temperature
-     - Model (mV)
-     - Transistors (mV)
-     - Model minus transistors, seed by seed: mean / sigma / worst (mV)
-   * - -40 C
-     - 1.742 (1.39 to 2.34)
-     - 1.753 (1.40 to 2.36)
-     - +0.173 / 0.069 / +0.320
-   * - 27 C
-     - 1.880 (1.50 to 2.53)
-     - 1.846 (1.47 to 2.48)
-     - +0.235 / 0.055 / +0.401
-   * - 105 C
-     - 1.921 (1.53 to 2.58)
-     - 1.915 (1.52 to 2.57)
-     - +0.164 / 0.039 / +0.279
+(chi-square with 29 degrees of freedom). At typical the first run of the script
+used ``signoff sim signoff/okepor.toml trip --corner typical --samples 30``
+and the model run above (both of 2026-12-25, extracted, ``python3
+doc/sigma_table.py --trip build/signoff/okepor.sim.trip/spec/trip --model
+build/signoff/okepor.sim.model_typical/spec/model``), and gave the typical
+rows that the whole CI run gave again. The table of every corner is in the
+datasheet (Trip model).
 
 The mean of the seed-by-seed difference is the model's nominal error on the 1
 ms ramp, and its sigma of 0.04 to 0.07 mV is what the linear shift leaves of
