@@ -2,6 +2,7 @@
 """Block simulations of the extracted okepor at the corner that signoff sets, the trip model fitted to them,
 and the model against the whole detector."""
 
+import dataclasses
 import json
 import os
 import re
@@ -392,8 +393,7 @@ def main(arguments=()):
     # noise faster than the comparator's delay on the 1 ms ramp averages out
     delay_1ms = trip.release(NOISE_TEMPERATURE, 1e-3) - trip.cross(NOISE_TEMPERATURE, 1e-3)[0]
     corner_frequency = 1 / (2 * np.pi * delay_1ms)
-    trip = model.TripModel(**{**trip.__dict__, "noise": noise(simulator, statics[NOISE_TEMPERATURE],
-                                                              corner_frequency)})
+    trip = dataclasses.replace(trip, noise=noise(simulator, statics[NOISE_TEMPERATURE], corner_frequency))
 
     # the whole detector
     measured = {}
