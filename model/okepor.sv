@@ -4,6 +4,9 @@ module okepor #(
   parameter real HYSTERESIS = 0.04718,
   parameter real RELEASE_DELAY = 3.68,
   parameter real FLOOR = 0.1825,
+  parameter real BOD_RISE = 0.97,
+  parameter real BOD_HYSTERESIS = 0.022,
+  parameter real BOD_RELEASE_DELAY = 3.0,
 
   // datasheet range at the locked corners, rising trip with 3 sigma of mismatch
   parameter real RISE_TRIP_MIN = 0.8271,
@@ -11,19 +14,30 @@ module okepor #(
   parameter real HYSTERESIS_MIN = 0.03982,
   parameter real HYSTERESIS_MAX = 0.05146,
   parameter real RELEASE_DELAY_MIN = 2.79,
-  parameter real RELEASE_DELAY_MAX = 5.10
+  parameter real RELEASE_DELAY_MAX = 5.10,
+  parameter real BOD_RISE_MIN = 0.90,
+  parameter real BOD_RISE_MAX = 1.07,
+  parameter real BOD_HYSTERESIS_MIN = 0.015,
+  parameter real BOD_HYSTERESIS_MAX = 0.040,
+  parameter real BOD_RELEASE_DELAY_MIN = 2.0,
+  parameter real BOD_RELEASE_DELAY_MAX = 6.0
 ) (
   input real vdd,
   input real vss,
-  output logic reset_n
+  output logic reset_n,
+  output logic por,
+  output logic bod_n
 );
   timeunit 1ns;
   timeprecision 1ps;
 
   localparam real FALL_TRIP = RISE_TRIP - HYSTERESIS;
+  localparam real BOD_FALL = BOD_RISE - BOD_HYSTERESIS;
 
   logic above;
   logic released;
+  logic bod_above;
+  logic bod_released;
   logic undefined;
 
   // the hysteresis switch moves the trip down once reset is released
@@ -36,6 +50,13 @@ module okepor #(
   // written as a negation so that a supply of NaN counts as undefined
   assign undefined = !(vdd - vss >= FLOOR);
   assign reset_n = undefined ? 1'bx : released === 1'b1;
+  assign por = undefined ? 1'bx : released !== 1'b1;
+
+  // the brown-out path has a switch of its own, and bod_n is held low while
+  // reset is asserted
+  assign bod_above = vdd - vss >= (bod_released === 1'b1 ? BOD_FALL : BOD_RISE);
+  assign #(BOD_RELEASE_DELAY * 1us, 0) bod_released = bod_above;
+  assign bod_n = undefined ? 1'bx : bod_released === 1'b1 && released === 1'b1;
 
   initial begin
     if (RISE_TRIP < RISE_TRIP_MIN || RISE_TRIP > RISE_TRIP_MAX)
@@ -44,5 +65,13 @@ module okepor #(
       $warning("okepor: HYSTERESIS %0g V lies outside %0g to %0g V", HYSTERESIS, HYSTERESIS_MIN, HYSTERESIS_MAX);
     if (RELEASE_DELAY < RELEASE_DELAY_MIN || RELEASE_DELAY > RELEASE_DELAY_MAX)
       $warning("okepor: RELEASE_DELAY %0g us lies outside %0g to %0g us", RELEASE_DELAY, RELEASE_DELAY_MIN, RELEASE_DELAY_MAX);
+    if (BOD_RISE < BOD_RISE_MIN || BOD_RISE > BOD_RISE_MAX)
+      $warning("okepor: BOD_RISE %0g V lies outside %0g to %0g V", BOD_RISE, BOD_RISE_MIN, BOD_RISE_MAX);
+    if (BOD_HYSTERESIS < BOD_HYSTERESIS_MIN || BOD_HYSTERESIS > BOD_HYSTERESIS_MAX)
+      $warning("okepor: BOD_HYSTERESIS %0g V lies outside %0g to %0g V", BOD_HYSTERESIS, BOD_HYSTERESIS_MIN,
+               BOD_HYSTERESIS_MAX);
+    if (BOD_RELEASE_DELAY < BOD_RELEASE_DELAY_MIN || BOD_RELEASE_DELAY > BOD_RELEASE_DELAY_MAX)
+      $warning("okepor: BOD_RELEASE_DELAY %0g us lies outside %0g to %0g us", BOD_RELEASE_DELAY,
+               BOD_RELEASE_DELAY_MIN, BOD_RELEASE_DELAY_MAX);
   end
 endmodule
