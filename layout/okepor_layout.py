@@ -10,18 +10,33 @@ R3_UNITS = 44
 R4_UNITS = 37
 R5_UNITS = 11
 R6_UNITS = 22
+R7_UNITS = 64
+RB_UNITS = 2
+R8_UNITS = 37
+R9_UNITS = 35
 RT_UNITS = 27
 
 # key device stacks as (devices, w, l), which must equal the netlists
 M1_STACK = (8, 2, 8.75)
 M2_STACK = (4, 1.4, 7.5)
+M3_STACK = (8, 1, 8.75)
 
 RHIGH_LENGTH = 40.0
+# rhigh unit of the brown-out gate divider, which may differ from the others
+BDIV_LENGTH = 40.0
 RPPD_LENGTH = 100.0
 BAR_WIDTH = 0.5
 
 # hysteresis switch gate, high while reset is asserted
 HYSTERESIS_GATE = "rst"
+
+# input pair between its end dummies, A B B A, as finger, drain, gate
+PAIR_ROW = (("xmp1a", "left", "inp"), ("xmp2a", "right", "inn"), ("xmp2b", "right", "inn"), ("xmp1b", "left", "inp"))
+
+# nets of the two comparators, one drawing for both
+RESET = {"inp": "vp", "inn": "vn", "tail": "tail", "left": "left", "right": "right", "mirror": "mirror", "out": "out"}
+BROWNOUT = {"inp": "vp", "inn": "vb", "tail": "btail", "left": "bleft", "right": "bright", "mirror": "bmirror",
+            "out": "bout"}
 
 OUTPUT = os.environ.get("OKEPOR_GDS", "build/gds/okepor.gds")
 
@@ -43,8 +58,8 @@ ROW_GAP = 0.5
 
 # bottom channel and the band under the gate dividers, in tracks
 CHANNEL_Y = 0.45
-CHANNEL_TRACKS = 7
-RPPD_TRACKS = 3
+CHANNEL_TRACKS = 9
+RPPD_TRACKS = 5
 BAND_TRACKS = 4
 
 GATPOLY = (5, 0)
@@ -56,8 +71,9 @@ METAL2_TEXT = (10, 25)
 VIA1 = (19, 0)
 NWELL = (31, 0)
 
-PINS = ["vss", "vdd", "reset_n"]
-LABELS = ["vn", "vp", "out", "rst"]
+PINS = ["vss", "vdd", "reset_n", "por"]
+BROWNOUT_PINS = ["bod_n"]
+LABELS = ["vn", "vp", "out", "rst", "vb", "bout", "bod"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -247,8 +263,7 @@ def top_taps(first_units, second_units, taps):
     return int(junction_top) + int(end_top) + sum(1 for k in taps if k % 2)
 
 
-def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, band):
-    length = RHIGH_LENGTH
+def interleaved(first_units, second_units, taps, x0, y0, nets, mirrored, band, length=RHIGH_LENGTH):
     start_net, junction_net, end_net = nets
     total = first_units + second_units
     count = total + 2
@@ -517,29 +532,33 @@ def ndiv_column():
     ], local_nets=["rh"], jumpers=joints, spines=["g1"], rising=["rh"])
 
 
-def pair_column():
-    # ABBA with a dummy at each end
-    def half(name, drain, gate):
-        return Mos(name, "pmos", 10.0, 2.0, a="tail", b=drain, gate=gate, rotated=True)
+def bdiv_column():
+    devices, joints = stack("m3", "nmos", M3_STACK, "vb", "vss", "g3")
     return Column([
-        Group("tail", [
-            Tap("ntap1", "tail", "right"),
-            half("xmpd1", "tail", None),
-            half("xmp1a", "left", "vp"),
-            half("xmp2a", "right", "vn"),
-            half("xmp2b", "right", "vn"),
-            half("xmp1b", "left", "vp"),
-            half("xmpd2", "tail", None),
-            Tap("ntap1", "tail", "right"),
+        Group(None, [Tap("ptap1", "vss", "left")] + devices + [Tap("ptap1", "vss", "left")]),
+        Group("vdd", [
+            Mos("xmb", "pmos", 2.0, 0.5, a="vdd", b="rb", gate="bod"),
+            Tap("ntap1", "vdd", "left"),
         ]),
+    ], local_nets=["rb"], jumpers=joints, spines=["g3"], rising=["rb"])
+
+
+def pair_column(nets, row):
+    def half(name, drain, gate):
+        return Mos(name, "pmos", 10.0, 2.0, a=nets["tail"], b=nets[drain], gate=gate and nets[gate], rotated=True)
+    tail = nets["tail"]
+    return Column([
+        Group(tail, [Tap("ntap1", tail, "right"), half("xmpd1", "tail", None)]
+              + [half(*finger) for finger in row]
+              + [half("xmpd2", "tail", None), Tap("ntap1", tail, "right")]),
     ])
 
 
-def load_column():
+def load_column(nets):
     def load(name, drain, gate):
-        return Mos(name, "nmos", 1.0, 8.0, a="vss", b=drain, gate=gate, gate_side="right")
+        return Mos(name, "nmos", 1.0, 8.0, a="vss", b=nets[drain], gate=nets[gate], gate_side="right")
     def mirror(name, drain):
-        return Mos(name, "pmos", 4.0, 4.0, a="vdd", b=drain, gate="mirror", gate_side="right")
+        return Mos(name, "pmos", 4.0, 4.0, a="vdd", b=nets[drain], gate=nets["mirror"], gate_side="right")
     return Column([
         Group(None, [
             Tap("ptap1", "vss", "left"),
@@ -560,7 +579,7 @@ def load_column():
             mirror("xmp4b", "out"),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["mirror"], rising=["vss", "vdd"])
+    ], local_nets=[nets["mirror"]], rising=["vss", "vdd"])
 
 
 def pdiv_group():
@@ -568,26 +587,58 @@ def pdiv_group():
     return Group("vdd", [Tap("ntap1", "vdd", "left")] + devices), joints
 
 
-# M2 sits on top of the Schmitt trigger and buffer
+def schmitt(source, output, pm, nm):
+    nmos = [
+        Mos("xmn1", "nmos", 0.3, 10.0, a="vss", b=nm, gate=source),
+        Mos("xmn2", "nmos", 0.5, 2.0, a=output, b=nm, gate=source),
+        Mos("xmn3", "nmos", 0.3, 10.0, a="vdd", b=nm, gate=output),
+    ]
+    pmos = [
+        Mos("xmp1", "pmos", 0.5, 6.0, a="vdd", b=pm, gate=source),
+        Mos("xmp2", "pmos", 0.5, 1.0, a=output, b=pm, gate=source),
+        Mos("xmp3", "pmos", 0.5, 6.0, a="vss", b=pm, gate=output),
+    ]
+    return nmos, pmos
+
+
+def inverter(name, source, output):
+    return (Mos(f"{name}.xmn", "nmos", 0.5, 0.13, a="vss", b=output, gate=source, gate_side="right"),
+            Mos(f"{name}.xmp", "pmos", 1.0, 0.13, a="vdd", b=output, gate=source, gate_side="right"))
+
+
+# M2 sits on top of the Schmitt trigger and the buffers. The short devices
+# stay outside the spans of the pm and nm jumpers, whose Metal1 would cross
+# their drain stubs.
 def schmitt_column():
     m2, joints = pdiv_group()
+    nmos, pmos = schmitt("out", "rst", "pm", "nm")
+    buf = inverter("xbuf", "rst", "reset_n")
+    por = inverter("xpor", "reset_n", "por")
+    buf[0].gate_side = "left"
+    buf[1].gate_side = "left"
+    return Column([
+        Group(None, [Tap("ptap1", "vss", "left"), por[0], buf[0]] + nmos),
+        Group("vdd", pmos + [buf[1], por[1], Tap("ntap1", "vdd", "left")]),
+        m2,
+    ], jumpers=["pm", "nm"] + joints, spines=["g2"])
+
+
+# the NOR's series node takes a track of its own, as a jumper beside its
+# short devices would pass within M1.b of their gate contacts
+def brownout_schmitt_column():
+    nmos, pmos = schmitt("bout", "bod", "bpm", "bnm")
     return Column([
         Group(None, [
             Tap("ptap1", "vss", "left"),
-            Mos("xbuf.xmn", "nmos", 0.5, 0.13, a="vss", b="reset_n", gate="rst"),
-            Mos("xmn1", "nmos", 0.3, 10.0, a="vss", b="nm", gate="out"),
-            Mos("xmn2", "nmos", 0.5, 2.0, a="rst", b="nm", gate="out"),
-            Mos("xmn3", "nmos", 0.3, 10.0, a="vdd", b="nm", gate="rst"),
-        ]),
-        Group("vdd", [
-            Mos("xmp1", "pmos", 0.5, 6.0, a="vdd", b="pm", gate="out"),
-            Mos("xmp2", "pmos", 0.5, 1.0, a="rst", b="pm", gate="out"),
-            Mos("xmp3", "pmos", 0.5, 6.0, a="vss", b="pm", gate="rst"),
-            Mos("xbuf.xmp", "pmos", 1.0, 0.13, a="vdd", b="reset_n", gate="rst"),
+            Mos("xmna", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="bod"),
+            Mos("xmnb", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="rst"),
+        ] + nmos),
+        Group("vdd", pmos + [
+            Mos("xmpa", "pmos", 2.0, 0.13, a="vdd", b="nor", gate="bod"),
+            Mos("xmpb", "pmos", 2.0, 0.13, a="bod_n", b="nor", gate="rst"),
             Tap("ntap1", "vdd", "left"),
         ]),
-        m2,
-    ], jumpers=["pm", "nm"] + joints, spines=["g2"])
+    ], local_nets=["nor"], jumpers=["bpm", "bnm"])
 
 
 def label(net, x, y, layer):
@@ -595,8 +646,14 @@ def label(net, x, y, layer):
     top.shapes(layout.layer(*layer)).insert(text)
 
 
+def lane_room(units):
+    # a row with an odd count ends at its top, and a lane carries that end
+    # down its side
+    return 1.5 if units % 2 else 0.0
+
+
 def build():
-    channel = Channel("channel", CHANNEL_Y, BUS_PITCH, ["vss", "vdd", "vn", "vp"])
+    channel = Channel("channel", CHANNEL_Y, BUS_PITCH, ["vss", "vdd", "vn", "vb", "vp", "rst"])
     base = CHANNEL_Y + (CHANNEL_TRACKS - 1) * BUS_PITCH + 1.0
 
     # the rppd rows stand on the channel's first tracks; the gate dividers'
@@ -606,10 +663,41 @@ def build():
     band = Channel("band", row_y - 2.3, -BUS_PITCH, ["vss", "vdd", "rh"])
     band_floor = row_y - 2.3 - (BAND_TRACKS - 1) * BUS_PITCH - 1.0
 
-    # R3 at the left edge
+    # brown-out half at the left, the reset half's mirror image: Schmitt
+    # trigger and NOR, comparator, RT and M3 from the left edge to R7
+    bod_band = Channel("brown-out band", 0.0, -BUS_PITCH, ["vss", "vdd", "rb"])
     x = 0.2
+    bod_schmitt = brownout_schmitt_column()
+    bod_top = 0.0
+    for column in (bod_schmitt, load_column(BROWNOUT), pair_column(BROWNOUT, PAIR_ROW)):
+        bod_top = max(bod_top, column.place(x, base, channel, bod_band))
+        x += column.width() + BLOCK_GAP
+    x += lane_room(RT_UNITS)
+    x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "btail", True, channel)
+    x += BLOCK_GAP
+    bdiv = bdiv_column()
+    bod_top = max(bod_top, bdiv.place(x, base, channel, bod_band))
+    x += bdiv.width()
+
+    # brown-out gate divider over the lower tier, its lanes at the left edge;
+    # a longer unit lifts it above the rppd rows rather than into the columns
+    bdiv_count = RB_UNITS + R8_UNITS + R9_UNITS + 2
+    bdiv_taps = {RB_UNITS: "rb"} if RB_UNITS else {}
+    bdiv_lanes = top_taps(RB_UNITS + R8_UNITS, R9_UNITS, bdiv_taps)
+    bdiv_x0 = max(1.1 + (bdiv_lanes - 1) * TRACK_PITCH, x - bdiv_count * BAR_PITCH)
+    bdiv_y = max(rppd_y + RPPD_LENGTH - BDIV_LENGTH - 2.6,
+                 bod_top - GROUP_GAP + 1.0 + (BAND_TRACKS - 1) * BUS_PITCH + 2.3)
+    bod_band.first = bdiv_y - 2.3
+    interleaved(RB_UNITS + R8_UNITS, R9_UNITS, bdiv_taps, bdiv_x0, bdiv_y, ("vdd", "g3", "vss"), True, bod_band,
+                BDIV_LENGTH)
+    x = max(x, bdiv_x0 + bdiv_count * BAR_PITCH)
+
+    # R7 and R3 abut at the bar pitch, mirrored about their common edge
+    r7_x0 = x + ROW_GAP + 0.2 + lane_room(R7_UNITS)
+    x = r7_x0 + serpentine("rppd", RPPD_LENGTH, R7_UNITS, r7_x0, rppd_y, "vdd", "vb", True, channel)
     x += serpentine("rppd", RPPD_LENGTH, R3_UNITS, x, rppd_y, "vdd", "vn", False, channel)
-    middle = x + ROW_GAP
+    rows = [(r7_x0, x)]
+    middle = x + ROW_GAP + lane_room(R3_UNITS)
 
     # upper tier: the gate dividers, mirrored about the lanes between them
     ndiv_count = RH_UNITS + R1_UNITS + R2_UNITS + 2
@@ -632,31 +720,34 @@ def build():
     tier_top = ndiv.place(x, base, channel, band)
     x += ndiv.width() + BLOCK_GAP + 0.2
     x += serpentine("rhigh", RHIGH_LENGTH, RT_UNITS, x, base + 0.5, "vdd", "tail", False, channel)
-    x += 1.0
+    x += 1.0 + lane_room(RT_UNITS)
     schmitt = schmitt_column()
-    for column in (pair_column(), load_column(), schmitt):
+    for column in (pair_column(RESET, PAIR_ROW), load_column(RESET), schmitt):
         tier_top = max(tier_top, column.place(x, base, channel, band))
         x += column.width() + BLOCK_GAP
     if tier_top - GROUP_GAP > band_floor:
         raise RuntimeError(f"transistor columns reach {tier_top - GROUP_GAP:.2f} um, the band starts at {band_floor:.2f} um")
 
-    # pins under the Schmitt trigger's devices
-    pin_x = schmitt.x_device + 1.0
-    for net in PINS:
-        channel.drop(net, pin_x, 0.15)
-        rect(METAL2_PIN, pin_x - 0.15, 0.0, pin_x + 0.15, 0.3)
-        label(net, pin_x, 0.15, METAL2_PIN)
-        pin_x += TRACK_PITCH
+    # pins under the Schmitt triggers' devices
+    for column, nets in ((schmitt, PINS), (bod_schmitt, BROWNOUT_PINS)):
+        pin_x = column.x_device + 1.0
+        for net in nets:
+            channel.drop(net, pin_x, 0.15)
+            rect(METAL2_PIN, pin_x - 0.15, 0.0, pin_x + 0.15, 0.3)
+            label(net, pin_x, 0.15, METAL2_PIN)
+            pin_x += TRACK_PITCH
 
     # R6 at the right edge
     x = max(x - BLOCK_GAP, upper_end) + ROW_GAP + 0.2
     r6_x0 = x
     x += serpentine("rppd", RPPD_LENGTH, R6_UNITS, x, rppd_y, "vp", "vss", False, channel)
+    rows.append((r6_x0, x))
 
     spans = channel.draw(CHANNEL_TRACKS)
     band.draw(BAND_TRACKS)
+    bod_band.draw(BAND_TRACKS)
     for net, (left, right) in spans.items():
-        under_rows = left < middle or right > r6_x0 - 0.2
+        under_rows = any(left < row_right and right > row_left - 0.2 for row_left, row_right in rows)
         if under_rows and channel.track(net) >= RPPD_TRACKS:
             raise RuntimeError(f"bus {net} passes under a resistor row above its first {RPPD_TRACKS} tracks")
 
