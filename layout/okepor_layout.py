@@ -532,26 +532,37 @@ def ndiv_column():
     ], local_nets=["rh"], jumpers=joints, spines=["g1"], rising=["rh"])
 
 
+# the NOR stands on M3 and shares xmb's NWell; its series node takes a track
+# of its own, as a jumper beside its short devices would pass within M1.b of
+# their gate contacts
 def bdiv_column():
     devices, joints = stack("m3", "nmos", M3_STACK, "vb", "vss", "g3")
     return Column([
-        Group(None, [Tap("ptap1", "vss", "left")] + devices + [Tap("ptap1", "vss", "left")]),
+        Group(None, [Tap("ptap1", "vss", "left")] + devices + [
+            Tap("ptap1", "vss", "left"),
+            Mos("xmna", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="bod"),
+            Mos("xmnb", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="rst"),
+        ]),
         Group("vdd", [
             Mos("xmb", "pmos", 2.0, 0.5, a="vdd", b="rb", gate="bod"),
+            Mos("xmpa", "pmos", 2.0, 0.13, a="vdd", b="nor", gate="bod"),
+            Mos("xmpb", "pmos", 2.0, 0.13, a="bod_n", b="nor", gate="rst"),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["rb"], jumpers=joints, spines=["g3"], rising=["rb"])
+    ], local_nets=["rb", "nor"], jumpers=joints, spines=["g3"], rising=["rb"])
 
 
-def pair_column(nets, row):
+def pair_group(nets, row):
     def half(name, drain, gate):
         return Mos(name, "pmos", 10.0, 2.0, a=nets["tail"], b=nets[drain], gate=gate and nets[gate], rotated=True)
     tail = nets["tail"]
-    return Column([
-        Group(tail, [Tap("ntap1", tail, "right"), half("xmpd1", "tail", None)]
-              + [half(*finger) for finger in row]
-              + [half("xmpd2", "tail", None), Tap("ntap1", tail, "right")]),
-    ])
+    return Group(tail, [Tap("ntap1", tail, "right"), half("xmpd1", "tail", None)]
+                 + [half(*finger) for finger in row]
+                 + [half("xmpd2", "tail", None), Tap("ntap1", tail, "right")])
+
+
+def pair_column(nets, row):
+    return Column([pair_group(nets, row)])
 
 
 def load_column(nets):
@@ -623,22 +634,14 @@ def schmitt_column():
     ], jumpers=["pm", "nm"] + joints, spines=["g2"])
 
 
-# the NOR's series node takes a track of its own, as a jumper beside its
-# short devices would pass within M1.b of their gate contacts
-def brownout_schmitt_column():
+# the brown-out Schmitt trigger stands on the brown-out pair
+def brownout_comparator_column():
     nmos, pmos = schmitt("bout", "bod", "bpm", "bnm")
     return Column([
-        Group(None, [
-            Tap("ptap1", "vss", "left"),
-            Mos("xmna", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="bod"),
-            Mos("xmnb", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="rst"),
-        ] + nmos),
-        Group("vdd", pmos + [
-            Mos("xmpa", "pmos", 2.0, 0.13, a="vdd", b="nor", gate="bod"),
-            Mos("xmpb", "pmos", 2.0, 0.13, a="bod_n", b="nor", gate="rst"),
-            Tap("ntap1", "vdd", "left"),
-        ]),
-    ], local_nets=["nor"], jumpers=["bpm", "bnm"])
+        pair_group(BROWNOUT, PAIR_ROW),
+        Group(None, [Tap("ptap1", "vss", "left")] + nmos),
+        Group("vdd", pmos + [Tap("ntap1", "vdd", "left")]),
+    ], jumpers=["bpm", "bnm"])
 
 
 def label(net, x, y, layer):
@@ -663,13 +666,13 @@ def build():
     band = Channel("band", row_y - 2.3, -BUS_PITCH, ["vss", "vdd", "rh"])
     band_floor = row_y - 2.3 - (BAND_TRACKS - 1) * BUS_PITCH - 1.0
 
-    # brown-out half at the left, the reset half's mirror image: Schmitt
-    # trigger and NOR, comparator, RT and M3 from the left edge to R7
+    # brown-out half at the left, the reset half's mirror image: the loads,
+    # the pair under the Schmitt trigger, RT, and M3 under the NOR from the
+    # left edge to R7
     bod_band = Channel("brown-out band", 0.0, -BUS_PITCH, ["vss", "vdd", "rb"])
     x = 0.2
-    bod_schmitt = brownout_schmitt_column()
     bod_top = 0.0
-    for column in (bod_schmitt, load_column(BROWNOUT), pair_column(BROWNOUT, PAIR_ROW)):
+    for column in (load_column(BROWNOUT), brownout_comparator_column()):
         bod_top = max(bod_top, column.place(x, base, channel, bod_band))
         x += column.width() + BLOCK_GAP
     x += lane_room(RT_UNITS)
@@ -728,8 +731,8 @@ def build():
     if tier_top - GROUP_GAP > band_floor:
         raise RuntimeError(f"transistor columns reach {tier_top - GROUP_GAP:.2f} um, the band starts at {band_floor:.2f} um")
 
-    # pins under the Schmitt triggers' devices
-    for column, nets in ((schmitt, PINS), (bod_schmitt, BROWNOUT_PINS)):
+    # pins under the Schmitt trigger's and the NOR's devices
+    for column, nets in ((schmitt, PINS), (bdiv, BROWNOUT_PINS)):
         pin_x = column.x_device + 1.0
         for net in nets:
             channel.drop(net, pin_x, 0.15)
