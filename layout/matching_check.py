@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drawn matching of the core: the input pair's centroids, dummies and rotation, and the gate dividers' centroids."""
+"""Drawn matching of the core: the input pairs' centroids, dummies and rotation, and the gate dividers' centroids."""
 
 import argparse
 import math
@@ -23,8 +23,12 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 POLYRES = (128, 0)
 
-PAIR_NETS = ("vp", "vn")
-DIVIDERS = {"nmos": "ndiv", "pmos": "pdiv"}
+# the comparators share the input on vp, each pair has its own other input
+SHARED_INPUT = "vp"
+PAIRS = {"pair": "vn", "bod_pair": "vb"}
+
+# a gate divider is named by the net at the drain of its key device
+DIVIDERS = {"vn": "ndiv", "vp": "pdiv", "vb": "bdiv"}
 
 # a dummy sits in the slot next to the end finger, not anywhere further along the row
 DUMMY_REACH = 1.5
@@ -58,9 +62,13 @@ class Wiring:
         for name, layer in (("gatpoly", GATPOLY), ("cont", CONT), ("metal1", METAL1), ("via1", VIA1),
                             ("metal2", METAL2)):
             self.layers[name] = shapes(layout, top, layer)
-            self.l2n.register(self.layers[name], name)
-            self.l2n.connect(self.layers[name])
-        for lower, upper in (("gatpoly", "cont"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2")):
+        # source and drain diffusions, the active that no gate crosses
+        self.layers["diffusion"] = shapes(layout, top, ACTIV) - self.layers["gatpoly"]
+        for name, region in self.layers.items():
+            self.l2n.register(region, name)
+            self.l2n.connect(region)
+        for lower, upper in (("gatpoly", "cont"), ("diffusion", "cont"), ("cont", "metal1"), ("metal1", "via1"),
+                             ("via1", "metal2")):
             self.l2n.connect(self.layers[lower], self.layers[upper])
         for name, layer in (("metal2_text", METAL2_TEXT), ("metal2_pin", METAL2_PIN)):
             texts = shapes(layout, top, layer, db.Texts)
@@ -82,21 +90,24 @@ class Wiring:
             raise MeasureError(f"{len(found)} separate nets are labelled {name}")
         return found[0]
 
-    def probe(self, point):
-        net = self.l2n.probe_net(self.layers["gatpoly"], point)
+    def probe(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], point)
         if net is None:
-            raise MeasureError(f"nothing to probe on GatPoly at {point}")
+            raise MeasureError(f"nothing to probe on {layer} at {point}")
         return net.cluster_id
 
 
-# devices, one for each placed cell that holds a gate or a resistor body
+# devices, one for each placed cell that holds a gate or a resistor body; a
+# MOS device's terminals are its gate and then its diffusions
 
 def classify(layout, cell):
-    gate = shapes(layout, cell, GATPOLY) & shapes(layout, cell, ACTIV)
+    active = shapes(layout, cell, ACTIV)
+    gate = shapes(layout, cell, GATPOLY) & active
     if not gate.is_empty():
         kind = "pmos" if not (gate & shapes(layout, cell, PSD)).is_empty() else "nmos"
         box = gate.bbox()
-        probes = [inside_point(next(gate.each()))]
+        probes = [("gatpoly", inside_point(next(gate.each())))]
+        probes += [("diffusion", inside_point(piece)) for piece in (active - shapes(layout, cell, GATPOLY)).each()]
         return kind, gate.bbox(), (box.width(), box.height(), gate.area()), probes
 
     body = shapes(layout, cell, POLYRES)
@@ -104,7 +115,7 @@ def classify(layout, cell):
         return None
     kind = "rhigh" if not (body & shapes(layout, cell, NSD)).is_empty() else "poly resistor"
     heads = shapes(layout, cell, GATPOLY) - body
-    probes = [inside_point(head) for head in heads.each()]
+    probes = [("gatpoly", inside_point(head)) for head in heads.each()]
     if kind == "rhigh" and len(probes) != 2:
         raise MeasureError(f"rhigh cell {cell.name} has {len(probes)} heads, two expected")
     box = body.bbox()
@@ -122,7 +133,7 @@ def devices(layout, top, wiring):
             continue
         kind, box, size, probes = kinds[index]
         for trans in instance.cell_inst.each_cplx_trans():
-            terminals = [wiring.probe(trans * point) for point in probes]
+            terminals = [wiring.probe(layer, trans * point) for layer, point in probes]
             rotation = (round(trans.angle) % 360, trans.is_mirror())
             found.append(Device(kind, instance.cell.name, (trans * box).center(), rotation, size, terminals))
     return found
@@ -137,19 +148,43 @@ def distance(first, second):
     return math.hypot(first.x - second.x, first.y - second.y)
 
 
-# input pair
+# input pairs, the fingers on the shared input going to the pair whose own
+# fingers lie nearest
 
-def pair(found, wiring):
-    nets = {name: wiring.net(name) for name in PAIR_NETS}
+def pairs(found, wiring):
+    shared = wiring.net(SHARED_INPUT)
+    own = {name: wiring.net(net) for name, net in PAIRS.items()}
     mos = [device for device in found if device.kind in ("nmos", "pmos")]
-    sides = {name: [device for device in mos if device.terminals[0] == net] for name, net in nets.items()}
-    for name, fingers in sides.items():
+    sides = {name: {PAIRS[name]: [device for device in mos if device.terminals[0] == net]}
+             for name, net in own.items()}
+    for name, side in sides.items():
+        fingers = side[PAIRS[name]]
         if len(fingers) < 2:
-            raise MeasureError(f"{len(fingers)} finger(s) of the input pair have the gate on {name}, "
+            raise MeasureError(f"{len(fingers)} finger(s) of the input pair {name} have the gate on "
+                               f"{PAIRS[name]}, two or more needed")
+        side[SHARED_INPUT] = []
+
+    def reach(device, name):
+        return min(distance(device.center, finger.center) for finger in sides[name][PAIRS[name]])
+
+    for device in mos:
+        if device.terminals[0] == shared:
+            nearest = min(sides, key=lambda name: reach(device, name))
+            sides[nearest][SHARED_INPUT].append(device)
+
+    # a finger of the other pair is no dummy
+    candidates = [device for device in mos if device.terminals[0] not in {shared, *own.values()}]
+    return {name: pair(name, side, candidates) for name, side in sides.items()}
+
+
+def pair(name, sides, candidates):
+    for net, fingers in sides.items():
+        if len(fingers) < 2:
+            raise MeasureError(f"{len(fingers)} finger(s) of the input pair {name} have the gate on {net}, "
                                "two or more needed")
-    fingers = sides["vp"] + sides["vn"]
+    fingers = [device for side in sides.values() for device in side]
     if len({(device.kind, device.size) for device in fingers}) != 1:
-        raise MeasureError("the input pair's fingers differ in kind or size")
+        raise MeasureError(f"the input pair {name}'s fingers differ in kind or size")
 
     # the row runs along the axis with the larger spread of the finger centres
     xs = [device.center.x for device in fingers]
@@ -165,12 +200,11 @@ def pair(found, wiring):
     band = min(fingers[0].size[:2]) / 2
     line = sum(across(device) for device in fingers) / len(fingers)
     if any(abs(across(device) - line) > band for device in fingers):
-        raise MeasureError("the input pair's fingers do not lie in one row")
+        raise MeasureError(f"the input pair {name}'s fingers do not lie in one row")
 
     fingers.sort(key=along)
     pitch = max(along(second) - along(first) for first, second in zip(fingers, fingers[1:]))
-    others = [device for device in mos if all(device is not finger for finger in fingers)]
-    in_row = [device for device in others if abs(across(device) - line) <= band]
+    in_row = [device for device in candidates if abs(across(device) - line) <= band]
     dummies = []
     for end, sign in ((fingers[0], -1), (fingers[-1], 1)):
         beyond = [device for device in in_row if sign * (along(device) - along(end)) > 0]
@@ -180,10 +214,11 @@ def pair(found, wiring):
             dummies.append(nearest)
 
     row = sorted(fingers + dummies, key=along)
-    names = {nets["vp"]: "vp", nets["vn"]: "vn"}
-    order = " ".join(names.get(device.terminals[0], "dummy") for device in row)
+    names = {id(device): net for net, side in sides.items() for device in side}
+    order = " ".join(names.get(id(device), "dummy") for device in row)
+    first, second = sides.values()
     return {
-        "centroid": distance(centroid(sides["vp"]), centroid(sides["vn"])),
+        "centroid": distance(centroid(first), centroid(second)),
         "dummies": int(len(dummies) == 2),
         "rotation": int(len({device.rotation for device in row}) == 1),
         "order": order,
@@ -218,23 +253,26 @@ def chains(bars, start, stop):
 
 def dividers(found, wiring):
     vdd, vss = wiring.net("vdd"), wiring.net("vss")
-    gate_kinds = defaultdict(set)
+    keys = {wiring.net(net): name for net, name in DIVIDERS.items()}
+    gate_names = defaultdict(set)
+    gates = set()
     for device in found:
         if device.kind in ("nmos", "pmos"):
-            gate_kinds[device.terminals[0]].add(device.kind)
+            gates.add(device.terminals[0])
+            gate_names[device.terminals[0]].update(keys[net] for net in device.terminals[1:] if net in keys)
     bars = [device for device in found if device.kind == "rhigh" and device.terminals[0] != device.terminals[1]]
 
     result = {}
     for chain, nets in chains(bars, vdd, vss):
         if nets[-1] != vss:
             continue
-        junctions = [index for index, net in enumerate(nets[:-1]) if gate_kinds.get(net)]
+        junctions = [index for index, net in enumerate(nets[:-1]) if net in gates]
         if len(junctions) != 1:
             continue
-        kinds = gate_kinds[nets[junctions[0]]]
-        if len(kinds) != 1:
+        names = gate_names[nets[junctions[0]]]
+        if len(names) != 1:
             continue
-        name = DIVIDERS[kinds.pop()]
+        name = names.pop()
         if name in result:
             raise MeasureError(f"two rhigh chains from vdd to vss drive the gates of the {name} key device")
         result[name] = Divider(chain[:junctions[0] + 1], chain[junctions[0] + 1:])
@@ -249,7 +287,7 @@ def measure(path, top):
     layout, cell = load(path, top)
     wiring = Wiring(layout, cell)
     found = devices(layout, cell, wiring)
-    return layout.dbu, pair(found, wiring), dividers(found, wiring)
+    return layout.dbu, pairs(found, wiring), dividers(found, wiring)
 
 
 def main():
@@ -259,22 +297,24 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        dbu, input_pair, gate_dividers = measure(arguments.gds, arguments.top)
+        dbu, input_pairs, gate_dividers = measure(arguments.gds, arguments.top)
     except MeasureError as error:
         print(f"matching_check: {error}", file=sys.stderr)
         return 2
 
-    # the row as drawn, on stderr to keep stdout to figures
-    print(f"matching_check: input pair row along {input_pair['axis']}: {input_pair['order']}", file=sys.stderr)
-    for device in input_pair["row"]:
-        angle, mirror = device.rotation
-        print(f"matching_check: {device.cell} at ({device.center.x * dbu:.3f}, {device.center.y * dbu:.3f}) um, "
-              f"r{angle}{' mirrored' if mirror else ''}", file=sys.stderr)
+    # the rows as drawn, on stderr to keep stdout to figures
+    for name, input_pair in input_pairs.items():
+        print(f"matching_check: {name} row along {input_pair['axis']}: {input_pair['order']}", file=sys.stderr)
+        for device in input_pair["row"]:
+            angle, mirror = device.rotation
+            print(f"matching_check: {device.cell} at ({device.center.x * dbu:.3f}, {device.center.y * dbu:.3f}) um, "
+                  f"r{angle}{' mirrored' if mirror else ''}", file=sys.stderr)
 
-    print(f"pair_centroid_um = {input_pair['centroid'] * dbu:.3f}")
-    print(f"pair_dummies = {input_pair['dummies']}")
-    print(f"pair_rotation = {input_pair['rotation']}")
-    for name in ("ndiv", "pdiv"):
+    for name, input_pair in input_pairs.items():
+        print(f"{name}_centroid_um = {input_pair['centroid'] * dbu:.3f}")
+        print(f"{name}_dummies = {input_pair['dummies']}")
+        print(f"{name}_rotation = {input_pair['rotation']}")
+    for name in DIVIDERS.values():
         divider = gate_dividers[name]
         print(f"{name}_divider_centroid_um = {distance(centroid(divider.upper), centroid(divider.lower)) * dbu:.3f}")
         print(f"{name}_upper_units = {len(divider.upper)}")
