@@ -27,6 +27,8 @@ PINS = [
     ("vdd", "INOUT", "POWER"),
     ("vss", "INOUT", "GROUND"),
     ("reset_n", "OUTPUT", "SIGNAL"),
+    ("por", "OUTPUT", "SIGNAL"),
+    ("bod_n", "OUTPUT", "SIGNAL"),
 ]
 
 

@@ -12,8 +12,9 @@ METAL2_PIN = (10, 2)
 METAL3 = (30, 0)
 CORE = (0, 0, 20, 10)
 
-# vss, vdd and reset_n side by side at the bottom edge, as drawn in the core
-PIN_BOXES = {"vss": (2, 0, 2.3, 0.3), "vdd": (3, 0, 3.3, 0.3), "reset_n": (4, 0, 4.3, 0.3)}
+# vss, vdd, reset_n and por side by side at the bottom edge and bod_n apart, as drawn in the core
+PIN_BOXES = {"vss": (2, 0, 2.3, 0.3), "vdd": (3, 0, 3.3, 0.3), "reset_n": (4, 0, 4.3, 0.3),
+             "por": (5, 0, 5.3, 0.3), "bod_n": (15, 0, 15.3, 0.3)}
 
 
 def centre(box):
@@ -67,7 +68,8 @@ def test_size_pins_and_obstructions(tmp_path):
         assert rects(pin) == [box]
     assert "USE POWER" in section(lef, "PIN vdd\n", "END vdd")
     assert "USE GROUND" in section(lef, "PIN vss\n", "END vss")
-    assert "DIRECTION OUTPUT" in section(lef, "PIN reset_n\n", "END reset_n")
+    for name in ("reset_n", "por", "bod_n"):
+        assert "DIRECTION OUTPUT" in section(lef, f"PIN {name}\n", f"END {name}")
 
     obstructions = section(lef, "  OBS", "END okepor")
     assert "LAYER Metal1 ;" in obstructions and "LAYER Metal2 ;" in obstructions
@@ -75,7 +77,7 @@ def test_size_pins_and_obstructions(tmp_path):
     metal1 = rects(section(obstructions, "LAYER Metal1", "LAYER Metal2"))
     metal2 = rects(obstructions[obstructions.index("LAYER Metal2"):])
     assert metal1 == [CORE]
-    assert abs(area(metal2) - (200 - 3 * 0.09)) < 1e-9
+    assert abs(area(metal2) - (200 - len(PIN_BOXES) * 0.09)) < 1e-9
 
 
 def test_labels_moved_move_the_pins(tmp_path):
