@@ -758,6 +758,11 @@ def build():
         x = min(drop[1] for drop in channel.drops if drop[0] == net)
         label(net, x, channel.y[net], METAL2_TEXT)
 
+    # the LEF abstract wants the lower left corner at the origin, and the
+    # brown-out half's leftmost shape follows its counts
+    box = top.dbbox()
+    top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
+
 
 build()
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)

@@ -7,14 +7,14 @@ MACRO okepor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN okepor 0 0 ;
-  SIZE 150.84 BY 103.06 ;
+  SIZE 288.29 BY 104.26 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 118.74 0 119.04 0.3 ;
+        RECT 255.68 0 255.98 0.3 ;
     END
   END vdd
   PIN vss
@@ -22,7 +22,7 @@ MACRO okepor
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 118.14 0 118.44 0.3 ;
+        RECT 255.08 0 255.38 0.3 ;
     END
   END vss
   PIN reset_n
@@ -30,18 +30,36 @@ MACRO okepor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 119.34 0 119.64 0.3 ;
+        RECT 256.28 0 256.58 0.3 ;
     END
   END reset_n
+  PIN por
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 256.88 0 257.18 0.3 ;
+    END
+  END por
+  PIN bod_n
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 66.8 0 67.1 0.3 ;
+    END
+  END bod_n
   OBS
     LAYER Metal1 ;
-      RECT 0 0 150.84 103.06 ;
+      RECT 0 0 288.29 104.26 ;
     LAYER Metal2 ;
-      RECT 0 0 118.14 0.3 ;
-      RECT 118.44 0 118.74 0.3 ;
-      RECT 119.04 0 119.34 0.3 ;
-      RECT 119.64 0 150.84 103.06 ;
-      RECT 0 0.3 119.64 103.06 ;
+      RECT 0 0 66.8 0.3 ;
+      RECT 67.1 0 255.08 0.3 ;
+      RECT 255.38 0 255.68 0.3 ;
+      RECT 255.98 0 256.28 0.3 ;
+      RECT 256.58 0 256.88 0.3 ;
+      RECT 257.18 0 288.29 104.26 ;
+      RECT 0 0.3 257.18 104.26 ;
   END
 END okepor
 
