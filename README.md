@@ -72,42 +72,45 @@ The open items, with their reasons, are in signoff/pending, which CI prints. The
 
 ![okepor core](doc/okepor_layout.png)
 
-The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds. The two load resistors run the full height of the core at its left and right edges, the two gate dividers sit side by side along the top, mirrored about the lanes between them, and the transistor columns and RT stand under the gate dividers. The dividers' lower taps drop onto a band of Metal1 tracks under the gate-divider rows, and every device reaches a short channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss and reset_n are Metal2 at the bottom edge, and the nets vn, vp, out and rst carry Metal2 labels so that the extracted netlist keeps their names.
+The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds. The reset path takes the right half of the core and the brown-out path the left half, drawn as its mirror image. The load resistors R7 and R3 run the full height of the core side by side in the middle, mirrored about their common edge, and R6 runs it at the right edge. The gate dividers sit along the top, the NMOS and PMOS ones side by side and mirrored about the lanes between them, and the brown-out one at the left. The transistor columns and the two RT strings stand under the gate dividers. The dividers' lower taps drop onto a band of Metal1 tracks under each half's gate-divider rows, and every device reaches a short channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss, reset_n and por are Metal2 at the bottom edge under the reset Schmitt trigger, and bod_n under the NOR. The nets vn, vp, vb, out, bout, rst and bod carry Metal2 labels so that the extracted netlist keeps their names.
 
 | Part | Drawn as |
 |---|---|
-| R3, R6 | a row of 0.5 x 100 um rppd bars each, at the left and right edges over the full height |
+| R7, R3 | a row of 0.5 x 100 um rppd bars each, side by side over the full height, R7 mirrored so that the two vdd ends face each other |
+| R6 | a row of 0.5 x 100 um rppd bars at the right edge over the full height |
 | RH, R1, R2 | one row of 0.5 x 40 um rhigh bars, R2 spread evenly among RH and R1, at the top over M1 and RT |
 | R4, R5 | one row of rhigh bars, R5 spread evenly among R4, mirrored about the lanes between the two gate dividers, at the top over the comparator and the Schmitt column |
-| RT | a row of its own under the RH, R1 and R2 row, beside the M1 column |
-| xmp1a, xmp2a, xmp2b, xmp1b | 10/2 um PMOS stacked A B B A in one NWell on tail, with a dummy at each end and well ties at both ends |
-| NMOS loads | one column in the order xmn3a xmn1a xmx1 xmn2a xmn4 xmn2b xmx2 xmn1b xmn3b, under the PMOS mirror |
-| M1 | series stack xm1a to xm1h beside R3, gates joined on Metal2 |
-| M2 | series stack xm2a to xm2d on top of the Schmitt trigger and buffer column |
-| xmh | in its own NWell above M1, with its gate on rst |
+| RB, R8, R9 | one row of rhigh bars, R9 spread evenly among RB and R8, mirrored, at the top of the brown-out half with its lanes at the left edge |
+| RT | one row for each comparator, under its half's gate dividers, the brown-out one mirrored |
+| xmp1a, xmp2a, xmp2b, xmp1b | 10/2 um PMOS stacked A B B A in one NWell on the comparator's tail, with a dummy at each end and well ties at both ends, the same in both comparators |
+| NMOS loads | one column for each comparator in the order xmn3a xmn1a xmx1 xmn2a xmn4 xmn2b xmx2 xmn1b xmn3b, under the PMOS mirror |
+| M1, M3 | series stacks xm1a to xm1h beside R3 and xm3a to xm3h beside R7, gates joined on Metal2 |
+| M2 | series stack xm2a to xm2d on top of the Schmitt trigger, buffer and por inverter column |
+| xmh, xmb | each in its own NWell, xmh above M1 with its gate on rst, xmb above M3 with its gate on bod |
+| Brown-out Schmitt trigger | on top of the brown-out input pair |
+| NOR | above M3, its PMOS in xmb's NWell |
 
-Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts are constants at the top of the script and must equal the netlists' strings, and a change of one constant redraws its row. Every NMOS group holds its own substrate ties (ptap1), and every PMOS NWell has an ntap1 of 1 x 1 um.
+Every row has one dummy bar at each end, tied to vss, and no bar is bent, so each PCell's l is the netlist's. The netlists list every drawn dummy with its terminals shorted (the rhigh strings' xrd and xdummy ends, the rppd rows' xrd_3 and xrd_4, and the pair's xmpd1 and xmpd2). The unit counts, the key device stacks and the brown-out divider's unit length are constants at the top of the script and must equal the netlists, and a change of one constant redraws its row. A brown-out unit longer than the others lifts that divider above the rppd rows rather than into the columns under it. Every NMOS group holds its own substrate ties (ptap1), and every PMOS NWell has an ntap1 of 1 x 1 um.
 
 `make layout-png` renders the picture above into build/png/okepor_layout.png with layout/okepor_png.py, and `make layout-doc` copies it to doc/ for committing. The rebuilt check of signoff/okepor_layout.toml compares the committed picture with the one rendered in the run.
 
-`signoff run signoff/okepor_layout.toml` and `signoff run signoff/okepor.toml --only spec,lock` of 2026-12-25 (corners typical, slow and fast, extracted where a figure is simulated) give:
+`signoff run signoff/okepor_layout.toml --only drc,lvs` and `--only pex,lef,rebuilt`, `make lu`, `make wide` and `make matching` of 2026-12-25 give:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
-| LVS | every device and the 3 ports match |
-| Area, bounding box of okepor | 15546 um² (the project's own row, at most 16300 um²) |
-| Wiring capacitance, extracted | 1687 fF |
-| Function on the extracted core | 1 at typical, slow and fast |
+| LVS | 449 devices and the 5 ports match |
+| Area, bounding box of okepor | 30057 um², 288.29 by 104.26 um (the project's own row, at most 31600 um²) |
+| Wiring capacitance, extracted | 3236 fF |
 | Picture against the GDS (rebuilt) | equal |
-| LEF abstract (lef) | 150.84 by 103.06 um, 3 pins, no metal outside a PIN or OBS |
+| LEF abstract (lef) | 288.29 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
 | LEF against the GDS (rebuilt) | equal |
 | LU.b, layout/lu_check.py | 0 violations |
-| Wide-line spacing, layout/wide_spacing.py | 0 violations (11 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
-| Input pair, layout/matching_check.py | centroids 0.000 um apart, a dummy at each end, one rotation |
-| Gate dividers, layout/matching_check.py | RH and R1 against R2 1.686 um, R4 against R5 2.383 um (printed, no row) |
+| Wide-line spacing, layout/wide_spacing.py | 0 violations (21 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
+| Input pairs, layout/matching_check.py | centroids 0.000 um apart, a dummy at each end and one rotation, in both pairs |
+| Gate dividers, layout/matching_check.py | RH and R1 against R2 1.686 um, R4 against R5 2.383 um, RB and R8 against R9 1.702 um (printed, no row) |
 
-The specification asks for two kit rules to be measured by scripts of the project's own as well as by the kit's deck, which signoff's drc check runs. layout/lu_check.py measures LU.b point by point: every point of an N+ active outside NWell must lie within 20 um of a substrate tie, where the kit's deck flags an N+ active only when no part of it lies within 20 um of a tie. layout/wide_spacing.py measures the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with the kit's thresholds. layout/matching_check.py reads the placed devices and their gate nets from the GDS and prints the input pair's centroid distance, its dummies and its rotation, which LVS cannot see, and the centroid distance of each interleaved gate-divider pair. The three run as command benches with no cell in signoff/okepor.toml, each row at one corner, and `make lu`, `make wide` and `make matching` run them alone.
+The specification asks for two kit rules to be measured by scripts of the project's own as well as by the kit's deck, which signoff's drc check runs. layout/lu_check.py measures LU.b point by point: every point of an N+ active outside NWell must lie within 20 um of a substrate tie, where the kit's deck flags an N+ active only when no part of it lies within 20 um of a tie. layout/wide_spacing.py measures the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with the kit's thresholds. layout/matching_check.py reads the placed devices with their gate and diffusion nets from the GDS and prints each input pair's centroid distance, its dummies and its rotation, which LVS cannot see, and the centroid distance of each interleaved gate-divider pair. The two pairs share vp, so a finger on vp belongs to the pair whose own fingers (on vn or vb) lie nearest, and each gate divider is named by the net at its key device's drain. The three run as command benches with no cell in signoff/okepor.toml, each row at one corner, and `make lu`, `make wide` and `make matching` run them alone.
 
 ## Behavioural model
 
