@@ -554,7 +554,8 @@ def bdiv_column():
 
 def pair_group(nets, row):
     def half(name, drain, gate):
-        return Mos(name, "pmos", 10.0, 2.0, a=nets["tail"], b=nets[drain], gate=gate and nets[gate], rotated=True)
+        return Mos(name, "pmos", 10.0, 2.0, a=nets["tail"], b=nets[drain], gate=nets[gate] if gate else None,
+                   rotated=True)
     tail = nets["tail"]
     return Group(tail, [Tap("ntap1", tail, "right"), half("xmpd1", "tail", None)]
                  + [half(*finger) for finger in row]
@@ -612,9 +613,9 @@ def schmitt(source, output, pm, nm):
     return nmos, pmos
 
 
-def inverter(name, source, output):
-    return (Mos(f"{name}.xmn", "nmos", 0.5, 0.13, a="vss", b=output, gate=source, gate_side="right"),
-            Mos(f"{name}.xmp", "pmos", 1.0, 0.13, a="vdd", b=output, gate=source, gate_side="right"))
+def inverter(name, source, output, gate_side):
+    return (Mos(f"{name}.xmn", "nmos", 0.5, 0.13, a="vss", b=output, gate=source, gate_side=gate_side),
+            Mos(f"{name}.xmp", "pmos", 1.0, 0.13, a="vdd", b=output, gate=source, gate_side=gate_side))
 
 
 # M2 sits on top of the Schmitt trigger and the buffers. The short devices
@@ -623,10 +624,9 @@ def inverter(name, source, output):
 def schmitt_column():
     m2, joints = pdiv_group()
     nmos, pmos = schmitt("out", "rst", "pm", "nm")
-    buf = inverter("xbuf", "rst", "reset_n")
-    por = inverter("xpor", "reset_n", "por")
-    buf[0].gate_side = "left"
-    buf[1].gate_side = "left"
+    buf = inverter("xbuf", "rst", "reset_n", "left")
+    # the por inverter's gate shares reset_n's drain track
+    por = inverter("xpor", "reset_n", "por", "right")
     return Column([
         Group(None, [Tap("ptap1", "vss", "left"), por[0], buf[0]] + nmos),
         Group("vdd", pmos + [buf[1], por[1], Tap("ntap1", "vdd", "left")]),
