@@ -6,8 +6,10 @@ rsupply src vdd 10
 * The pin sees the core domain's decoupling, which any chip supply has. A bare
 * 10 ohm line into the 46 fF of the schematic's vdd made a 0.5 ps pole.
 cdecouple vdd 0 100p
-xdut vdd 0 reset_n okepor
+xdut vdd 0 reset_n por bod_n okepor
 cload reset_n 0 1p
+cpor por 0 1p
+cbod bod_n 0 1p
 bhalf half 0 v=v(vdd)/2
 bratio ratio 0 v=v(reset_n)/max(v(vdd),1m)
 

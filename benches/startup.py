@@ -34,8 +34,10 @@ rminus minus vn {FORCING_OHMS}
 bdelta delta 0 v=v(vp)-v(vn)
 
 * the drawn Schmitt trigger and buffer load the comparator
-xdut vdd 0 reset_n vn vp rst out okepor_probe
+xdut vdd 0 reset_n por bod_n vn vp rst out okepor_probe
 cload reset_n 0 1p
+cpor por 0 1p
+cbod bod_n 0 1p
 
 .save v(vdd) v(out) v(delta)
 * steps of 50 ns at most, the bound of the fastest regeneration of the Schmitt trigger

@@ -51,8 +51,10 @@ def deck(corner, temperature, ramp):
 
 vsrc src 0 {source}
 rsupply src vdd 10
-xdut vdd 0 reset_n okepor
+xdut vdd 0 reset_n por bod_n okepor
 cload reset_n 0 1p
+cpor por 0 1p
+cbod bod_n 0 1p
 
 * weak-inversion slope of the Schmitt trigger's devices at 0.5 V of drain bias
 vdn dn 0 0.5

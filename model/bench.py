@@ -36,6 +36,8 @@ NOISE_LOW = 10.0
 NOISE_TEMPERATURE = 27.0
 TIMEOUT = 900
 PORTS = ("vn", "vp", "rst", "out")
+# the probed core with 1 pF on each output
+DUT = "xdut vdd 0 reset_n por bod_n vn vp rst out okepor_probe\ncload reset_n 0 1p\ncpor por 0 1p\ncbod bod_n 0 1p"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -59,13 +61,13 @@ def environment():
 
 def probe_netlist(text):
     """The extracted okepor with its tap, comparator and Schmitt nets brought out as ports."""
-    pattern = r"(?im)^\.subckt\s+okepor\s+vdd\s+vss\s+reset_n\s*$"
+    pattern = r"(?im)^\.subckt\s+okepor\s+vdd\s+vss\s+reset_n\s+por\s+bod_n\s*$"
     if len(re.findall(pattern, text)) != 1:
-        raise BenchError("the netlist holds no single '.subckt okepor vdd vss reset_n'")
+        raise BenchError("the netlist holds no single '.subckt okepor vdd vss reset_n por bod_n'")
     for net in PORTS:
         if not re.search(rf"(?m)\s{net}(?=\s|$)", text):
             raise BenchError(f"the netlist has no net {net}")
-    return re.sub(pattern, ".subckt okepor_probe vdd vss reset_n " + " ".join(PORTS), text)
+    return re.sub(pattern, ".subckt okepor_probe vdd vss reset_n por bod_n " + " ".join(PORTS), text)
 
 
 def mismatch_header(header, seed):
@@ -141,8 +143,7 @@ def fitted(temperature, ramp):
 
 def tap_sweeps(simulator):
     """vn and vp against VDD with the hysteresis switch held open, as on a rising supply."""
-    lines = ["vsup vdd 0 0", "vhold rst vdd 0", "xdut vdd 0 reset_n vn vp rst out okepor_probe",
-             "cload reset_n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = ["vsup vdd 0 0", "vhold rst vdd 0", DUT, ".control", "set wr_singlescale", "set wr_vecnames"]
     for temperature in FIT_TEMPERATURES:
         lines += [f"option temp={temperature:g}", f"dc vsup 0 {TOP} {SWEEP_STEP}",
                   f"wrdata taps_{label(temperature)}.dat v(vn) v(vp)", "destroy all"]
@@ -156,8 +157,7 @@ def offset_sweeps(simulator, points):
     """rst and out against the tap difference, the taps driven at their crossing."""
     lines = ["vsup vdd 0 1", "vcommon common 0 0.3", "vdifference difference 0 0",
              "bvp vp 0 v=v(common)+v(difference)/2", "bvn vn 0 v=v(common)-v(difference)/2",
-             "xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
+             DUT, ".control", "set wr_singlescale", "set wr_vecnames"]
     for temperature in FIT_TEMPERATURES:
         supply, common = points[temperature]
         lines += [f"option temp={temperature:g}", f"alter vsup dc={supply:.6f}", f"alter vcommon dc={common:.6f}",
@@ -222,9 +222,9 @@ def release_measures(ramp, start):
 def whole_detector(simulator, ramp, temperatures, statics):
     """Release time and trip of the whole detector on a ramp from 0, as the trip bench measures them."""
     stop = max(stop_time(ramp, 0.0, statics[temperature]) for temperature in temperatures)
-    values = ramp_deck(simulator, f"whole_{ramp_label(ramp)}", "okepor on a supply ramp",
-                       "xdut vdd 0 reset_n vn vp rst out okepor_probe\ncload reset_n 0 1p", ramp, 0.0, temperatures,
-                       stop, lambda temperature: release_measures(ramp, 0.0), ("v(vdd)", "v(reset_n)", "v(half)"))
+    values = ramp_deck(simulator, f"whole_{ramp_label(ramp)}", "okepor on a supply ramp", DUT, ramp, 0.0,
+                       temperatures, stop, lambda temperature: release_measures(ramp, 0.0),
+                       ("v(vdd)", "v(reset_n)", "v(half)"))
     return {temperature: (value["t_release"], value["v_release"]) for temperature, value in values.items()}
 
 
@@ -233,7 +233,7 @@ def lag(simulator, ramp, statics, offsets):
     the taps' waveforms (in lag_<ramp>_<temperature>.dat)."""
     start = start_for(ramp)
     name = f"lag_{ramp_label(ramp)}"
-    body = "xdut vdd 0 reset_n vn vp rst out okepor_probe\nvhold rst vdd 0\ncload reset_n 0 1p"
+    body = DUT + "\nvhold rst vdd 0"
 
     def measures(temperature):
         return {"t_static": f"when v(vdd)={statics[temperature]:.6f} rise=1",
@@ -276,8 +276,7 @@ def comparator_delay(simulator, ramp, temperature, static, offset, lag_run):
             supply_start, shift = target - LEAD, LEAD / rate - crossing_time
         else:
             supply_start, shift = 0.0, (target - crossing_supply) / rate
-        body = "\n".join(["xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
-                          forced_taps(waveform, shift, 4 * step_bound(ramp))])
+        body = "\n".join([DUT, forced_taps(waveform, shift, 4 * step_bound(ramp))])
         measures = {"t_cross": f"when v(delta)={offset:.6f} rise=1 td={early(ramp, supply_start):.6g}",
                     "v_cross": "find v(vdd) at=t_cross"}
         measures.update(release_measures(ramp, supply_start))
@@ -295,7 +294,7 @@ def draw_run(simulator, header, seed, points, offsets):
     """Tap difference at the static crossing and comparator offset of one seeded draw at each fitted
     temperature, with one instance of the core so that the draw is that of the trip bench's sample seed."""
     simulator.folder.joinpath(f"header_{seed}.sp").write_text(mismatch_header(header, seed))
-    lines = ["vsup vdd 0 1", "xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
+    lines = ["vsup vdd 0 1", DUT,
              "rhold rst vdd 1", "vcommon common 0 0.3", "vdifference difference 0 0",
              "bvp vp_drive 0 v=v(common)+v(difference)/2", "bvn vn_drive 0 v=v(common)-v(difference)/2",
              "rdrivep vp_drive vp 1e12", "rdriven vn_drive vn 1e12",
@@ -326,7 +325,7 @@ def noise(simulator, supply, corner_frequency):
     # KLU has no noise analysis with the kit's models, so this deck selects the sparse solver
     body = "\n".join([
         ".option sparse", f"vsup vdd 0 dc {supply:.6f} ac 1", "vhold rst vdd 0",
-        "xdut vdd 0 reset_n vn vp rst out okepor_probe", "cload reset_n 0 1p",
+        DUT,
         ".control", f"option temp={NOISE_TEMPERATURE:g}",
         f"noise v(out) vsup dec 10 {NOISE_LOW:g} {corner_frequency:.6g}",
         "setplot noise2", "echo result_noise = $&inoise_total", ".endc"])

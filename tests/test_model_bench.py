@@ -9,7 +9,7 @@ import bench  # noqa: E402
 import trip_model as model  # noqa: E402
 
 NETLIST = """* okepor, extracted
-.subckt okepor vdd vss reset_n
+.subckt okepor vdd vss reset_n por bod_n
 X0 vn g1 m1 vss sg13_lv_nmos w=2u l=8.75u
 X1 vp g2 m2 vdd sg13_lv_pmos w=1.4u l=7.5u
 X2 out vp tail tail sg13_lv_pmos w=10u l=2u
@@ -28,7 +28,7 @@ HEADER = """* slow
 
 def test_probe_brings_out_the_inner_nets():
     text = bench.probe_netlist(NETLIST)
-    assert ".subckt okepor_probe vdd vss reset_n vn vp rst out\n" in text
+    assert ".subckt okepor_probe vdd vss reset_n por bod_n vn vp rst out\n" in text
     assert ".subckt okepor vdd" not in text
 
 
@@ -42,6 +42,8 @@ def test_probe_without_the_cell_fails():
         bench.probe_netlist(NETLIST.replace("okepor vdd vss reset_n", "okepor_comp vdd vss reset_n"))
     with pytest.raises(bench.BenchError, match="no single"):
         bench.probe_netlist(NETLIST + NETLIST)
+    with pytest.raises(bench.BenchError, match="no single"):
+        bench.probe_netlist(NETLIST.replace("reset_n por bod_n", "reset_n"))
 
 
 def test_mismatch_header_keeps_the_corner_and_replaces_the_seed():

@@ -23,7 +23,7 @@ def instance_ports(body):
 def test_probe_ports_match_the_bench_instance(case):
     text = startup.bench.probe_netlist((CASES / case).read_text())
     ports = re.search(r"(?m)^\.subckt\s+okepor_probe\s+(.*)$", text)[1].split()
-    assert ports == ["vdd", "vss", "reset_n", "vn", "vp", "rst", "out"]
+    assert ports == ["vdd", "vss", "reset_n", "por", "bod_n", "vn", "vp", "rst", "out"]
     assert len(instance_ports(startup.BODY)) == len(ports)
     assert instance_ports(startup.BODY)[3:] == ports[3:]
 
@@ -119,7 +119,7 @@ def test_script_prints_the_swing_of_a_good_run(signoff_run):
     done, folder = signoff_run(CASES / "run.log")
     assert done.returncode == 0, done.stderr
     assert re.findall(r"(?m)^swing = (\S+)$", done.stdout) == ["0.867249"]
-    assert ".subckt okepor_probe vdd vss reset_n vn vp rst out" in (folder / "probe.spice").read_text()
+    assert ".subckt okepor_probe vdd vss reset_n por bod_n vn vp rst out" in (folder / "probe.spice").read_text()
     deck = (folder / "startup.sp").read_text()
     assert deck.startswith("* okepor comparator start-up")
     assert ".include header.sp\n.include probe.spice\n" in deck

@@ -7,10 +7,11 @@ xmn3a out left vss vss sg13_lv_nmos w=1u l=8u
 .subckt okepor_schmitt vdd vss in out
 xmn1 out in vss vss sg13_lv_nmos w=0.3u l=10u
 .ends okepor_schmitt
-.subckt okepor vdd vss reset_n
+.subckt okepor vdd vss reset_n por bod_n
 xndiv vdd vss rst vn okepor_ndiv
 xpdiv vdd vss vp okepor_pdiv
 xcomp vdd vss vp vn out okepor_comp
 xschmitt vdd vss out rst okepor_schmitt
 xbuf vdd vss rst reset_n okepor_buf
+xpor vdd vss reset_n por okepor_buf
 .ends okepor
