@@ -6,12 +6,15 @@ import sys
 from pathlib import Path
 
 ELAPSED = re.compile(r"(?m)^Total elapsed time \(seconds\) = ([\d.]+)\s*$")
+# a deck run from a control block prints no elapsed time, so it ends with
+# `rusage time`, whose analysis time stands in for it
+ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = ([\d.]+)\s*$")
 
 
 def elapsed(log_text):
-    times = [float(value) for value in ELAPSED.findall(log_text)]
+    times = [float(value) for value in ELAPSED.findall(log_text) or ANALYSIS.findall(log_text)]
     if not times:
-        raise ValueError("ngspice printed no elapsed time")
+        raise ValueError("ngspice printed no elapsed time and no analysis time")
     return times[-1]
 
 

@@ -199,7 +199,7 @@ def test_comparator_swing_judged():
 def test_bench_deck_keeps_the_title_first():
     corner = crossings.kit.Corner("ss bcs", "ss", "bcs", "bcs", -40.0)
     lines = crossings.bench_deck("trip", corner, "method=gear").splitlines()
-    assert lines[0] == "* okepor rising trip on a 1 ms supply ramp"
+    assert lines[0] == "* okepor rising trip and brown-out thresholds on a 1.32 V/ms supply ramp up and back down"
     assert lines[1].endswith("cornerMOSlv.lib mos_ss")
     assert any(line.endswith("cornerRES.lib res_bcs") for line in lines)
     assert ".temp -40.0" in lines and ".option method=gear" in lines

@@ -20,6 +20,12 @@ def test_longest_whatever_the_order(tmp_path):
     assert run_times.summary(tmp_path)[2] == 3.0
 
 
+def test_control_block_run_gives_its_analysis_time(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "run.log").write_text("bod_margin_mv = 7.3e+01\nTotal analysis time (seconds) = 18.5\n")
+    assert run_times.summary(tmp_path) == (1, 18.5, 18.5, 18.5)
+
+
 def test_run_without_time_fails():
     with pytest.raises(ValueError, match="no elapsed time"):
         run_times.summary(CASES / "trip_runs_broken")
