@@ -11,7 +11,7 @@ KIT_DRC ?= $(KLAYOUT_PATH)/tech/drc
 # folder of its own inside this copy's build folder.
 KLAYOUT_RUN = mkdir -p $(CURDIR)/build/tmp/$@ && TMPDIR=$(CURDIR)/build/tmp/$@ KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT)
 CONFIG := signoff/okepor.toml
-BENCHES := trip drift held release hyst idd function startup
+BENCHES := trip drift held release hyst idd function startup bod_hyst bod_ripple bod_response
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size characterise datasheet clean

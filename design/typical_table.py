@@ -7,16 +7,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/okepor.limits.toml"
+OWN = ROOT / "signoff/okepor.toml"
 LOGS = ROOT / "build/typical"
 
 
-def row_figures(limits_text):
-    """{bench: [figure, ...]} of the locked rows, in their order."""
+def row_figures(*texts):
+    """{bench: [figure, ...]} of the rows of each configuration text, in their order."""
     figures = {}
-    for row in tomllib.loads(limits_text).get("spec", []):
-        bench, name = row["figure"].split(".", 1)
-        if name not in figures.setdefault(bench, []):
-            figures[bench].append(name)
+    for text in texts:
+        for row in tomllib.loads(text).get("spec", []):
+            bench, name = row["figure"].split(".", 1)
+            if name not in figures.setdefault(bench, []):
+                figures[bench].append(name)
     return figures
 
 
@@ -32,8 +34,9 @@ def printed(log_text, bench):
 
 
 def table(benches, logs=LOGS, limits_text=None):
-    figures = row_figures(limits_text if limits_text is not None else LIMITS.read_text())
-    lines = [f"{'bench':10} {'figure':12} {'typical':>12}"]
+    texts = (limits_text,) if limits_text is not None else (LIMITS.read_text(), OWN.read_text())
+    figures = row_figures(*texts)
+    lines = [f"{'bench':12} {'figure':14} {'typical':>12}"]
     for bench in benches:
         path = Path(logs, f"{bench}.log")
         if not path.exists():
@@ -42,7 +45,7 @@ def table(benches, logs=LOGS, limits_text=None):
         for name in figures.get(bench, []):
             if name not in values:
                 raise ValueError(f"{bench}: figure {name} was not printed")
-            lines.append(f"{bench:10} {name:12} {values[name]:>12}")
+            lines.append(f"{bench:12} {name:14} {values[name]:>12}")
     return "\n".join(lines)
 
 

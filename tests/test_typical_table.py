@@ -31,3 +31,10 @@ def test_log_of_another_corner_fails():
 def test_missing_log_fails():
     with pytest.raises(FileNotFoundError):
         typical_table.table(["trip"], CASES / "typical_logs", LIMITS)
+
+
+def test_own_rows_join_the_locked_ones():
+    figures = typical_table.row_figures(typical_table.LIMITS.read_text(), typical_table.OWN.read_text())
+    assert figures["trip"][:3] == ["rise_v", "bod_rise_v", "bod_margin_mv"]
+    assert figures["bod_hyst"] == ["width_mv"]
+    assert figures["function"] == ["ok", "order_ok"]
