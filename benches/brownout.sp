@@ -61,6 +61,8 @@ let bod_shallow_after = -1
 let ratio_level = -1
 let bod_ratio_level = -1
 let bod_level_after = -1
+* the ratios of an asserted output can read a hair under 0, so those fail
+* only under -0.5
 meas tran t_up when v(vdd)=0.6 rise=1
 meas tran dip_assert_v find v(vdd) when v(reset_n)=v(half) fall=1 td=1.2m
 meas tran reset_ramp find v(reset_n) at=1.19m
@@ -77,9 +79,9 @@ meas tran ratio_level min v(ratio) from=1.6m to=1.75m
 meas tran bod_ratio_level find v(bod_ratio) at=1.66m
 meas tran bod_level_after find v(bod_ratio) at=1.74m
 let failed = (t_up lt 0) or (dip_assert_v lt 0) or (reset_ramp lt 0) or (vdd_ramp lt 0) or (bod_ramp lt 0)
-let failed = failed or (ratio_dip lt 0) or (bod_ratio_dip lt 0) or (reset_after lt 0) or (bod_after lt 0)
+let failed = failed or (ratio_dip lt -0.5) or (bod_ratio_dip lt -0.5) or (reset_after lt 0) or (bod_after lt 0)
 let failed = failed or (vdd_after lt 0) or (ratio_shallow lt 0) or (bod_shallow_after lt 0)
-let failed = failed or (ratio_level lt 0) or (bod_ratio_level lt 0) or (bod_level_after lt 0)
+let failed = failed or (ratio_level lt 0) or (bod_ratio_level lt -0.5) or (bod_level_after lt 0)
 if failed
   echo "brownout: a measure failed"
   quit 1

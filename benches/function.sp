@@ -20,7 +20,8 @@ bhalf half 0 v=v(vdd)/2
 tran 0.5u 1.9m 0 80n
 
 * window from VDD 0.6 V up to VDD 0.6 V down; a failed measure keeps the
-* value it had, so each starts from -1
+* value it had, so each starts from -1. RESET_N can read a few tens of nV
+* under 0 V while asserted, so its values fail only under -0.5 V.
 let t_up = -1
 let t_down = -1
 let reset_up = -1
@@ -33,7 +34,7 @@ meas tran reset_up find v(reset_n) at=t_up
 meas tran reset_down find v(reset_n) at=t_down
 meas tran reset_hold find v(reset_n) at=1.19m
 meas tran vdd_hold find v(vdd) at=1.19m
-let failed = (t_up lt 0) or (t_down lt 0) or (reset_up lt 0) or (reset_down lt 0)
+let failed = (t_up lt 0) or (t_down lt 0) or (reset_up lt -0.5) or (reset_down lt -0.5)
 let failed = failed or (reset_hold lt 0) or (vdd_hold lt 0)
 if failed
   echo "function: a measure failed"
