@@ -1,7 +1,10 @@
 * okepor rising-trip and brown-out drift from -40 to 105 C
 .include ../circuits/okepor.spice
 
-vsrc src 0 pwl(0 0 1m 1.32)
+* 0.6 V in 10 us, then the 1.32 V/ms slope of the 1 ms ramp from 0 to 1.32 V,
+* which gives the trips of the whole ramp (design notes, Supply ramp of the
+* trip bench)
+vsrc src 0 pwl(0 0 10u 0.6 1m 1.9068)
 rsupply src vdd 10
 * The pin sees the core domain's decoupling, which any chip supply has. A bare
 * 10 ohm line into the 46 fF of the schematic's vdd made a 0.5 ps pole.
@@ -30,13 +33,13 @@ while index < 5
   let celsius = temperatures[index]
   option temp = $&celsius
   * up to 1.16 V, above every brown-out rising threshold
-  tran 0.5u 0.88m 0 80n
+  tran 0.5u 0.4342m 0 80n
   let t_release = -1
   let trip_v = -1
   let bod_rise_v = -1
-  meas tran t_release when v(reset_n)=v(half) rise=1 td=0.455m
+  meas tran t_release when v(reset_n)=v(half) rise=1 td=10u
   meas tran trip_v find v(vdd) at=t_release
-  meas tran bod_rise_v find v(vdd) when v(bod_n)=v(half) rise=1 td=0.455m
+  meas tran bod_rise_v find v(vdd) when v(bod_n)=v(half) rise=1 td=10u
   if (t_release lt 0) or (trip_v lt 0) or (bod_rise_v lt 0)
     echo "drift: a measure failed at $&celsius C"
     quit 1

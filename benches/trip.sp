@@ -1,12 +1,16 @@
 * okepor rising trip and brown-out thresholds on a 1.32 V/ms supply ramp up and back down
 .include ../circuits/okepor.spice
 
-* 0 to 1.32 V per ms through the supply line, as the rising trip has always been
-* taken, turning at a top above every brown-out rising threshold and falling at
-* the same rate
-.param top=1.16 bottom=0.75 rate=1320
-vsrc src 0 pwl(0 0 {top/rate} {top} {(2*top-bottom)/rate} {bottom})
-rsupply src vdd 10
+* The supply reaches 0.6 V in 10 us and ramps at 1.32 V/ms from there, the
+* slope of the 1 ms ramp from 0 to 1.32 V. Every trip lies above 0.74 V and
+* the dividers and comparator settle within a few us, so the trips are those
+* of the whole 1 ms ramp (design notes, Supply ramp of the trip bench) at
+* half its run time. 20 us after bod_n rises the ramp turns and falls at the
+* same rate until bod_n falls.
+.param rate=1320 rest=20u
+vsrc src 0 pwl(0 0 10u 0.6 1m {0.6+rate*990u})
+bturn turned src v=-2*rate*max(v(since) - rest, 0)
+rsupply turned vdd 10
 * The pin sees the core domain's decoupling, which any chip supply has. A bare
 * 10 ohm line into the 46 fF of the schematic's vdd made a 0.5 ps pole.
 cdecouple vdd 0 100p
@@ -17,8 +21,13 @@ cbod bod_n 0 1p
 
 * half of the supply, the crossing reference
 bhalf half 0 v=v(vdd)/2
+
+* seconds since bod_n rose over half the supply above 0.6 V
+btimer 0 since i=(time > 10u) && (v(bod_n) > v(half)) ? 1 : 0
+csince since 0 1
+
 * high once bod_n has fallen on the way down, to end the run there
-bfallen fallen 0 v=(time > {top/rate}) && (v(bod_n) < 0.1*v(vdd)) ? 1 : 0
+bfallen fallen 0 v=(v(since) > rest) && (v(bod_n) < 0.1*v(vdd)) ? 1 : 0
 
 .save v(vdd) v(reset_n) v(bod_n) v(half) v(fallen)
 
@@ -26,17 +35,22 @@ bfallen fallen 0 v=(time > {top/rate}) && (v(bod_n) < 0.1*v(vdd)) ? 1 : 0
 stop when v(fallen) > 0.5
 * steps of 80 ns at most, so that truncation control sees the Schmitt trigger
 * start to regenerate before one step carries it through
-tran 0.5u 1.19m 0 80n
+tran 0.5u 0.75m 0 80n
 
-* VDD is 0.6 V at 0.455 ms, and crossings before then are not the trip. The
-* top is at 0.879 ms. A failed measure keeps the value it had, so each starts
-* from -1.
+* crossings before VDD reaches 0.6 V at 10 us are not the trip; a failed
+* measure keeps the value it had, so each starts from -1
 let rise_v = -1
 let bod_rise_v = -1
+let t_bod_rise = -1
 let bod_fall_v = -1
-meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=0.455m
-meas tran bod_rise_v find v(vdd) when v(bod_n)=v(half) rise=1 td=0.455m
-meas tran bod_fall_v find v(vdd) when v(bod_n)=v(half) fall=1 td=0.879m
+meas tran rise_v find v(vdd) when v(reset_n)=v(half) rise=1 td=10u
+meas tran t_bod_rise when v(bod_n)=v(half) rise=1 td=10u
+if t_bod_rise lt 0
+  echo "trip: bod_n never rose"
+  quit 1
+end
+meas tran bod_rise_v find v(vdd) at=t_bod_rise
+meas tran bod_fall_v find v(vdd) when v(bod_n)=v(half) fall=1 td=$&t_bod_rise
 if (rise_v lt 0) or (bod_rise_v lt 0) or (bod_fall_v lt 0)
   echo "trip: a measure failed"
   quit 1
