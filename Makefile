@@ -14,7 +14,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching char resistors devices divider divider-loads schmitt steps crossings budget size characterise datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching char resistors devices divider divider-loads bdiv schmitt steps crossings budget size characterise datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -91,7 +91,7 @@ matching: layout
 	$(PYTHON) layout/matching_check.py build/gds/okepor.gds okepor
 
 # characterisation runs, recorded in doc/design_notes.rst
-char: resistors devices divider divider-loads schmitt
+char: resistors devices divider divider-loads bdiv schmitt
 
 resistors:
 	$(PYTHON) design/resistors.py
@@ -104,6 +104,9 @@ divider:
 
 divider-loads:
 	$(PYTHON) design/divider.py loads
+
+bdiv:
+	$(PYTHON) design/bdiv.py sweep --crossed
 
 schmitt:
 	$(PYTHON) design/schmitt.py
