@@ -223,8 +223,10 @@ RAMP_FLOOR = 0.6
 MEASURES = ("rise", "fall", "brise", "bfall")
 HOLD_SUPPLY = 1.2
 HOLD = 1e-3
-# the benches' step: with 0.5 us the solver stopped at vdd as bod_n fell
+# the benches' step and options: without chgtol the solver stops at vdd as
+# the brown-out Schmitt trigger regenerates, its fold nodes holding under a femtocoulomb
 MAX_STEP = 80e-9
+OPTIONS = "method=gear reltol=1e-4 klu chgtol=1e-17 pivrel=0.1"
 FAST_RATE = 6e3
 
 
@@ -244,7 +246,7 @@ def ramp_deck(corner, temperature, seed=None, rate=RATE, top=RAMP_TOP):
              "cload1 reset_n 0 1p", "cload2 por 0 1p", "cload3 bod_n 0 1p",
              "bhalf half 0 v=v(vdd)/2",
              ".save v(vdd) v(reset_n) v(bod_n) v(half)",
-             ".option method=gear reltol=1e-4" + (f" seed={seed}" if mismatch else ""),
+             f".option {OPTIONS}" + (f" seed={seed}" if mismatch else ""),
              ".control"]
     # each measure starts from -1, so that a failed one is seen
     lines += [f"let {name} = -1" for name in MEASURES]
@@ -270,7 +272,7 @@ def current_deck(corner, temperature):
         "xdut vdd 0 reset_n por bod_n okepor",
         "cload1 reset_n 0 1p", "cload2 por 0 1p", "cload3 bod_n 0 1p",
         ".save v(vdd) v(reset_n) v(bod_n) i(vsource)",
-        ".option method=gear reltol=1e-4",
+        f".option {OPTIONS}",
         ".control", "let idd = -1", "let vreset = -1", "let vbod = -1",
         f"tran 80n {stop:.6g} 0 80n",
         f"meas tran idd avg i(vsource) from={stop - HOLD / 2:.6g} to={stop:.6g}",

@@ -1135,6 +1135,344 @@ typical as above (met at typical since), and its latch-up row stood open
 with a 'tool:' reason until the bench moved to okepor.toml. ``make lu`` gave
 lu_violations = 0.
 
+Brown-out divider
+-----------------
+
+The brown-out threshold has a divider of its own, okepor_bdiv, built as
+okepor_ndiv: an rhigh gate divider (RB, R8 and R9) biases the key device M3,
+and M3 draws its current through the rppd load R7, so that the tap is
+vb = VDD - R7·ID3. A second okepor_comp compares vp with vb. The brown-out
+rising threshold VB is the supply at which::
+
+    VB - R7·ID3(k3·VB) = vp(VB),    k3 = R9 / (RB + R8 + R9)
+
+and the falling threshold is the same crossing with RB shorted by MB, which
+raises k3 and ID3. Over temperature the threshold stays put when R7·ID3 rises
+by as much as vp falls at the crossing, that is when
+d(R7·ID3)/dT = -dvp/dT. vp falls with temperature there, because M2 sits
+about 46 mV above its flat bias, so M3 must sit under its own flat bias with rppd,
+where R7·ID3 rises with temperature. The crossing's tilt is tuned to zero at
+each corner, as the reset trip's was, rather than each tap alone.
+
+``make bdiv`` (design/bdiv.py sweep --crossed) sweeps VDD from 0 to 1.32 V
+in 1 mV steps with okepor_ndiv, okepor_pdiv and okepor_bdiv as netlisted,
+okepor_bdiv once with hyst tied high (MB off) and once tied low (RB
+shorted), at typical, slow and fast and at both crossings, each at -40, 27
+and 105 C. It prints the rising and falling crossings of vp and vb, the
+reset divider's crossing and the margin of the falling brown-out crossing
+over it, the slope of vp - vb against VDD, vb, VDS - VDsat of M3's upper
+device (PSP's vdss) and okepor_bdiv's current at 1.2 V. --gate, --load, --rb
+and --width multiply k3, R7, RB and M3's width, as divider.py's --kn and --kp
+do. ``python3 design/bdiv.py ramp`` runs the whole okepor on a ramp of
+1.32 V/ms from 0.6 V up to 1.16 V and back to 0.6 V (the first 0.6 V in
+0.1 ms), with the kit's mismatch sections and one seed a run when --seeds is
+given, and reads VDD at the edges of RESET_N and bod_n.
+``python3 design/bdiv.py current`` holds the whole okepor at 1.2 V, typical,
+27 C, and averages the supply current over the last 0.5 ms of a 1 ms hold.
+
+Provisional design
+~~~~~~~~~~~~~~~~~~
+
+The first okepor_bdiv had M3 as eight 1/8.75 um devices, RB 2, R8 37 and R9
+35 rhigh units of 0.5/40 um (k3 0.473) and R7 64 rppd units. A transient of
+the schematic on a 1 ms ramp up and down put its rising and falling
+thresholds at 0.989 / 0.954, 1.010 / 0.975 and 1.024 / 0.989 V at typical,
+-40, 27 and 105 C, 1.060 / 1.021 to 1.094 / 1.057 V at slow and
+0.919 / 0.887 to 0.956 / 0.923 V at fast. Its sweep (``python3
+design/bdiv.py sweep --crossed`` on that netlist, 2026-12-25) shows the
+same:
+
+.. list-table:: provisional okepor_bdiv, DC sweep
+   :header-rows: 1
+
+   * - Corner
+     - Rising at -40 / 27 / 105 C (V)
+     - Falling (V)
+     - Margin over the trip (mV)
+     - Drift (mV)
+   * - typical
+     - 0.9824 / 1.0038 / 1.0191
+     - 0.9621 / 0.9823 / 0.9967
+     - 71 / 87 / 105
+     - 36.7
+   * - slow
+     - 1.0510 / 1.0728 / 1.0883
+     - 1.0304 / 1.0509 / 1.0655
+     - 73 / 89 / 109
+     - 37.3
+   * - fast
+     - 0.9133 / 0.9354 / 0.9520
+     - 0.8936 / 0.9145 / 0.9304
+     - 67 / 84 / 101
+     - 38.7
+   * - slow_rlow
+     - 1.1173 / 1.1579 / 1.2003
+     - 1.0947 / 1.1337 / 1.1745
+     - 83 / 102 / 125
+     - 82.9
+   * - fast_rhigh
+     - 0.8526 / 0.8575 / 0.8491
+     - 0.8347 / 0.8387 / 0.8304
+     - 58 / 72 / 85
+     - 8.4
+
+The threshold was about 30 mV too high at typical and rose by 37 to 39 mV
+from -40 to 105 C at every locked corner. M3's gate sat at 0.474 V at the
+typical crossing, 40 mV above the gate voltage of zero tilt (below), so
+R7·ID3 rose too little with temperature. It drew 0.417 uA at 1.2 V, typical, 27 C, with 142 resistor
+units in all.
+
+Sizing
+~~~~~~
+
+Sweeps of the provisional netlist with --gate 0.92,0.95,0.98 and --load
+1.0,1.2,1.4 showed that the tilt follows M3's gate voltage at the crossing,
+k3·VB, and hardly k3 or R7 by themselves: it is zero near k3·VB = 0.434 V at
+typical and grows by about 1.2 mV per mV of gate voltage above that. So k3
+alone fixes the threshold at which the tilt is zero (VB near 0.434 V / k3),
+and M3's width and R7 both move the threshold along a line of about 0.55 mV
+of tilt per mV of threshold. k3 was therefore chosen for the window first,
+and M3's width and R7 then set the threshold on it at zero tilt.
+
+.. list-table:: typical, rising threshold at 27 C and tilt (105 C less -40 C), 2026-12-25
+   :header-rows: 1
+
+   * - Netlist and command
+     - k3
+     - Threshold (V)
+     - Tilt (mV)
+     - Current (uA)
+   * - provisional, ``sweep --gate 0.92 --load 1.4``
+     - 0.435
+     - 0.9944
+     - +0.3
+     - 0.352
+   * - provisional, ``sweep --gate 0.98 --load 1.4``
+     - 0.463
+     - 0.9435
+     - -4.5
+     - 0.354
+   * - provisional, ``sweep --gate 0.95 --load 0.7 --width 2``
+     - 0.449
+     - 0.9607
+     - +1.2
+     - 0.579
+   * - 80 um string with RB 80 um, M3 1.5 um, R7 54, ``sweep --width 1.1``
+     - 0.444
+     - 0.9743
+     - +2.3
+     - 0.497
+   * - 80 um string with RB 80 um, M3 1.5 um, R7 54, ``sweep --load 1.1``
+     - 0.444
+     - 0.9756
+     - +1.9
+     - 0.463
+   * - 80 um string with RB 80 um, M3 1.5 um, R7 54, ``sweep --load 1.2 --width 0.9``
+     - 0.444
+     - 0.9809
+     - +3.7
+     - 0.433
+
+A zero tilt at the provisional width needs R7 near 90 units, while a 2 um
+M3 needs about 45 units at 0.58 uA. The kept M3 of eight 1.5/8.75 um devices
+with 58 units lies between, at 0.47 uA. At 1.2 V M3 is in triode and the
+current is about VDD/R7 plus the gate string's, so a shorter R7 costs
+current that a wider M3 cannot save.
+
+The gate string is of 0.5/80 um units, which halve its unit count at the
+same 0.15 uA. With 80 um units one unit of 36 moves k3 by about 1.5 %, about
+15 mV of threshold at zero tilt, so the split was chosen for the window:
+R8 19 and R9 16 give k3 0.446 and a typical threshold near 0.978 V. The
+hysteresis is set by RB's share of the string's length, not its count. RB as
+a single 0.5/40 um unit (1.4 % of the string) gave only 11 mV, and a whole
+80 um unit 21 to 24 mV in the sweep and up to 25 mV on a 10 ms ramp at
+slow, 27 C. RB is one 0.5/70 um unit (2.4 %), for 18 to 21 mV in the sweep.
+
+The two ends of the plan bind the level. The slow corner's rising threshold
+on the 1 ms ramp, with 3 sigma, must stay under 1.07 V, and the fast
+corner's falling threshold must stay 30 mV above the reset trip, less
+3 sigma of the margin, although the brown-out threshold spreads by about
+139 mV from slow to fast at 27 C against 131 mV for the reset trip, and the 1 ms
+ramp adds 6 to 8 mV of lag to each edge. R7 58, about two units under the
+zero-tilt count, puts the threshold about 8 mV higher to balance the two, at
+a tilt of +5 to +7 mV.
+
+Kept design
+~~~~~~~~~~~
+
+The kept okepor_bdiv has M3 as eight 1.5/8.75 um devices, RB one rhigh unit
+of 0.5/70 um, R8 19 and R9 16 rhigh units of 0.5/80 um, and R7 58 rppd units
+of 0.5/100 um, with a dummy at each end of both rows: 94 units and 4
+dummies, against 138 and 4 before. MB is as before.
+
+.. list-table:: ``make bdiv``, kept okepor_bdiv, 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - Rising at -40 / 27 / 105 C (V)
+     - Falling (V)
+     - Hysteresis (mV)
+     - Margin over the trip (mV)
+     - Slope (V/V)
+     - M3 VDS - VDsat (mV)
+     - Drift (mV)
+   * - typical
+     - 0.9701 / 0.9781 / 0.9748
+     - 0.9515 / 0.9585 / 0.9546
+     - 18.6 / 19.5 / 20.2
+     - 60 / 63 / 63
+     - 3.20 / 2.53 / 1.92
+     - 190 / 108 / 29
+     - 8.0
+   * - slow
+     - 1.0393 / 1.0483 / 1.0461
+     - 1.0204 / 1.0283 / 1.0253
+     - 19.0 / 20.1 / 20.8
+     - 63 / 67 / 68
+     - 3.52 / 2.80 / 2.15
+     - 247 / 156 / 71
+     - 9.0
+   * - fast
+     - 0.9007 / 0.9089 / 0.9058
+     - 0.8828 / 0.8899 / 0.8867
+     - 18.0 / 18.9 / 19.1
+     - 57 / 59 / 57
+     - 2.89 / 2.26 / 1.68
+     - 144 / 70 / -4
+     - 8.1
+   * - slow_rlow
+     - 1.1013 / 1.1274 / 1.1497
+     - 1.0806 / 1.1053 / 1.1264
+     - 20.7 / 22.1 / 23.3
+     - 69 / 74 / 77
+     - 3.26 / 2.60 / 2.01
+     - 244 / 162 / 87
+     - 48.4
+   * - fast_rhigh
+     - 0.8441 / 0.8365 / 0.8108
+     - 0.8277 / 0.8195 / 0.7942
+     - 16.3 / 17.0 / 16.6
+     - 51 / 53 / 49
+     - 3.10 / 2.42 / 1.75
+     - 145 / 63 / -20
+     - 33.2
+
+The drift is 8.0 to 9.0 mV at the locked corners, where the curvature over
+temperature is now most of it. okepor_bdiv draws 0.470 uA at 1.2 V, typical,
+27 C. M3's upper device is 4 mV into triode at the threshold at fast, 105 C,
+as M1 is there, and the slope stays at 1.68.
+
+Whole okepor on a ramp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are of the whole okepor schematic through 10 ohm with 100 pF
+at the pin, with the benches' solver options and 80 ns step, made on
+2026-12-25. The mismatch figures are from 30 runs a row, seeds 1 to 30, each
+in a folder of its own (``python3 design/bdiv.py ramp --corners
+typical,slow,fast --temperatures=T --seeds 30``). The margin is bod_n's
+falling edge less RESET_N's rising edge of the same run.
+
+.. list-table:: 1 ms ramp (1.32 V/ms) up to 1.16 V and down, 30 samples
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Rising threshold, mean (V)
+     - Sigma (mV)
+     - Mean + 3 sigma (V)
+     - Margin, mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+   * - typical
+     - -40 / 27 / 105
+     - 0.9776 / 0.9846 / 0.9806
+     - 1.57 / 1.71 / 1.90
+     - 0.9824 / 0.9897 / 0.9863
+     - 45.1 / 49.0 / 48.8
+     - 2.07 / 2.21 / 2.34
+     - 38.9 / 42.4 / 41.8
+   * - slow
+     - -40 / 27 / 105
+     - 1.0489 / 1.0559 / 1.0529
+     - 1.59 / 1.72 / 1.89
+     - 1.0537 / 1.0610 / 1.0585
+     - 45.4 / 50.7 / 52.7
+     - 2.10 / 2.24 / 2.35
+     - 39.1 / 44.0 / 45.6
+   * - fast
+     - -40 / 27 / 105
+     - 0.9067 / 0.9143 / 0.9106
+     - 1.56 / 1.71 / 1.92
+     - 0.9113 / 0.9194 / 0.9164
+     - 44.0 / 46.8 / 44.8
+     - 2.04 / 2.18 / 2.34
+     - 37.8 / 40.2 / 37.8
+
+The highest rising threshold is 1.0610 V at slow, 27 C, 8.9 mV under the
+1.07 V limit, and the smallest margin 37.8 mV at fast, -40 and 105 C, 7.8 mV
+over 30 mV. The means drift by 7.0, 7.0 and 7.6 mV at typical, slow and
+fast.
+
+On a 10 ms ramp (``python3 design/bdiv.py ramp --corners typical,slow,fast
+--temperatures=-40,27,105 --rate 132``, nominal) the hysteresis is
+20.7 / 21.6 / 22.4 mV at typical, 21.4 / 22.4 / 23.2 mV at slow and
+19.7 / 20.7 / 21.2 mV at fast (-40 / 27 / 105 C), against 31 to 38 mV on the
+1 ms ramp.
+
+.. list-table:: crossings, 1 ms ramp, nominal (``python3 design/bdiv.py ramp --corners slow_rlow,fast_rhigh --temperatures=-40,27,105``)
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold at -40 / 27 / 105 C (V)
+     - Reset trip (V)
+     - Margin (mV)
+   * - slow_rlow
+     - 1.1071 / 1.1323 / 1.1541
+     - 1.0168 / 1.0364 / 1.0537
+     - 56.9 / 62.0 / 65.6
+   * - fast_rhigh
+     - 0.8529 / 0.8443 / 0.8175
+     - 0.7845 / 0.7740 / 0.7515
+     - 33.4 / 35.9 / 32.2
+
+At slow_rlow the rising threshold lies 37 to 84 mV over 1.07 V, inside the
+rated range. It shifts by +123 to +175 mV against typical at the same
+temperature, as the reset trip does (+120 to +158 mV), and to hold 1.07 V
+there with 3 sigma and the ramp's lag it could shift by about 80 mV at most.
+No sizing of okepor_bdiv that tracks the reset trip at the locked corners
+closes this, so bod_rise stays unmet at slow_rlow.
+
+The whole okepor draws 2.708 uA at 1.2 V, typical, 27 C, averaged over the
+last 0.5 ms of a 1 ms hold with RESET_N and bod_n high (``python3
+design/bdiv.py current``, 2026-12-25).
+
+Failures
+~~~~~~~~
+
+Provisional threshold high and tilted
+   The first okepor_bdiv put the rising threshold at 1.004 V at typical,
+   27 C, rising 37 to 39 mV from -40 to 105 C. M3's gate sat at 0.474 V at
+   the crossing, where R7·ID3 rose too little to follow vp. k3 0.446, M3 1.5
+   um wide and R7 58 bring the drift to 8.0 to 9.0 mV. bod_drift and
+   bod_rise guard it.
+
+Hysteresis from RB's count
+   With the gate string in 80 um units, RB as one 40 um unit gave 11 mV,
+   since the hysteresis follows RB's share of the string's length. RB is one
+   70 um unit, 19.7 to 23.2 mV on the 10 ms ramp. bod_hyst guards it.
+
+Timestep too small at the brown-out Schmitt trigger
+   With a 0.5 us step, a typical, -40 C mismatch run stopped at node vdd as
+   bod_n fell; with 80 ns and no chgtol, another (seed 7) stopped at vdd as
+   bod_n rose. The brown-out Schmitt trigger's fold nodes hold under the
+   default charge tolerance, as the reset path's do. The benches' options
+   (80 ns, chgtol=1e-17) finish all 270 runs. bod_order and bod_rise guard it.
+
+Brown-out threshold at slow_rlow
+   The rising threshold is 1.107 to 1.154 V at slow_rlow, nominal, over the
+   1.07 V of bod_rise, because the threshold follows the reset trip's corner
+   shift. Not fixed. bod_rise in the crossings configuration shows it.
+
 Blocks at the crossings of the corners
 --------------------------------------
 
