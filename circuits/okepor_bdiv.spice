@@ -9,44 +9,80 @@ xm3g m3_6 g3 m3_7 vss sg13_lv_nmos w=1.5u l=8.75u ; M3, each device inside the m
 xm3h m3_7 g3 vss vss sg13_lv_nmos w=1.5u l=8.75u ; bottom of M3
 xmb rb hyst vdd vdd sg13_lv_pmos w=2u l=0.5u ; as MH, on-resistance a few percent of RB
 
-xrd_1 vss vss vss rhigh w=0.5u l=80u ; dummy at the vdd end
-xrb_1 vdd rb vss rhigh w=0.5u l=70u ; RB, 70 of the string's 2870 um give about 20 mV of hysteresis
-xr8_1 rb r8_1 vss rhigh w=0.5u l=80u ; R8 unit, 80 um units halve the string's count at its 0.15 uA
-xr8_2 r8_1 r8_2 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_3 r8_2 r8_3 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_4 r8_3 r8_4 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_5 r8_4 r8_5 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_6 r8_5 r8_6 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_7 r8_6 r8_7 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_8 r8_7 r8_8 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_9 r8_8 r8_9 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_10 r8_9 r8_10 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_11 r8_10 r8_11 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_12 r8_11 r8_12 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_13 r8_12 r8_13 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_14 r8_13 r8_14 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_15 r8_14 r8_15 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_16 r8_15 r8_16 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_17 r8_16 r8_17 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_18 r8_17 r8_18 vss rhigh w=0.5u l=80u ; R8 unit
-xr8_19 r8_18 g3 vss rhigh w=0.5u l=80u ; R8 unit
-xr9_1 g3 r9_1 vss rhigh w=0.5u l=80u ; R9 unit, 16 of the string's 35.9 unit lengths set k3 to 0.446, for a threshold near 0.978 V
-xr9_2 r9_1 r9_2 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_3 r9_2 r9_3 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_4 r9_3 r9_4 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_5 r9_4 r9_5 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_6 r9_5 r9_6 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_7 r9_6 r9_7 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_8 r9_7 r9_8 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_9 r9_8 r9_9 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_10 r9_9 r9_10 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_11 r9_10 r9_11 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_12 r9_11 r9_12 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_13 r9_12 r9_13 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_14 r9_13 r9_14 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_15 r9_14 r9_15 vss rhigh w=0.5u l=80u ; R9 unit
-xr9_16 r9_15 vss vss rhigh w=0.5u l=80u ; R9 unit
-xrd_2 vss vss vss rhigh w=0.5u l=80u ; dummy at the vss end
+xrd_1 vss vss vss rhigh w=0.5u l=40u ; dummy at the vdd end
+xrb_1 vdd rb_1 vss rhigh w=0.5u l=40u ; RB unit, 2 of the string's 72 units give 20 to 24 mV of hysteresis
+xrb_2 rb_1 rb vss rhigh w=0.5u l=40u ; RB unit
+xr8_1 rb r8_1 vss rhigh w=0.5u l=40u ; R8 unit, 20 um2 as in the other gate dividers, 0.15 uA at 1.2 V
+xr8_2 r8_1 r8_2 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_3 r8_2 r8_3 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_4 r8_3 r8_4 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_5 r8_4 r8_5 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_6 r8_5 r8_6 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_7 r8_6 r8_7 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_8 r8_7 r8_8 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_9 r8_8 r8_9 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_10 r8_9 r8_10 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_11 r8_10 r8_11 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_12 r8_11 r8_12 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_13 r8_12 r8_13 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_14 r8_13 r8_14 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_15 r8_14 r8_15 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_16 r8_15 r8_16 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_17 r8_16 r8_17 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_18 r8_17 r8_18 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_19 r8_18 r8_19 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_20 r8_19 r8_20 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_21 r8_20 r8_21 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_22 r8_21 r8_22 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_23 r8_22 r8_23 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_24 r8_23 r8_24 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_25 r8_24 r8_25 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_26 r8_25 r8_26 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_27 r8_26 r8_27 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_28 r8_27 r8_28 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_29 r8_28 r8_29 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_30 r8_29 r8_30 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_31 r8_30 r8_31 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_32 r8_31 r8_32 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_33 r8_32 r8_33 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_34 r8_33 r8_34 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_35 r8_34 r8_35 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_36 r8_35 r8_36 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_37 r8_36 r8_37 vss rhigh w=0.5u l=40u ; R8 unit
+xr8_38 r8_37 g3 vss rhigh w=0.5u l=40u ; R8 unit
+xr9_1 g3 r9_1 vss rhigh w=0.5u l=40u ; R9 unit, 32 of 72 set k3 to 0.444, for a threshold near 0.98 V
+xr9_2 r9_1 r9_2 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_3 r9_2 r9_3 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_4 r9_3 r9_4 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_5 r9_4 r9_5 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_6 r9_5 r9_6 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_7 r9_6 r9_7 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_8 r9_7 r9_8 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_9 r9_8 r9_9 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_10 r9_9 r9_10 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_11 r9_10 r9_11 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_12 r9_11 r9_12 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_13 r9_12 r9_13 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_14 r9_13 r9_14 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_15 r9_14 r9_15 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_16 r9_15 r9_16 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_17 r9_16 r9_17 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_18 r9_17 r9_18 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_19 r9_18 r9_19 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_20 r9_19 r9_20 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_21 r9_20 r9_21 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_22 r9_21 r9_22 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_23 r9_22 r9_23 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_24 r9_23 r9_24 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_25 r9_24 r9_25 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_26 r9_25 r9_26 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_27 r9_26 r9_27 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_28 r9_27 r9_28 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_29 r9_28 r9_29 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_30 r9_29 r9_30 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_31 r9_30 r9_31 vss rhigh w=0.5u l=40u ; R9 unit
+xr9_32 r9_31 vss vss rhigh w=0.5u l=40u ; R9 unit
+xrd_2 vss vss vss rhigh w=0.5u l=40u ; dummy at the vss end
 
 xrd_3 vss vss vss rppd w=0.5u l=100u ; dummy at the vdd end of the R7 row
 xr7_1 vdd r7_1 vss rppd w=0.5u l=100u ; R7 unit, 58 put the threshold 8 mV over zero tilt, between the slow and fast limits, at 0.47 uA

@@ -10,16 +10,16 @@ R3_UNITS = 44
 R4_UNITS = 37
 R5_UNITS = 11
 R6_UNITS = 22
-R7_UNITS = 64
+R7_UNITS = 58
 RB_UNITS = 2
-R8_UNITS = 37
-R9_UNITS = 35
+R8_UNITS = 38
+R9_UNITS = 32
 RT_UNITS = 27
 
 # key device stacks as (devices, w, l), which must equal the netlists
 M1_STACK = (8, 2, 8.75)
 M2_STACK = (4, 1.4, 7.5)
-M3_STACK = (8, 1, 8.75)
+M3_STACK = (8, 1.5, 8.75)
 
 RHIGH_LENGTH = 40.0
 # rhigh unit of the brown-out gate divider, which may differ from the others

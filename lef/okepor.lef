@@ -7,14 +7,14 @@ MACRO okepor
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN okepor 0 0 ;
-  SIZE 288.29 BY 104.26 ;
+  SIZE 283.13 BY 104.26 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 255.68 0 255.98 0.3 ;
+        RECT 250.52 0 250.82 0.3 ;
     END
   END vdd
   PIN vss
@@ -22,7 +22,7 @@ MACRO okepor
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 255.08 0 255.38 0.3 ;
+        RECT 249.92 0 250.22 0.3 ;
     END
   END vss
   PIN reset_n
@@ -30,7 +30,7 @@ MACRO okepor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 256.28 0 256.58 0.3 ;
+        RECT 251.12 0 251.42 0.3 ;
     END
   END reset_n
   PIN por
@@ -38,7 +38,7 @@ MACRO okepor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 256.88 0 257.18 0.3 ;
+        RECT 251.72 0 252.02 0.3 ;
     END
   END por
   PIN bod_n
@@ -51,15 +51,15 @@ MACRO okepor
   END bod_n
   OBS
     LAYER Metal1 ;
-      RECT 0 0 288.29 104.26 ;
+      RECT 0 0 283.13 104.26 ;
     LAYER Metal2 ;
       RECT 0 0 66.8 0.3 ;
-      RECT 67.1 0 255.08 0.3 ;
-      RECT 255.38 0 255.68 0.3 ;
-      RECT 255.98 0 256.28 0.3 ;
-      RECT 256.58 0 256.88 0.3 ;
-      RECT 257.18 0 288.29 104.26 ;
-      RECT 0 0.3 257.18 104.26 ;
+      RECT 67.1 0 249.92 0.3 ;
+      RECT 250.22 0 250.52 0.3 ;
+      RECT 250.82 0 251.12 0.3 ;
+      RECT 251.42 0 251.72 0.3 ;
+      RECT 252.02 0 283.13 104.26 ;
+      RECT 0 0.3 252.02 104.26 ;
   END
 END okepor
 
