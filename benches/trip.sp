@@ -22,8 +22,9 @@ cbod bod_n 0 1p
 * half of the supply, the crossing reference
 bhalf half 0 v=v(vdd)/2
 
-* seconds since bod_n rose over half the supply above 0.6 V
-btimer 0 since i=(time > 10u) && (v(bod_n) > v(half)) ? 1 : 0
+* seconds since bod_n rose over half the supply above 0.6 V, counting on once
+* the turn has begun
+btimer 0 since i=(time > 10u) && ((v(bod_n) > v(half)) || (v(since) > rest)) ? 1 : 0
 csince since 0 1
 
 * high once bod_n has fallen on the way down, to end the run there

@@ -27,7 +27,8 @@ def test_ripple_times_rise():
 
 def test_ripple_source_sits_in_series_with_the_ramp():
     deck = bod_ripple.DECK.read_text()
-    assert re.search(r"(?m)^vramp ramp 0 pwl\(", deck)
+    assert re.search(r"(?m)^vrise rise 0 pwl\(", deck)
+    assert re.search(r"(?m)^bturn ramp rise v=", deck)
     assert re.search(r"(?m)^vripple src ramp pwl\(", deck)
     assert re.search(r"(?m)^rsupply src vdd 10$", deck)
 
