@@ -274,3 +274,70 @@ and its sign-off. No limit was eased.
        line width, oversampling and resolution; ``make layout-doc`` copies
        it to doc.
      - the rebuilt check of okepor_layout.toml
+
+Brown-out output
+----------------
+
+The plan's brown-out output was reviewed before it was sized, by reading and
+hand calculation against the built reset path. The first idea, a second tap
+part-way up R3, was dropped. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 34 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - Slow corner, -40 and 105 C, with the brown-out threshold on a tap of
+       R3: the tap sits over the crossing by (1-f)·R3·ID1/S and S falls
+       from 3.65 to 2.02 from cold to hot, so the threshold rises about
+       74 mV to about 1.086 V, over the 1.07 V row, and M1 is in triode
+       there.
+     - fatal
+     - A divider of its own, okepor_bdiv (M3, rhigh gate divider, rppd load
+       R7), compared with vp, with the crossing's tilt tuned to zero at
+       each corner. The sweep of the provisional divider gave 36.7 to
+       38.7 mV of drift, the kept one 8.2 to 9.2 mV (design notes,
+       Brown-out divider).
+     - ``make bdiv`` at the three locked corners and both crossings, -40,
+       27 and 105 C; bod_drift and bod_rise rows
+   * - 22
+     - Typical, a tap at 0.9 of R3: when MH closes at the release the tap
+       drops about 90 mV, past the brown-out comparator's threshold, so
+       bod_n releases one delay after RESET_N and the brown-out threshold
+       lies under the rising trip.
+     - serious
+     - okepor_bdiv is a divider that MH does not touch. The trip bench
+       takes the falling brown-out threshold on the way down after the
+       release, with MH closed, and the rising trip of the same run.
+     - bod_margin (30 samples, locked corners), bod_order
+   * - 23
+     - MH closed at both brown-out edges and a comparator with no
+       hysteresis of its own: a 1 ms ramp reads 10 to 16 mV of lag as
+       hysteresis, and a slow sag with a few millivolts of ripple toggles
+       bod_n.
+     - serious
+     - MB, driven from the brown-out Schmitt trigger's output bod, shorts
+       RB, two of the 72 units of M3's gate divider (20.5 to 23.8 mV, DC).
+     - bod_hyst on the slope of the 10 ms ramp; bod_ripple with 5 mV of
+       seeded ripple; the bod_switch_from_reset fault
+   * - 24
+     - Typical, 1.2 V: 1.894 uA plus a second comparator plus a 1 uA
+       divider is 3.1 to 3.24 uA against 3.0 uA.
+     - serious
+     - okepor_bdiv draws 0.47 uA at 1.2 V, 27 C, typical.
+     - supply_current_total
+   * - 25
+     - ss with low resistance: the rising trip reaches 1.05 V, so a
+       brown-out threshold 30 mV over it lies inside the rated range.
+     - serious
+     - The brown-out rows also run at both crossings. bod_rise gates
+       there and misses (the threshold follows the rising trip's corner
+       shift), and bod_margin is printed. bod_n is held low while rst is
+       high, so the order of the outputs holds at every corner.
+     - bod_rise and bod_margin in okepor_crossings.toml; the three
+       recorded attempts (design notes, Brown-out divider)

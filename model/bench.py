@@ -322,9 +322,13 @@ def draw_run(simulator, header, seed, points, offsets):
 
 def noise(simulator, supply, corner_frequency):
     """rms noise referred to VDD, from 10 Hz up to the comparator's own corner frequency."""
-    # KLU has no noise analysis with the kit's models, so this deck selects the sparse solver
+    # KLU has no noise analysis with the kit's models, so this deck selects the sparse solver.
+    # Its operating point took minutes of gmin and source stepping until the brown-out
+    # Schmitt trigger was given its asserted state as a first guess; the supply lies
+    # under the brown-out threshold here.
     body = "\n".join([
         ".option sparse", f"vsup vdd 0 dc {supply:.6f} ac 1", "vhold rst vdd 0",
+        f".nodeset v(xdut.bod)={supply:.6f} v(xdut.bout)=0",
         DUT,
         ".control", f"option temp={NOISE_TEMPERATURE:g}",
         f"noise v(out) vsup dec 10 {NOISE_LOW:g} {corner_frequency:.6g}",
