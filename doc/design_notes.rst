@@ -1279,14 +1279,20 @@ with 58 units lies between, at 0.47 uA. At 1.2 V M3 is in triode and the
 current is about VDD/R7 plus the gate string's, so a shorter R7 costs
 current that a wider M3 cannot save.
 
-The gate string is of 0.5/80 um units, which halve its unit count at the
-same 0.15 uA. With 80 um units one unit of 36 moves k3 by about 1.5 %, about
-15 mV of threshold at zero tilt, so the split was chosen for the window:
-R8 19 and R9 16 give k3 0.446 and a typical threshold near 0.978 V. The
-hysteresis is set by RB's share of the string's length, not its count. RB as
-a single 0.5/40 um unit (1.4 % of the string) gave only 11 mV, and a whole
-80 um unit 21 to 24 mV in the sweep and up to 25 mV on a 10 ms ramp at
-slow, 27 C. RB is one 0.5/70 um unit (2.4 %), for 18 to 21 mV in the sweep.
+The gate string was first sized in 0.5/80 um units, which halve its unit
+count at the same 0.15 uA. One unit of 36 moves k3 by about 1.5 %, about 15 mV
+of threshold at zero tilt, so the split was chosen for the window: R8 19 and
+R9 16 give k3 near 0.445 and a typical threshold near 0.978 V. The hysteresis
+is set by RB's share of the string's length, not its count. RB as a single
+0.5/40 um unit (1.4 % of the string) gave only 11 mV, a 0.5/70 um unit (2.4 %)
+18 to 21 mV in the sweep, and a whole 80 um unit 20.5 to 23.8 mV.
+
+The drawn core takes the gate string in the 0.5/40 um units of the other gate
+dividers, RB 2, R8 38 and R9 32 units. The 80 um bars stood 40 um over the
+rest of the core and took its area from 29519 to 38834 um² (Failures), and
+the one 70 um bar would have been the only unit of its length in the row.
+The split is that of the whole 80 um units, so RB is 80 um of 2880 and every
+threshold lies 2.8 to 3.0 mV over that of the 70 um RB.
 
 The two ends of the plan bind the level. The slow corner's rising threshold
 on the 1 ms ramp, with 3 sigma, must stay under 1.07 V, and the fast
@@ -1300,10 +1306,10 @@ a tilt of +5 to +7 mV.
 Kept design
 ~~~~~~~~~~~
 
-The kept okepor_bdiv has M3 as eight 1.5/8.75 um devices, RB one rhigh unit
-of 0.5/70 um, R8 19 and R9 16 rhigh units of 0.5/80 um, and R7 58 rppd units
-of 0.5/100 um, with a dummy at each end of both rows: 94 units and 4
-dummies, against 138 and 4 before. MB is as before.
+The kept okepor_bdiv has M3 as eight 1.5/8.75 um devices, RB 2, R8 38 and R9
+32 rhigh units of 0.5/40 um, and R7 58 rppd units of 0.5/100 um, with a dummy
+at each end of both rows: 130 units and 4 dummies, against 138 and 4 before.
+MB is as before.
 
 .. list-table:: ``make bdiv``, kept okepor_bdiv, 2026-12-25
    :header-rows: 1
@@ -1317,49 +1323,49 @@ dummies, against 138 and 4 before. MB is as before.
      - M3 VDS - VDsat (mV)
      - Drift (mV)
    * - typical
-     - 0.9701 / 0.9781 / 0.9748
+     - 0.9727 / 0.9809 / 0.9777
      - 0.9515 / 0.9585 / 0.9546
-     - 18.6 / 19.5 / 20.2
-     - 60 / 63 / 63
+     - 21.2 / 22.4 / 23.1
+     - 60.2 / 63.3 / 62.9
      - 3.20 / 2.53 / 1.92
-     - 190 / 108 / 29
-     - 8.0
+     - 194 / 113 / 33
+     - 8.2
    * - slow
-     - 1.0393 / 1.0483 / 1.0461
+     - 1.0420 / 1.0512 / 1.0491
      - 1.0204 / 1.0283 / 1.0253
-     - 19.0 / 20.1 / 20.8
-     - 63 / 67 / 68
-     - 3.52 / 2.80 / 2.15
-     - 247 / 156 / 71
-     - 9.0
+     - 21.6 / 22.9 / 23.8
+     - 63.3 / 66.8 / 68.3
+     - 3.52 / 2.80 / 2.14
+     - 252 / 161 / 75
+     - 9.2
    * - fast
-     - 0.9007 / 0.9089 / 0.9058
+     - 0.9033 / 0.9116 / 0.9087
      - 0.8828 / 0.8899 / 0.8867
-     - 18.0 / 18.9 / 19.1
-     - 57 / 59 / 57
-     - 2.89 / 2.26 / 1.68
-     - 144 / 70 / -4
-     - 8.1
+     - 20.5 / 21.6 / 21.9
+     - 56.5 / 59.0 / 57.1
+     - 2.88 / 2.26 / 1.68
+     - 148 / 73 / -1
+     - 8.3
    * - slow_rlow
-     - 1.1013 / 1.1274 / 1.1497
+     - 1.1042 / 1.1306 / 1.1530
      - 1.0806 / 1.1053 / 1.1264
-     - 20.7 / 22.1 / 23.3
-     - 69 / 74 / 77
+     - 23.6 / 25.2 / 26.6
+     - 69.0 / 73.6 / 77.0
      - 3.26 / 2.60 / 2.01
-     - 244 / 162 / 87
-     - 48.4
+     - 250 / 167 / 91
+     - 48.8
    * - fast_rhigh
-     - 0.8441 / 0.8365 / 0.8108
+     - 0.8464 / 0.8390 / 0.8133
      - 0.8277 / 0.8195 / 0.7942
-     - 16.3 / 17.0 / 16.6
-     - 51 / 53 / 49
-     - 3.10 / 2.42 / 1.75
-     - 145 / 63 / -20
-     - 33.2
+     - 18.7 / 19.5 / 19.0
+     - 51.3 / 52.8 / 49.1
+     - 3.10 / 2.41 / 1.75
+     - 149 / 67 / -17
+     - 33.1
 
-The drift is 8.0 to 9.0 mV at the locked corners, where the curvature over
-temperature is now most of it. okepor_bdiv draws 0.470 uA at 1.2 V, typical,
-27 C. M3's upper device is 4 mV into triode at the threshold at fast, 105 C,
+The drift is 8.2 to 9.2 mV at the locked corners, where the curvature over
+temperature is now most of it. okepor_bdiv draws 0.469 uA at 1.2 V, typical,
+27 C. M3's upper device is 1 mV into triode at the threshold at fast, 105 C,
 as M1 is there, and the slope stays at 1.68.
 
 Whole okepor on a ramp
@@ -1371,6 +1377,9 @@ at the pin, with the benches' solver options and 80 ns step, made on
 in a folder of its own (``python3 design/bdiv.py ramp --corners
 typical,slow,fast --temperatures=T --seeds 30``). The margin is bod_n's
 falling edge less RESET_N's rising edge of the same run.
+These runs were made with RB as one 0.5/70 um unit. The drawn RB puts every
+threshold 2.8 to 3.0 mV higher and moves the margin by about as much (``make
+bdiv``), and the figures of the drawn core are those of the datasheet.
 
 .. list-table:: 1 ms ramp (1.32 V/ms) up to 1.16 V and down, 30 samples
    :header-rows: 1
@@ -1458,8 +1467,15 @@ Provisional threshold high and tilted
 
 Hysteresis from RB's count
    With the gate string in 80 um units, RB as one 40 um unit gave 11 mV,
-   since the hysteresis follows RB's share of the string's length. RB is one
-   70 um unit, 19.7 to 23.2 mV on the 10 ms ramp. bod_hyst guards it.
+   since the hysteresis follows RB's share of the string's length. RB is
+   80 um of the 2880 um string, 20.5 to 23.8 mV in the sweep. bod_hyst
+   guards it.
+
+Gate string over the core
+   The gate string's 0.5/80 um bars stood 40 um over the rest of the drawn
+   core and took its area from 29519 to 38834 um². The string is drawn in
+   the 40 um units of the other gate dividers, with the same ratio. The
+   area row of okepor_layout.toml guards it.
 
 Timestep too small at the brown-out Schmitt trigger
    With a 0.5 us step, a typical, -40 C mismatch run stopped at node vdd as
@@ -1472,6 +1488,101 @@ Brown-out threshold at slow_rlow
    The rising threshold is 1.107 to 1.154 V at slow_rlow, nominal, over the
    1.07 V of bod_rise, because the threshold follows the reset trip's corner
    shift. Not fixed. bod_rise in the crossings configuration shows it.
+
+Brown-out benches
+-----------------
+
+Every bench loads reset_n, por and bod_n with 1 pF each. The brown-out rows
+take their figures from these decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Deck and figure
+     - Stimulus
+   * - bod_rise, bod_margin
+     - trip.sp, bod_rise_v and bod_margin_mv
+     - the trip bench's ramp, turned 20 us after bod_n rises and run down
+       at the same rate until bod_n falls, so that the 30 samples of the
+       rising trip give both
+   * - bod_drift
+     - drift.sp, bod_drift_mv
+     - the drift bench's ramps at -40, 0, 27, 70 and 105 C, run on to 1.16 V
+   * - bod_hyst
+     - bod_hyst.sp, width_mv
+     - 1.32 V/ms to 0.85 V, then 0.132 V/ms, the slope of the 10 ms ramp,
+       turned 100 us after bod_n rises
+   * - bod_ripple
+     - bod_ripple.sp, ok
+     - the bod_hyst ramp with 5 mV of ripple in series, new every 10 us
+       from seed 1 (benches/bod_ripple.py), turned 300 us after bod_n
+       rises and ended 300 us after it falls
+   * - bod_response
+     - bod_response.sp, delay_us
+     - the falling threshold from a 1.32 V/ms ramp down from vdd, then a
+       ramp down at 13.2 mV/us
+   * - bod_order
+     - function.sp, order_ok
+     - the function bench's 1 ms ramp to vdd and back
+   * - supply_current_total
+     - idd.sp, idd_ua
+     - the idd bench at vdd, typical
+
+The brownout bench also dips to the rising trip of its own first run plus
+15 mV, under every brown-out falling threshold, where bod_n must fall and
+rise once and RESET_N stay high, and its dip to 1.0 V, which lies under the
+brown-out falling threshold at slow and over it at typical and fast, must
+leave RESET_N high and give bod_n at most one edge each way.
+
+Supply ramp of the trip bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the brown-out path in the core a trip run on the extracted netlist took
+26.9 s at typical, against 11.4 s before: the netlist holds 371 resistor
+units and 2909 wiring capacitors, and the 80 ns step bounds the run to about
+13000 time points. Ideal resistors in their place took 19.3 s and no wiring
+capacitors 20.9 s (scratch copies of the run, not kept). 450 samples a CI run
+at that rate would take 25 minutes of the 30 on 8 cores.
+
+The trip and drift benches therefore bring the supply to 0.6 V in 10 us and
+ramp it at 1.32 V/ms from there. The 80 ns step is needed only where a
+Schmitt trigger may start to regenerate (Timestep too small at the release),
+every trip lies over 0.74 V, and the dividers and comparator settle within a
+few us. Run against the whole ramp from 0 V on the extracted core at
+typical (-40, 27 and 105 C), slow and fast, the rising trip moved by at most
+31 uV (typical, -40 C), and the brown-out thresholds by at most 36 uV
+(scratch copies of the ``signoff sim`` runs of 2026-12-25). The trip bench
+also turns 20 us after bod_n rises rather than at a fixed 1.16 V, which keeps
+its run short where the brown-out threshold is low and still reaches it at
+slow_rlow. A typical run takes 12.1 s.
+
+Failures
+~~~~~~~~
+
+Two edges each way on the ripple bench
+   The first bod_ripple with a turn gave two rises and two falls at every
+   corner. Its timer counted only while bod_n was high, so after bod_n fell
+   the ramp turned up again and crossed the threshold once more. The timer
+   counts on once the turn has begun, in the trip and bod_hyst benches too.
+   bod_ripple guards it.
+
+Ripple one point short
+   benches/bod_ripple.py counted its points by truncating the span over the
+   interval, and a span of exactly 500 intervals gave 499. It rounds.
+   tests/test_bod_ripple.py guards it.
+
+Asserted output read as a failed measure
+   function failed at slow with 'a measure failed', because RESET_N at
+   -9.4e-8 V was taken for the -1 of a failed measure. A level fails only
+   under -0.5. function and bod_order guard it.
+
+Noise deck's operating point
+   The model bench's noise deck, on the sparse solver, took 269 s of its
+   13 minutes at typical in gmin and source stepping. Given the brown-out
+   Schmitt trigger's asserted state as a first guess it takes 23 s and gives
+   the same noise to seven digits. The model rows, which must finish inside
+   the CI run, guard it.
 
 Blocks at the crossings of the corners
 --------------------------------------
@@ -1821,6 +1932,36 @@ Area row alone
    With the area as its only row, the configuration's spec check failed
    because no binding row was measured by a bench. The function bench now
    runs on the extracted core at the three corners and gives 1 at each.
+
+Brown-out half
+~~~~~~~~~~~~~~
+
+The brown-out path takes the left half of the core as a mirror of the reset
+path's drawing. R7 stands beside R3 at the bar pitch, mirrored so that their
+vdd ends face each other, the brown-out gate divider runs over M3 with R9
+spread evenly among RB and R8, the second input pair is drawn A B B A with a
+dummy at each end, and the second Schmitt trigger stands on its pair. The
+NOR stands on M3 and shares xmb's NWell, and the por inverter joins the reset
+Schmitt trigger's column. Pins vdd, vss, reset_n and por are at the bottom
+edge under the reset Schmitt trigger, and bod_n under the NOR. vp runs about
+200 um to the second pair, 67 fF of wiring against a divider of about
+1 Mohm, a time constant far under the ramps.
+
+Two NMOS gate dividers
+   The matching check named the gate dividers by their key device's type
+   and stopped on the brown-out divider, whose M3 is NMOS like M1. They are
+   named by the key device's drain net (vn, vp, vb).
+   tests/test_matching_check.py guards it.
+
+Two pairs on one net
+   The matching check took both pairs' fingers for one pair, since both
+   share vp. Each vp finger belongs to the nearest pair, and the other
+   pair's fingers are no dummies. The bod_pair rows guard it.
+
+Core off the origin
+   The LEF writer refused the core, whose lower left corner lay at
+   (0.65, 0) um once the brown-out half was drawn. The script moves the
+   core to the origin. The lef check guards it.
 
 Picture of the core
 ~~~~~~~~~~~~~~~~~~~

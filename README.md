@@ -4,25 +4,43 @@ okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip 
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
+The brown-out output bod_n has a third divider of the same kind, okepor_bdiv, whose tap vb is compared with vp by a second comparator. bod_n is asserted while VDD lies under a brown-out threshold above the rising trip and below the rated minimum of 1.08 V, so that the system learns that VDD has left its rated range while its logic still runs. On a falling supply bod_n falls before RESET_N, and on a rising one it rises after it, because a NOR holds bod_n low while rst is high. por is RESET_N inverted, for logic that wants an active-high reset.
+
 ```
               +--------------------- rst (hyst) <-------------------+
               v                                                     |
           +--------+   vn    +----------+  out  +---------+  rst    |   +-----+
-  vdd --->|  ndiv  |-------->| inn      |------>| schmitt |---------+-->| buf |---> reset_n
-          +--------+         |   comp   |       +---------+             +-----+     (1 pF)
-          +--------+   vp    |          |
-  vdd --->|  pdiv  |-------->| inp      |
-          +--------+         +----------+
+  vdd --->|  ndiv  |-------->| inn      |------>| schmitt |---------+-->| buf |--+--> reset_n
+          +--------+         |   comp   |       +---------+         |   +-----+  |    (1 pF)
+          +--------+   vp    |          |                           |   +-----+  |
+  vdd --->|  pdiv  |---+---->| inp      |                           |   | buf |<-+
+          +--------+   |     +----------+                           |   +-----+--> por (1 pF)
+                       |     +----------+  bout +---------+  bod    +-->+-----+
+                       +---->| inp      |------>| schmitt |------+----->| nor |----> bod_n
+          +--------+   vb    |   comp   |       +---------+      |     +-----+     (1 pF)
+  vdd --->|  bdiv  |-------->| inn      |                        |
+          +--------+         +----------+                        |
+              ^                                                  |
+              +--------------------- bod (hyst) <----------------+
 ```
 
 | Cell | Ports | Contents |
 |---|---|---|
 | okepor_ndiv | vdd vss hyst vn | rhigh gate divider (R1 with hysteresis segment RH, R2), M1 a stack of eight sg13_lv_nmos 2/8.75 um, rppd load R3, hysteresis switch MH |
 | okepor_pdiv | vdd vss vp | rhigh gate divider (R4, R5), M2 a stack of four sg13_lv_pmos 1.4/7.5 um, rppd load R6 |
-| okepor_comp | vdd vss inp inn out | PMOS pair with an rhigh tail resistor, NMOS diode loads with a half-size cross-coupled pair, mirrored rail-to-rail output |
-| okepor_schmitt | vdd vss in out | six-transistor Schmitt inverter; its output rst is high while reset is asserted |
-| okepor_buf | vdd vss in out | inverter that drives the reset line |
-| okepor | vdd vss reset_n | top cell, drawn as one layout cell (see Layout) |
+| okepor_bdiv | vdd vss hyst vb | rhigh gate divider (R8 with hysteresis segment RB, R9), M3 a stack of eight sg13_lv_nmos 1.5/8.75 um, rppd load R7, hysteresis switch MB |
+| okepor_comp | vdd vss inp inn out | PMOS pair with an rhigh tail resistor, NMOS diode loads with a half-size cross-coupled pair, mirrored rail-to-rail output; one for each path |
+| okepor_schmitt | vdd vss in out | six-transistor Schmitt inverter; its output (rst, bod) is high while its path is asserted; one for each path |
+| okepor_buf | vdd vss in out | inverter that drives a 1 pF line; the reset line, and por from reset_n |
+| okepor_nor | vdd vss a b out | two-input NOR that drives bod_n, low while bod or rst is high |
+| okepor | vdd vss reset_n por bod_n | top cell, drawn as one layout cell (see Layout) |
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | core supply, 1.08 to 1.32 V rated, ramped from 0 |
+| reset_n | output | low while VDD is under the rising trip, and again under the falling trip |
+| por | output | RESET_N inverted |
+| bod_n | output | low while VDD is under the brown-out threshold, and whenever reset_n is low |
 
 ## Results
 
@@ -114,11 +132,11 @@ The specification asks for two kit rules to be measured by scripts of the projec
 
 ## Behavioural model
 
-model/okepor.sv is a SystemVerilog model of the macro for the chip's digital simulation, written by hand. Its ports are those of the layout: vdd and vss are real inputs in volts, and reset_n is a logic output. The model releases reset_n a fixed delay after vdd - vss rises through the rising trip, asserts it again at once when the supply falls under the rising trip less the hysteresis, and drives X while the supply lies under the floor, where RESET_N is not defined. A supply that drops back under the rising trip before the delay has passed releases nothing. Compile it with the chip's sources under `iverilog -g2012` and drive vdd from a real variable:
+model/okepor.sv is a SystemVerilog model of the macro for the chip's digital simulation, written by hand. Its ports are those of the layout: vdd and vss are real inputs in volts, and reset_n, por and bod_n are logic outputs. The model releases reset_n a fixed delay after vdd - vss rises through the rising trip, asserts it again at once when the supply falls under the rising trip less the hysteresis, and drives X on every output while the supply lies under the floor, where RESET_N is not defined. A supply that drops back under the rising trip before the delay has passed releases nothing. por is reset_n inverted. bod_n follows the brown-out threshold, its hysteresis and its own release delay in the same way, and is held low while reset_n is low. Compile it with the chip's sources under `iverilog -g2012` and drive vdd from a real variable:
 
 ```
 real core_supply = 0.0;
-okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n));
+okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n), .por(por), .bod_n(bod_n));
 ```
 
 | Parameter | Default | Datasheet range | Unit |
@@ -130,9 +148,9 @@ okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n));
 
 The defaults are the datasheet's typical figures at 27 C (extracted core, `signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25), with the release delay on the 100 us ramp. The floor is the datasheet's typical lowest VDD with RESET_N under 0.2 VDD, the highest at the typical corner over the 10 ms, 1 ms and 100 us ramps at -40 and 105 C (0.1825 V, 1 ms ramp at 105 C, `make characterise` of 2026-12-25). Over every corner it reaches 0.2129 V, so a simulation that must hold at every corner sets FLOOR to that. The ranges are the datasheet's minimum and maximum at the locked corners, the rising trip with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (0.7468 to 1.0608 V, datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP itself, which the model accepts with a warning.
 
-The model leaves out the supply current, the lag of the dividers and the comparator, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the output's edges and drive strength, and any delay of the assertion. A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
+The model leaves out the supply current, the lag of the dividers and the comparators, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the outputs' edges and drive strength, and any delay of an assertion (bod_n falls up to a few us after VDD crosses the brown-out falling threshold, datasheet). A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
 
-model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It fails on any X or Z on reset_n above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
+model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a dip under the brown-out threshold and over the rising trip, a slow sag and rise through the brown-out thresholds with 5 mV of ripple, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It checks at every change that por is reset_n inverted and that bod_n is low whenever reset_n is low, fails on any X or Z on an output above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
 
 ## Commands
 
@@ -147,7 +165,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 `make antenna` and `make density` run the kit's antenna and density decks on the drawn core with the kit's run_drc.py, on one thread, into build/antenna and build/density. Neither is part of `make test`, and their results are in the design notes (Views for integration).
 
-`make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger), and `make size` prints the first-cut sizing from design/size.py.
+`make char` repeats the characterisation runs that doc/design_notes.rst records (resistors, transistor thresholds, the divider sweep, rhigh against rppd loads, the Schmitt trigger, the brown-out divider sweep), and `make size` prints the first-cut sizing from design/size.py. `make bdiv` sweeps the brown-out crossing of vp and vb at the locked corners and both crossings (design/bdiv.py, whose ramp and current modes run the whole okepor schematic).
 
 `make budget` splits the trip's shift at the crossings of the corners into its terms (design notes, Trip spread at the crossings), and `make steps` measures the Schmitt trigger's regeneration time on the extracted core, which bounds the benches' time step (design notes, Timestep too small at the release).
 
