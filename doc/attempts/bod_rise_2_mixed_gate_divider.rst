@@ -14,8 +14,8 @@ Change
 The lower half of R9 was built of rppd instead of rhigh. rhigh moves by
 about 25 % over the resistor corners and rppd by about 10 %, so at bcs R8
 falls more than R9, k3 rises and M3 draws more current. rhigh falls by about
-2300 ppm/K and rppd rises slightly, so k3 also rises with temperature, which
-tilted the threshold by -55 to -70 mV from -40 to 105 C before the retune.
+2300 ppm/K and rppd rises slightly, so k3 also rises with temperature, and
+before the retune the threshold fell as it warmed, by 55 to 70 mV of drift.
 The tilt was brought back to zero by raising M3's gate (--gate 1.45 on the
 rhigh part of R9) and the level by a narrower M3 (--width 0.65), on a
 scratch copy of okepor_bdiv.
@@ -50,8 +50,12 @@ netlist in a scratch copy::
 
     python3 design/bdiv.py sweep --crossed
     python3 design/bdiv.py sweep --crossed --load 1,1.1,1.2
-    python3 design/bdiv.py sweep --crossed --gate 1.15,1.3,1.45,1.6 --width 0.6,0.65,0.8
+    python3 design/bdiv.py sweep --crossed --gate 1.15,1.3 --width 0.6,0.8
+    python3 design/bdiv.py sweep --crossed --gate 1.45,1.6 --width 0.6,0.65
+    python3 design/bdiv.py sweep --crossed --gate 1.45 --width 0.6
     python3 design/bdiv.py sweep --crossed --gate 1.45 --width 0.65
+
+The first command is on the kept netlist, the others on the variant.
 
 .. list-table:: rising threshold at -40 / 27 / 105 C (V) and drift (mV), DC
    :header-rows: 1
@@ -106,7 +110,7 @@ Outcome
 
 slow_rlow came down by 24 to 40 mV and now lies 31 to 58 mV over slow
 instead of 62 to 104 mV, and the crossings' drift fell. The fast corner,
-which shares bcs with slow_rlow, came down by as much, so the spread from
+which shares bcs with slow_rlow, came down by 20 to 23 mV, so the spread from
 fast to slow_rlow is 197 / 212 / 227 mV against 201 / 219 / 244 mV before,
 and the locked slow corner (wcs) went up. With slow held under 1.06 V the
 fast margin is 38.7 mV, under the 50 mV that lag and mismatch need, and

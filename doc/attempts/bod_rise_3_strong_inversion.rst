@@ -47,13 +47,20 @@ corner sections shift a narrow device's threshold more.
 Runs
 ----
 
-Every figure is from the schematic, DC, run on 2026-12-25, the 48-device
-stack with the variant netlist in a scratch copy::
+Every figure is from the schematic, DC, run on 2026-12-25. On the kept
+netlist::
 
     python3 design/bdiv.py sweep --crossed
-    python3 design/bdiv.py sweep --crossed --gate 1.4,1.8 --width 0.14,0.16,0.2,0.28,0.31,0.35,0.5
-    python3 design/bdiv.py sweep --crossed --gate 1.4 --width 1.75,1.9
+    python3 design/bdiv.py sweep --crossed --gate 1.4,1.8 --width 0.2,0.35,0.5
+    python3 design/bdiv.py sweep --crossed --gate 1.8 --width 0.14,0.16
+    python3 design/bdiv.py sweep --crossed --gate 1.4 --width 0.28,0.31
+    python3 design/bdiv.py sweep --crossed --gate 1.8 --width 0.16
+
+On the 48-device stack, in a scratch copy of okepor_bdiv::
+
     python3 design/bdiv.py sweep --crossed --gate 1.8 --width 1,1.1
+    python3 design/bdiv.py sweep --crossed --gate 1.4 --width 1.75,1.9
+    python3 design/bdiv.py sweep --crossed --gate 1.4 --width 1.9
     python3 design/bdiv.py sweep --crossed --gate 1.8 --width 1.1
 
 .. list-table:: rising threshold at -40 / 27 / 105 C (V) and drift (mV), DC
@@ -116,8 +123,9 @@ predict, to 130 mV at -40 C, inside the 155 mV allowed. The threshold now
 rises with temperature by 170 to 306 mV, since M3 sits far above its flat
 bias, where its current falls as the mobility falls and R7·ID3 no longer
 follows vp. Holding the tilt would need a gate drive that rises by about
-1 mV/K, which the rhigh and rppd mix of attempt 2 gives only together with
-a resistor-corner term larger than the locked corners can carry. bod_drift,
+1.3 mV/K, some 190 mV from -40 to 105 C. An rhigh and rppd mix in the gate
+divider, as in attempt 2, would bring with it a resistor-corner term of
+about ±80 mV, where the locked slow and fast corners leave about 15 mV. bod_drift,
 bod_hyst, bod_margin and bod_rise all fail at the locked corners, and
 slow_rlow reaches 1.2395 V at 105 C. bod_rise stays unmet at slow_rlow and
 M3 stays as kept.
