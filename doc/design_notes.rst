@@ -1451,6 +1451,22 @@ there with 3 sigma and the ramp's lag it could shift by about 80 mV at most.
 No sizing of okepor_bdiv that tracks the reset trip at the locked corners
 closes this, so bod_rise stays unmet at slow_rlow.
 
+Three recorded attempts (doc/attempts, bod_rise 1 to 3) tried to bring the
+slow_rlow rising threshold under 1.07 V. slow_rlow and the fast corner differ
+only in the transistors, so with about 50 mV of DC margin needed at fast and
+1.057 V at slow_rlow, the threshold may spread by about 155 mV between them.
+It spreads by 201 to 244 mV, more than the reset trip's 185 to 220 mV,
+because vp and M3 both follow the MOS corners. Lowering the level (k3 0.449
+to 0.488) moves slow_rlow by 1.3 mV per mV of fast margin: 1.1434 V at the
+50 mV floor, and still 1.0611 V at -12 mV. Building half of R9 in rppd
+lowers slow_rlow to 1.113 V, but moves the fast corner nearly as much and
+leaves a fast margin of 38.7 mV. M3 in strong inversion (k3 0.76, 48
+devices) cuts the spread to 55 to 130 mV but drifts by 170 to 306 mV. A
+threshold that does not follow the MOS corners would have to sit between
+about 1.034 and 1.057 V at every corner and temperature, which calls for a
+corner-independent reference, not another divider. bod_rise at slow_rlow
+stands in signoff/pending as out of reach.
+
 The whole okepor draws 2.708 uA at 1.2 V, typical, 27 C, averaged over the
 last 0.5 ms of a 1 ms hold with RESET_N and bod_n high (``python3
 design/bdiv.py current``, 2026-12-25).
