@@ -23,6 +23,8 @@ bhalf half 0 v=v(vdd)/2
 * seconds since bod_n rose on the slow part, counting on once the turn has begun
 btimer 0 since i=(time > {start/fast}) && ((v(bod_n) > v(half)) || (v(since) > rest)) ? 1 : 0
 csince since 0 1
+* a DC path, so that the operating point needs no transient fallback
+rsince since 0 1e12
 
 * high once bod_n has fallen on the way down, to end the run there
 bfallen fallen 0 v=(v(since) > rest) && (v(bod_n) < 0.1*v(vdd)) ? 1 : 0

@@ -1,10 +1,10 @@
 * okepor rising-trip and brown-out drift from -40 to 105 C
 .include ../circuits/okepor.spice
 
-* 0.6 V in 10 us, then the 1.32 V/ms slope of the 1 ms ramp from 0 to 1.32 V,
+* 0.7 V in 10 us, then the 1.32 V/ms slope of the 1 ms ramp from 0 to 1.32 V,
 * which gives the trips of the whole ramp (design notes, Supply ramp of the
 * trip bench)
-vsrc src 0 pwl(0 0 10u 0.6 1m 1.9068)
+vsrc src 0 pwl(0 0 10u 0.7 1m 2.0068)
 rsupply src vdd 10
 * The pin sees the core domain's decoupling, which any chip supply has. A bare
 * 10 ohm line into the 46 fF of the schematic's vdd made a 0.5 ps pole.
@@ -32,8 +32,8 @@ let index = 0
 while index < 5
   let celsius = temperatures[index]
   option temp = $&celsius
-  * up to 1.16 V, above every brown-out rising threshold
-  tran 0.5u 0.4342m 0 80n
+  * up to 1.2 V, above every brown-out rising threshold, 1.159 V at slow_rlow, 105 C
+  tran 0.5u 0.3888m 0 80n
   let t_release = -1
   let trip_v = -1
   let bod_rise_v = -1

@@ -1,14 +1,14 @@
 * okepor rising trip and brown-out thresholds on a 1.32 V/ms supply ramp up and back down
 .include ../circuits/okepor.spice
 
-* The supply reaches 0.6 V in 10 us and ramps at 1.32 V/ms from there, the
+* The supply reaches 0.7 V in 10 us and ramps at 1.32 V/ms from there, the
 * slope of the 1 ms ramp from 0 to 1.32 V. Every trip lies above 0.74 V and
 * the dividers and comparator settle within a few us, so the trips are those
-* of the whole 1 ms ramp (design notes, Supply ramp of the trip bench) at
-* half its run time. 20 us after bod_n rises the ramp turns and falls at the
+* of the whole 1 ms ramp (design notes, Supply ramp of the trip bench) at a
+* third of its run time. 20 us after bod_n rises the ramp turns and falls at the
 * same rate until bod_n falls.
 .param rate=1320 rest=20u
-vsrc src 0 pwl(0 0 10u 0.6 1m {0.6+rate*990u})
+vsrc src 0 pwl(0 0 10u 0.7 1m {0.7+rate*990u})
 bturn turned src v=-2*rate*max(v(since) - rest, 0)
 rsupply turned vdd 10
 * The pin sees the core domain's decoupling, which any chip supply has. A bare
@@ -22,10 +22,12 @@ cbod bod_n 0 1p
 * half of the supply, the crossing reference
 bhalf half 0 v=v(vdd)/2
 
-* seconds since bod_n rose over half the supply above 0.6 V, counting on once
+* seconds since bod_n rose over half the supply above 0.7 V, counting on once
 * the turn has begun
 btimer 0 since i=(time > 10u) && ((v(bod_n) > v(half)) || (v(since) > rest)) ? 1 : 0
 csince since 0 1
+* a DC path, so that the operating point needs no transient fallback
+rsince since 0 1e12
 
 * high once bod_n has fallen on the way down, to end the run there
 bfallen fallen 0 v=(v(since) > rest) && (v(bod_n) < 0.1*v(vdd)) ? 1 : 0
@@ -38,7 +40,7 @@ stop when v(fallen) > 0.5
 * start to regenerate before one step carries it through
 tran 0.5u 0.75m 0 80n
 
-* crossings before VDD reaches 0.6 V at 10 us are not the trip; a failed
+* crossings before VDD reaches 0.7 V at 10 us are not the trip; a failed
 * measure keeps the value it had, so each starts from -1
 let rise_v = -1
 let bod_rise_v = -1

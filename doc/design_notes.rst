@@ -1561,20 +1561,38 @@ units and 2909 wiring capacitors, and the 80 ns step bounds the run to about
 capacitors 20.9 s (scratch copies of the run, not kept). 450 samples a CI run
 at that rate would take 25 minutes of the 30 on 8 cores.
 
-The trip and drift benches therefore bring the supply to 0.6 V in 10 us and
-ramp it at 1.32 V/ms from there. The 80 ns step is needed only where a
+The trip, drift and hyst benches therefore bring the supply to 0.7 V in 10 us
+and ramp it at 1.32 V/ms from there. The 80 ns step is needed only where a
 Schmitt trigger may start to regenerate (Timestep too small at the release),
 every trip lies over 0.74 V, and the dividers and comparator settle within a
-few us. Run against the whole ramp from 0 V on the extracted core at
-typical (-40, 27 and 105 C), slow and fast, the rising trip moved by at most
-31 uV (typical, -40 C), and the brown-out thresholds by at most 36 uV
-(scratch copies of the ``signoff sim`` runs of 2026-12-25). The trip bench
-also turns 20 us after bod_n rises rather than at a fixed 1.16 V, which keeps
-its run short where the brown-out threshold is low and still reaches it at
-slow_rlow. A typical run takes 12.1 s.
+few us, as the model bench's lag runs from 0.7 V already assume. Against the
+whole ramp from 0 V on the extracted core (scratch copies of the ``signoff
+sim`` trip runs of 2026-12-25, nominal), the rising trip moved by at most
+18 uV and the brown-out thresholds by at most 22 uV at typical, slow, fast,
+slow_rlow and fast_rhigh, each at its own temperature. The hyst bench gave the
+rising and falling trips of the whole CI run's hyst bench to seven digits, and
+the drift bench the same drift within 6 uV. The trip bench also turns 20 us
+after bod_n rises rather than at a fixed top, which keeps its run short where
+the brown-out threshold is low and still reaches it at slow_rlow. The model
+bench runs its block decks three at a time, each in a folder of its own, and
+its whole-detector runs on the 1 ms ramp start from 0.7 V as its lag runs do.
 
 Failures
 ~~~~~~~~
+
+Operating point by transient fallback
+   The first whole CI run with the turning ramp noted that the trip,
+   bod_hyst and bod_ripple benches reached their operating point only by
+   ngspice's transient fallback. The timer node since (and after) had a
+   capacitor and a current source only, with no DC path. 1e12 ohm to ground
+   gives it one. The whole CI run's notes guard it.
+
+Whole CI run over 30 minutes
+   The first whole CI run with the brown-out path took 2265 s: the model
+   bench ran its 290 decks one after another, 13 minutes a corner after the
+   trip samples, and every trip run started from 0 V. The block decks run
+   three at a time and the ramps start from 0.7 V. The CI time in the README
+   guards it.
 
 Two edges each way on the ripple bench
    The first bod_ripple with a turn gave two rises and two falls at every

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,8 @@ DRAW_SPAN = 8e-3
 NOISE_LOW = 10.0
 NOISE_TEMPERATURE = 27.0
 TIMEOUT = 900
+# ngspice runs side by side, one thread and one folder each
+WORKERS = 3
 PORTS = ("vn", "vp", "rst", "out")
 # the probed core with 1 pF on each output
 DUT = "xdut vdd 0 reset_n por bod_n vn vp rst out okepor_probe\ncload reset_n 0 1p\ncpor por 0 1p\ncbod bod_n 0 1p"
@@ -91,10 +94,16 @@ def mismatch_header(header, seed):
 class Simulator:
     def __init__(self, folder, header, netlist):
         self.folder = folder
+        self.header = header
+        self.netlist = netlist
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.sp").write_text(header)
         (folder / "probe.spice").write_text(netlist)
         (folder / ".spiceinit").write_text(kit.spiceinit())
+
+    def part(self, name):
+        """A simulator in a folder of its own under this one, for runs side by side."""
+        return Simulator(self.folder / name, self.header, self.netlist)
 
     def deck(self, title, body, header="header.sp"):
         return f"* {title}\n.include {header}\n.include probe.spice\n{body}\n.end\n"
@@ -220,12 +229,16 @@ def release_measures(ramp, start):
 
 
 def whole_detector(simulator, ramp, temperatures, statics):
-    """Release time and trip of the whole detector on a ramp from 0, as the trip bench measures them."""
-    stop = max(stop_time(ramp, 0.0, statics[temperature]) for temperature in temperatures)
-    values = ramp_deck(simulator, f"whole_{ramp_label(ramp)}", "okepor on a supply ramp", DUT, ramp, 0.0,
-                       temperatures, stop, lambda temperature: release_measures(ramp, 0.0),
+    """Release time and trip of the whole detector on a ramp, as the trip bench measures them; the 1 ms ramp
+    starts at START from its operating point, as the lag runs do."""
+    start = start_for(ramp)
+    stop = max(stop_time(ramp, start, statics[temperature]) for temperature in temperatures)
+    values = ramp_deck(simulator, f"whole_{ramp_label(ramp)}", "okepor on a supply ramp", DUT, ramp, start,
+                       temperatures, stop, lambda temperature: release_measures(ramp, start),
                        ("v(vdd)", "v(reset_n)", "v(half)"))
-    return {temperature: (value["t_release"], value["v_release"]) for temperature, value in values.items()}
+    # release times count from where the ramp would have left 0 V
+    return {temperature: (value["t_release"] + start / TOP * ramp, value["v_release"])
+            for temperature, value in values.items()}
 
 
 def lag(simulator, ramp, statics, offsets):
@@ -372,15 +385,25 @@ def main(arguments=()):
         return 0
 
     # dividers and comparator, on ramps
-    lags, crossings, delays = {}, {}, {}
-    for ramp in RAMPS:
-        for temperature, run in lag(simulator, ramp, statics, offsets).items():
+    pool = ThreadPoolExecutor(WORKERS)
+    lag_runs = dict(zip(RAMPS, pool.map(
+        lambda ramp: lag(simulator.part(f"lag_{ramp_label(ramp)}"), ramp, statics, offsets), RAMPS)))
+    lags, crossings = {}, {}
+    for ramp, runs in lag_runs.items():
+        for temperature, run in runs.items():
             lags[temperature, ramp], crossings[temperature, ramp] = run[0], run[2]
-            delays[temperature, ramp] = comparator_delay(simulator, ramp, temperature, statics[temperature],
-                                                         offsets[temperature], run)
+
+    def delay(key):
+        temperature, ramp = key
+        part = simulator.part(f"delay_{label(temperature)}_{ramp_label(ramp)}")
+        return comparator_delay(part, ramp, temperature, statics[temperature], offsets[temperature],
+                                lag_runs[ramp][temperature])
+    keys = [(temperature, ramp) for ramp in RAMPS for temperature in FIT_TEMPERATURES]
+    delays = dict(zip(keys, pool.map(delay, keys)))
 
     # mismatch, one draw of the whole core for each seed of the trip bench
-    by_seed = {seed: draw_run(simulator, header, seed, crossing_points, offsets) for seed in SEEDS}
+    by_seed = dict(zip(SEEDS, pool.map(
+        lambda seed: draw_run(simulator.part(f"draw_{seed}"), header, seed, crossing_points, offsets), SEEDS)))
     shifts, sigma_inputs = {}, {}
     for temperature in FIT_TEMPERATURES:
         inputs = [by_seed[seed][temperature][1] - by_seed[seed][temperature][0] for seed in SEEDS]
@@ -399,11 +422,15 @@ def main(arguments=()):
     trip = dataclasses.replace(trip, noise=noise(simulator, statics[NOISE_TEMPERATURE], corner_frequency))
 
     # the whole detector
+    def whole(ramp):
+        temperatures = COMPARED[ramp]
+        return whole_detector(simulator.part(f"whole_{ramp_label(ramp)}"), ramp, temperatures,
+                              {t: trip.static(t) for t in temperatures})
     measured = {}
-    for ramp, temperatures in COMPARED.items():
-        for temperature, value in whole_detector(simulator, ramp, temperatures,
-                                                 {t: trip.static(t) for t in temperatures}).items():
+    for ramp, values in zip(COMPARED, pool.map(whole, COMPARED)):
+        for temperature, value in values.items():
             measured[temperature, ramp] = value
+    pool.shutdown()
     predicted = {key: (trip.release(*key), trip.trip(*key)) for key in measured}
     differences = {key: model.difference_mv(key[1], predicted[key], measured[key]) for key in measured}
 
