@@ -1,26 +1,28 @@
 module okepor #(
   // typical figures: volts, microseconds
-  parameter real RISE_TRIP = 0.9021,
-  parameter real HYSTERESIS = 0.04718,
-  parameter real RELEASE_DELAY = 3.68,
+  parameter real RISE_TRIP = 0.9023,
+  parameter real HYSTERESIS = 0.04763,
+  parameter real RELEASE_DELAY = 3.73,
   parameter real FLOOR = 0.1825,
-  parameter real BOD_RISE = 0.97,
-  parameter real BOD_HYSTERESIS = 0.022,
-  parameter real BOD_RELEASE_DELAY = 3.0,
+  parameter real BOD_RISE = 0.9885,
+  parameter real BOD_HYSTERESIS = 0.02508,
+  parameter real BOD_RELEASE_DELAY = 3.73,
 
-  // datasheet range at the locked corners, rising trip with 3 sigma of mismatch
+  // datasheet range at the locked corners, the thresholds with 3 sigma of mismatch; the
+  // brown-out release delay is taken as the reset path's, whose comparator and Schmitt
+  // trigger it copies
   parameter real RISE_TRIP_MIN = 0.8271,
-  parameter real RISE_TRIP_MAX = 0.9749,
-  parameter real HYSTERESIS_MIN = 0.03982,
-  parameter real HYSTERESIS_MAX = 0.05146,
-  parameter real RELEASE_DELAY_MIN = 2.79,
-  parameter real RELEASE_DELAY_MAX = 5.10,
-  parameter real BOD_RISE_MIN = 0.90,
-  parameter real BOD_RISE_MAX = 1.07,
-  parameter real BOD_HYSTERESIS_MIN = 0.015,
-  parameter real BOD_HYSTERESIS_MAX = 0.040,
-  parameter real BOD_RELEASE_DELAY_MIN = 2.0,
-  parameter real BOD_RELEASE_DELAY_MAX = 6.0
+  parameter real RISE_TRIP_MAX = 0.9757,
+  parameter real HYSTERESIS_MIN = 0.04046,
+  parameter real HYSTERESIS_MAX = 0.05188,
+  parameter real RELEASE_DELAY_MIN = 2.85,
+  parameter real RELEASE_DELAY_MAX = 5.16,
+  parameter real BOD_RISE_MIN = 0.9053,
+  parameter real BOD_RISE_MAX = 1.0649,
+  parameter real BOD_HYSTERESIS_MIN = 0.02441,
+  parameter real BOD_HYSTERESIS_MAX = 0.02508,
+  parameter real BOD_RELEASE_DELAY_MIN = 2.85,
+  parameter real BOD_RELEASE_DELAY_MAX = 5.16
 ) (
   input real vdd,
   input real vss,

@@ -2,13 +2,13 @@ module okepor_case #(
   parameter string NAME = "typical",
   parameter bit DEFAULTS = 1,
   // expected figures, volts and microseconds, typed apart from the model's defaults
-  parameter real RISE_TRIP = 0.9021,
-  parameter real HYSTERESIS = 0.04718,
-  parameter real RELEASE_DELAY = 3.68,
+  parameter real RISE_TRIP = 0.9023,
+  parameter real HYSTERESIS = 0.04763,
+  parameter real RELEASE_DELAY = 3.73,
   parameter real FLOOR = 0.1825,
-  parameter real BOD_RISE = 0.97,
-  parameter real BOD_HYSTERESIS = 0.022,
-  parameter real BOD_RELEASE_DELAY = 3.0
+  parameter real BOD_RISE = 0.9885,
+  parameter real BOD_HYSTERESIS = 0.02508,
+  parameter real BOD_RELEASE_DELAY = 3.73
 ) ();
   timeunit 1ns;
   timeprecision 1ps;
@@ -320,7 +320,7 @@ module okepor_up_at_start ();
   initial begin
     #1;
     check(reset_n === 1'b0 && por === 1'b1 && bod_n === 1'b0, "not asserted at time zero");
-    #(3.68us - 2);
+    #(3.73us - 2);
     check(reset_n === 1'b0 && por === 1'b1 && bod_n === 1'b0, "released before the delay");
     #2;
     check(reset_n === 1'b1 && por === 1'b0 && bod_n === 1'b1, "not released after the delay");
@@ -340,12 +340,12 @@ module okepor_tb;
   okepor_case #(
     .NAME("late"),
     .DEFAULTS(0),
-    .RISE_TRIP(0.9749),
-    .HYSTERESIS(0.03982),
-    .RELEASE_DELAY(5.10),
-    .BOD_RISE(1.07),
-    .BOD_HYSTERESIS(0.015),
-    .BOD_RELEASE_DELAY(6.0)
+    .RISE_TRIP(0.9757),
+    .HYSTERESIS(0.04046),
+    .RELEASE_DELAY(5.16),
+    .BOD_RISE(1.0649),
+    .BOD_HYSTERESIS(0.02441),
+    .BOD_RELEASE_DELAY(5.16)
   ) late ();
 
   int errors;
