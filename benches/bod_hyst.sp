@@ -1,12 +1,12 @@
 * okepor brown-out hysteresis on the slope of a 10 ms ramp, up and back
 .include ../circuits/okepor.spice
 
-* The supply rises at 1.32 V/ms to 0.85 V, under every brown-out falling
+* The supply rises at 1.32 V/ms to 0.88 V, under every brown-out rising
 * threshold at the locked corners, and goes on at 0.132 V/ms, the slope of the
 * 10 ms ramp from 0 to 1.32 V. 100 us after bod_n rises the ramp turns and
 * falls at the same rate until bod_n falls, so the fast start and the turn
 * save most of the 10 ms run.
-.param start=0.85 fast=1320 slow=132 rest=100u
+.param start=0.88 fast=1320 slow=132 rest=100u
 vrise rise 0 pwl(0 0 {start/fast} {start} {start/fast+1/slow} {start+1})
 bturn ramp rise v=-2*slow*max(v(since) - rest, 0)
 rsupply ramp vdd 10
@@ -42,7 +42,7 @@ tran 5u 5m 0 80n
 let bod_rise_v = -1
 let t_bod_rise = -1
 let bod_fall_v = -1
-meas tran t_bod_rise when v(bod_n)=v(half) rise=1 td=0.644m
+meas tran t_bod_rise when v(bod_n)=v(half) rise=1 td=0.667m
 if t_bod_rise lt 0
   echo "bod_hyst: bod_n never rose"
   quit 1

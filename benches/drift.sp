@@ -14,8 +14,10 @@ cload reset_n 0 1p
 cpor por 0 1p
 cbod bod_n 0 1p
 bhalf half 0 v=v(vdd)/2
+* high once bod_n has risen, after RESET_N, to end each run there
+brisen risen 0 v=(time > 10u) && (v(bod_n) > 0.9*v(vdd)) ? 1 : 0
 
-.save v(vdd) v(reset_n) v(bod_n) v(half)
+.save v(vdd) v(reset_n) v(bod_n) v(half) v(risen)
 
 * steps of 80 ns at most, so that truncation control sees the Schmitt trigger
 * start to regenerate before one step carries it through
@@ -32,7 +34,10 @@ let index = 0
 while index < 5
   let celsius = temperatures[index]
   option temp = $&celsius
-  * up to 1.2 V, above every brown-out rising threshold, 1.159 V at slow_rlow, 105 C
+  * until bod_n has risen, and at most up to 1.2 V, above every brown-out
+  * rising threshold (1.159 V at slow_rlow, 105 C); a stop holds for one run
+  * only, so it is set before each
+  stop when v(risen) > 0.5
   tran 0.5u 0.3888m 0 80n
   let t_release = -1
   let trip_v = -1

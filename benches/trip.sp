@@ -5,9 +5,9 @@
 * slope of the 1 ms ramp from 0 to 1.32 V. Every trip lies above 0.74 V and
 * the dividers and comparator settle within a few us, so the trips are those
 * of the whole 1 ms ramp (design notes, Supply ramp of the trip bench) at a
-* third of its run time. 20 us after bod_n rises the ramp turns and falls at the
+* third of its run time. 10 us after bod_n rises the ramp turns and falls at the
 * same rate until bod_n falls.
-.param rate=1320 rest=20u
+.param rate=1320 rest=10u
 vsrc src 0 pwl(0 0 10u 0.7 1m {0.7+rate*990u})
 bturn turned src v=-2*rate*max(v(since) - rest, 0)
 rsupply turned vdd 10
