@@ -1519,21 +1519,22 @@ take their figures from these decks.
      - Stimulus
    * - bod_rise, bod_margin
      - trip.sp, bod_rise_v and bod_margin_mv
-     - the trip bench's ramp, turned 20 us after bod_n rises and run down
+     - the trip bench's ramp, turned 10 us after bod_n rises and run down
        at the same rate until bod_n falls, so that the 30 samples of the
        rising trip give both
    * - bod_drift
      - drift.sp, bod_drift_mv
-     - the drift bench's ramps at -40, 0, 27, 70 and 105 C, run on to 1.16 V
+     - the drift bench's ramps at -40, 0, 27, 70 and 105 C, each run until
+       bod_n has risen
    * - bod_hyst
      - bod_hyst.sp, width_mv
-     - 1.32 V/ms to 0.85 V, then 0.132 V/ms, the slope of the 10 ms ramp,
+     - 1.32 V/ms to 0.88 V, then 0.132 V/ms, the slope of the 10 ms ramp,
        turned 100 us after bod_n rises
    * - bod_ripple
      - bod_ripple.sp, ok
      - the bod_hyst ramp with 5 mV of ripple in series, new every 10 us
-       from seed 1 (benches/bod_ripple.py), turned 300 us after bod_n
-       rises and ended 300 us after it falls
+       from seed 1 (benches/bod_ripple.py), turned 150 us after bod_n
+       rises and ended 150 us after it falls
    * - bod_response
      - bod_response.sp, delay_us
      - the falling threshold from a 1.32 V/ms ramp down from vdd, then a
@@ -1571,9 +1572,11 @@ sim`` trip runs of 2026-12-25, nominal), the rising trip moved by at most
 18 uV and the brown-out thresholds by at most 22 uV at typical, slow, fast,
 slow_rlow and fast_rhigh, each at its own temperature. The hyst bench gave the
 rising and falling trips of the whole CI run's hyst bench to seven digits, and
-the drift bench the same drift within 6 uV. The trip bench also turns 20 us
+the drift bench the same drift within 6 uV. The trip bench also turns 10 us
 after bod_n rises rather than at a fixed top, which keeps its run short where
-the brown-out threshold is low and still reaches it at slow_rlow. The model
+the brown-out threshold is low and still reaches it at slow_rlow, and the
+drift bench ends each temperature's run once bod_n has risen (a stop in
+ngspice holds for one run, so the deck sets it before each). The model
 bench runs its block decks three at a time, each in a folder of its own, and
 its whole-detector runs on the 1 ms ramp start from 0.7 V as its lag runs do.
 
@@ -1588,11 +1591,11 @@ Operating point by transient fallback
    gives it one. The whole CI run's notes guard it.
 
 Whole CI run over 30 minutes
-   The first whole CI run with the brown-out path took 2265 s: the model
-   bench ran its 290 decks one after another, 13 minutes a corner after the
-   trip samples, and every trip run started from 0 V. The block decks run
-   three at a time and the ramps start from 0.7 V. The CI time in the README
-   guards it.
+   The first whole CI run with the brown-out path took 2265 s, its model
+   bench running 290 decks one after another after the trip samples. The
+   block decks now run three at a time, the ramps start from 0.7 V, the
+   drift bench stops each run at bod_n's rise, and the bod_hyst and
+   bod_ripple runs are shorter. The CI time in the README guards it.
 
 Two edges each way on the ripple bench
    The first bod_ripple with a turn gave two rises and two falls at every

@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws about 2 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 51 mV lower (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.061 V with 3 sigma and drifts by 33 to 37 mV (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV. Those two rows stand as out of reach without trim, with their analysis and three recorded attempts (Results).
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.976 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws 2.7 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run). A brown-out output bod_n is released at a second threshold, 0.905 to 1.065 V with 3 sigma, at least 35 mV over the rising trip of the same sample and 24 to 25 mV above its own falling threshold, and it drifts by less than 9 mV (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.062 V with 3 sigma and drifts by 33 to 37 mV, and the brown-out threshold reaches 1.164 V (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV and the project's own 1.07 V. Those three rows stand as out of reach without a reference or trim, with their analysis and three recorded attempts each (Results).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -44,47 +44,58 @@ The brown-out output bod_n has a third divider of the same kind, okepor_bdiv, wh
 
 ## Results
 
-okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out row and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function, picture and LEF abstract of the drawn core). The start-up bench drives the drawn comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
+okepor is signed off from the netlist extracted from its drawn core (capacitance only) in three configurations: signoff/okepor.toml (the locked corners typical, slow and fast, the trip model, the brown-out rows and the project's own checks of the GDS), signoff/okepor_crossings.toml (slow transistors with low resistance, slow_rlow, and fast with high, fast_rhigh, both at 1.08 V) and signoff/okepor_layout.toml (DRC, LVS, area, function, picture and LEF abstract of the drawn core). The start-up bench drives the drawn reset comparator inside the extracted core, with its taps forced through 100 ohm and the drawn Schmitt trigger as its load. Every bench feeds the core from a 10 ohm supply line with 100 pF of domain decoupling at the pin and loads reset_n, por and bod_n with 1 pF each. `make test` prints every row of each run, and the CI log holds the figures of the last whole run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the electrical characteristics with their runs.
 
-The extracted columns come from `signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), and the schematic columns from `signoff sim signoff/okepor.toml BENCH --schematic --samples 0 --corner C` of 2026-12-24 (of 2026-12-25 for the start-up bench) and, for the trip, `signoff sim signoff/okepor.toml trip --schematic --samples 30` of 2026-12-25, all with the decoupled supply. Trips are the mean and 3 sigma of 30 samples over -40, 27 and 105 C.
+The figures below come from the whole CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), extracted. Trips and brown-out thresholds are the mean and 3 sigma of 30 samples over -40, 27 and 105 C, and a range gives the lowest and highest of those. The schematic columns of the earlier core are not repeated for the core with the brown-out path.
 
-| Row | Limit | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
-|---|---|---|---|---|---|---|---|
-| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8926 to 0.9060 V | 0.8922 to 0.9075 V | 0.9586 to 0.9732 V | 0.9583 to 0.9749 V | 0.8275 to 0.8405 V | 0.8271 to 0.8420 V |
-| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.08 mV | 4.07 mV | 5.07 mV | 5.09 mV | 4.73 mV | 4.73 mV |
-| Release after the trip, 100 us ramp | 10 us | 3.46 us | 3.68 us | 4.79 us | 5.10 us | 2.60 us | 2.79 us |
-| Hysteresis | 15 to 60 mV | 45.5 mV | 47.2 mV | 49.5 mV | 51.5 mV | 38.4 mV | 39.8 mV |
-| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 5.6e-7 | 5.9e-7 | 8.9e-8 | 1.6e-7 | 5.3e-5 | 5.3e-5 |
-| Supply current, 1.2 V, 27 C | 6 uA (2.5 uA stretch) | 1.894 uA | 1.894 uA | | | | |
-| Function, ramp up and down | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Comparator start-up, 0.75 V, 10 mV | 0.8 | 0.950 | 0.950 | 0.976 | 0.976 | 0.880 | 0.880 |
-| Brown-out, dips to 0.65 and 1.0 V (own row) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Lowest VDD with RESET_N under 0.2 VDD, 1 ms ramp (own row) | 0.25 V | | 0 | | 0 | | 0.162 V |
-| Same, 100 us ramp (own row) | 0.25 V | | 0 | | 0 | | 0.208 V |
-| Model trip against the extracted transistors, 1 ms ramp | 8 mV | | 0.53 mV | | 0.55 mV | | 0.57 mV |
-| Model, 100 us ramp (own row) | 8 mV | | 0.66 mV | | 0.65 mV | | 0.52 mV |
-| Model, 10 us ramp (own row) | 8 mV | | 0.87 mV | | 1.19 mV | | 0.56 mV |
-| Model, 30 us ramp, not fitted (own row) | 8 mV | | 4.66 mV | | 3.87 mV | | 3.65 mV |
-| Model drift, 1 ms ramp (own row) | 25 mV | | 4.13 mV | | 5.15 mV | | 4.49 mV |
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8922 to 0.9083 V | 0.9583 to 0.9757 V | 0.8271 to 0.8427 V |
+| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.03 mV | 5.06 mV | 4.74 mV |
+| Release after the trip, 100 us ramp | 10 us | 3.73 us | 5.16 us | 2.85 us |
+| Hysteresis | 15 to 60 mV | 47.6 mV | 51.9 mV | 40.5 mV |
+| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 8.2e-07 | 7.5e-07 | 5.3e-05 |
+| Supply current, 1.2 V, 27 C, whole macro | 6 uA (2.5 uA stretch, missed) | 2.708 uA |  |  |
+| Function, ramp up and down | 1 | 1 | 1 | 1 |
+| Comparator start-up, 0.75 V, 10 mV | 0.8 | 0.950 | 0.976 | 0.880 |
+| Model trip against the extracted transistors, 1 ms ramp | 8 mV | 0.47 mV | 0.55 mV | 0.51 mV |
+| Model, 100 us ramp (own row) | 8 mV | 0.60 mV | 0.59 mV | 0.47 mV |
+| Model, 10 us ramp (own row) | 8 mV | 0.87 mV | 1.15 mV | 0.57 mV |
+| Model, 30 us ramp, not fitted (own row) | 8 mV | 4.79 mV | 4.15 mV | 3.75 mV |
+| Model drift, 1 ms ramp (own row) | 25 mV | 4.09 mV | 5.12 mV | 4.52 mV |
+| Brown-out dips to 0.65 V, over the trip and to 1.0 V (own row) | 1 | 1 | 1 | 1 |
+| Lowest VDD with RESET_N under 0.2 VDD, 1 ms ramp (own row) | 0.25 V | 0 | 0 | 0.166 V |
+| Same, 100 us ramp (own row) | 0.25 V | 0 | 0 | 0.223 V |
+| Brown-out rising threshold, 3 sigma (own row) | 1.07 V | 0.9766 to 0.9934 V | 1.0481 to 1.0649 V | 0.9053 to 0.9229 V |
+| Brown-out margin over the rising trip, mean less 3 sigma (own row) | 30 mV | 36.0 mV | 35.9 mV | 35.1 mV |
+| Brown-out drift (own row) | 25 mV | 7.20 mV | 7.67 mV | 8.07 mV |
+| Brown-out hysteresis, 10 ms slope (own row) | 15 to 40 mV | 25.1 mV | 25.0 mV | 24.4 mV |
+| bod_n edges each way with 5 mV of ripple (own row) | exactly 1 | 1 | 1 | 1 |
+| bod_n response, 100 us falling ramp (own row) | 10 us | 4.36 us | 5.19 us | 3.42 us |
+| Order of bod_n, RESET_N and por (own row) | 1 | 1 | 1 | 1 |
+| Whole macro's current, 1.2 V, 27 C (own row) | 3.0 uA | 2.708 uA |  |  |
 
-The model is fitted to block runs at -40, 27 and 105 C on the 10 us, 100 us and 1 ms ramps. Its 1 ms row also holds 0 and 70 C, which are not fitted, and the 30 us ramp is fitted at no temperature. The datasheet gives the fitted and unfitted errors apart, and the model's trip sigma beside that of the trip bench's 30 samples at each corner and temperature, and the design notes (Trip model) give its parts and the five recorded attempts against the 10 us ramp.
+The model is fitted to block runs at -40, 27 and 105 C on the 10 us, 100 us and 1 ms ramps. Its 1 ms row also holds 0 and 70 C, which are not fitted, and the 30 us ramp is fitted at no temperature. The datasheet gives the fitted and unfitted errors apart, and the model's trip sigma beside that of the trip bench's samples, and the design notes (Trip model) give its parts and the five recorded attempts against the 10 us ramp.
 
-At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The figures below are from `signoff run signoff/okepor_crossings.toml` in the same CI run, extracted. Every other row of that configuration is met there, the lowest valid VDD rows among them (at most 0.166 V on the 1 ms ramp and 0.213 V on the 100 us ramp, fast_rhigh, 105 C).
+The whole macro's current includes the brown-out divider (0.47 uA at typical) and the second comparator, so the specification's 2.5 uA stretch row is missed, while its 6 uA row and the own 3.0 uA row are met. The reset path alone draws about 1.9 uA (design notes, Brown-out divider). signoff/pending lists the stretch with its figure.
+
+At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The brown-out threshold follows the rising trip's corner shift, so at slow_rlow it lies over 1.07 V, inside the rated range, and bod_rise misses there too; three more recorded attempts (doc/attempts, design notes Brown-out divider) show it out of reach with a divider of this kind. bod_margin is printed only at the crossings. Every other row of that configuration is met there.
 
 | Row | Limit | slow_rlow | fast_rhigh |
 |---|---|---|---|
-| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0175 / 1.0371 / 1.0544 V | 0.7853 / 0.7748 / 0.7523 V |
-| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0608 V at 105 C, missed | 0.7468 V at 105 C, missed |
+| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0178 / 1.0374 / 1.0547 V | 0.7858 / 0.7752 / 0.7527 V |
+| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0616 V, missed | 0.7470 V, missed |
 | Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
 | Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
+| Brown-out rising threshold, mean, -40 / 27 / 105 C (own row) | 1.07 V | 1.1111 / 1.1364 / 1.1583 V | 0.8565 / 0.8479 / 0.8210 V |
+| Brown-out rising threshold, 3 sigma, worst (own row) | 1.07 V | 1.1643 V, missed | 0.8610 V |
+| Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 47.6 mV | 22.3 mV |
 
-Five planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.63 to -12.92 mV). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.05 to 113.26 mV against 4.07 to 5.09 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.53 to 113.53 mV). tests/faults/pair_aabb.patch stacks the input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of the input pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL. On a patched copy it failed 16 of 36033 checks, and the unpatched copy passed (`make sv` by hand, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 5 of 5 faults of okepor.toml and the one of okepor_layout.toml.
-
-The faults check was run in two fresh clean clones of 2026-12-25, one after the other, each with an empty HOME: `signoff run signoff/okepor.toml --only faults` caught 4 of 4 in each (2431 s and 2301 s, most of it the clean rerun of the whole spec that --only faults needs), with the figures above in both, and `signoff run signoff/okepor_layout.toml --only faults` caught its one fault in each. Before each KLayout run had a temp folder of its own, a clean CI run lost one fault to a race in the kit's PCell library (design notes, Copies of the layout racing on one temp file).
+Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-15.99 to -12.10 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.45 to 3.28 mV against 24.4 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.11 to 113.17 mV against 4.03 to 5.06 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.47 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 99240 checks failed on a patched copy by hand, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The whole CI run (`bash .ci/run` in a clean clone beside the project with an empty HOME, 2026-12-25) took 1323 s on 8 cores and ended SIGNOFF PASS on okepor.toml and okepor_layout.toml and SIGNOFF OPEN on okepor_crossings.toml, where only the two pending rows are open.
+The open items, with their reasons, are in signoff/pending, which CI prints. The whole CI run (`bash .ci/run` in a clean clone beside the project with an empty HOME, 2026-12-25) took 1609 s on 8 cores and ended SIGNOFF PASS on okepor.toml and okepor_layout.toml and SIGNOFF OPEN on okepor_crossings.toml, where only the three pending rows (rise_trip, drift and bod_rise) are open. Its trip bench ran 270 samples at 12.74 s a run on average.
 
 ## Layout
 
@@ -112,21 +123,21 @@ Every row has one dummy bar at each end, tied to vss, and no bar is bent, so eac
 
 `make layout-png` renders the picture above into build/png/okepor_layout.png with layout/okepor_png.py, and `make layout-doc` copies it to doc/ for committing. The rebuilt check of signoff/okepor_layout.toml compares the committed picture with the one rendered in the run.
 
-`signoff run signoff/okepor_layout.toml --only drc,lvs` and `--only pex,lef,rebuilt`, `make lu`, `make wide` and `make matching` of 2026-12-25 give:
+The whole CI run of 2026-12-25 (`signoff run signoff/okepor_layout.toml` and the GDS rows of `signoff run signoff/okepor.toml`) gives:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | no violation |
-| LVS | 449 devices and the 5 ports match |
-| Area, bounding box of okepor | 30057 um², 288.29 by 104.26 um (the project's own row, at most 31600 um²) |
-| Wiring capacitance, extracted | 3236 fF |
+| LVS | every device and the 5 ports match |
+| Area, bounding box of okepor | 29519 um², 283.13 by 104.26 um (the project's own row, at most 31000 um²) |
+| Wiring capacitance, extracted | 3158 fF |
 | Picture against the GDS (rebuilt) | equal |
-| LEF abstract (lef) | 288.29 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
+| LEF abstract (lef) | 283.13 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
 | LEF against the GDS (rebuilt) | equal |
 | LU.b, layout/lu_check.py | 0 violations |
 | Wide-line spacing, layout/wide_spacing.py | 0 violations (21 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
 | Input pairs, layout/matching_check.py | centroids 0.000 um apart, a dummy at each end and one rotation, in both pairs |
-| Gate dividers, layout/matching_check.py | RH and R1 against R2 1.686 um, R4 against R5 2.383 um, RB and R8 against R9 1.702 um (printed, no row) |
+| Gate dividers, layout/matching_check.py | RH and R1 against R2 1.686 um, R4 against R5 2.383 um, RB and R8 against R9 1.548 um (printed, no row) |
 
 The specification asks for two kit rules to be measured by scripts of the project's own as well as by the kit's deck, which signoff's drc check runs. layout/lu_check.py measures LU.b point by point: every point of an N+ active outside NWell must lie within 20 um of a substrate tie, where the kit's deck flags an N+ active only when no part of it lies within 20 um of a tie. layout/wide_spacing.py measures the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with the kit's thresholds. layout/matching_check.py reads the placed devices with their gate and diffusion nets from the GDS and prints each input pair's centroid distance, its dummies and its rotation, which LVS cannot see, and the centroid distance of each interleaved gate-divider pair. The two pairs share vp, so a finger on vp belongs to the pair whose own fingers (on vn or vb) lie nearest, and each gate divider is named by the net at its key device's drain. The three run as command benches with no cell in signoff/okepor.toml, each row at one corner, and `make lu`, `make wide` and `make matching` run them alone.
 
@@ -141,16 +152,19 @@ okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n), .por(por
 
 | Parameter | Default | Datasheet range | Unit |
 |---|---|---|---|
-| RISE_TRIP | 0.9021 | 0.8271 to 0.9749 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
-| HYSTERESIS | 0.04718 | 0.03982 to 0.05146 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
-| RELEASE_DELAY | 3.68 | 2.79 to 5.10 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
+| RISE_TRIP | 0.9023 | 0.8271 to 0.9757 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
+| HYSTERESIS | 0.04763 | 0.04046 to 0.05188 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
+| RELEASE_DELAY | 3.73 | 2.85 to 5.16 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
 | FLOOR | 0.1825 | | V |
+| BOD_RISE | 0.9885 | 0.9053 to 1.0649 (BOD_RISE_MIN, BOD_RISE_MAX) | V |
+| BOD_HYSTERESIS | 0.02508 | 0.02441 to 0.02508 (BOD_HYSTERESIS_MIN, BOD_HYSTERESIS_MAX) | V |
+| BOD_RELEASE_DELAY | 3.73 | 2.85 to 5.16 (BOD_RELEASE_DELAY_MIN, BOD_RELEASE_DELAY_MAX) | us |
 
-The defaults are the datasheet's typical figures at 27 C (extracted core, `signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25), with the release delay on the 100 us ramp. The floor is the datasheet's typical lowest VDD with RESET_N under 0.2 VDD, the highest at the typical corner over the 10 ms, 1 ms and 100 us ramps at -40 and 105 C (0.1825 V, 1 ms ramp at 105 C, `make characterise` of 2026-12-25). Over every corner it reaches 0.2129 V, so a simulation that must hold at every corner sets FLOOR to that. The ranges are the datasheet's minimum and maximum at the locked corners, the rising trip with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (0.7468 to 1.0608 V, datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP itself, which the model accepts with a warning.
+The defaults are the datasheet's typical figures at 27 C on the extracted core (the rising trip and the brown-out rising threshold from the drift bench, the hysteresis from the hyst bench on the 1 ms ramp, the brown-out hysteresis from the bod_hyst bench on the slope of the 10 ms ramp, the release delay on the 100 us ramp), from the whole CI run of 2026-12-25. The brown-out release delay was not measured; it is taken as the reset path's, whose comparator and Schmitt trigger the brown-out path copies. The floor is the datasheet's typical lowest VDD with RESET_N under 0.2 VDD, the highest at the typical corner over the 10 ms, 1 ms and 100 us ramps at -40 and 105 C (0.1825 V, 1 ms ramp at 105 C, `make characterise` of 2026-12-25 on the core before the brown-out path). The ranges are the datasheet's minimum and maximum at the locked corners, the thresholds with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP and BOD_RISE itself, which the model accepts with a warning.
 
 The model leaves out the supply current, the lag of the dividers and the comparators, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the outputs' edges and drive strength, and any delay of an assertion (bod_n falls up to a few us after VDD crosses the brown-out falling threshold, datasheet). A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
 
-model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a dip under the brown-out threshold and over the rising trip, a slow sag and rise through the brown-out thresholds with 5 mV of ripple, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It checks at every change that por is reset_n inverted and that bod_n is low whenever reset_n is low, fails on any X or Z on an output above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 35973 checks, 2026-12-25, on Icarus Verilog 13.0 and on Debian's 12.0), and `make test` calls it.
+model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a dip under the brown-out threshold and over the rising trip, a slow sag and rise through the brown-out thresholds with 5 mV of ripple, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It checks at every change that por is reset_n inverted and that bod_n is low whenever reset_n is low, fails on any X or Z on an output above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 98930 checks, 2026-12-25, Icarus Verilog 13.0), and `make test` calls it.
 
 ## Commands
 
