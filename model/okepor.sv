@@ -14,7 +14,7 @@ module okepor #(
   parameter real RISE_TRIP_MIN = 0.8271,
   parameter real RISE_TRIP_MAX = 0.9757,
   parameter real HYSTERESIS_MIN = 0.04046,
-  parameter real HYSTERESIS_MAX = 0.05188,
+  parameter real HYSTERESIS_MAX = 0.05190,
   parameter real RELEASE_DELAY_MIN = 2.85,
   parameter real RELEASE_DELAY_MAX = 5.16,
   parameter real BOD_RISE_MIN = 0.9053,

@@ -153,7 +153,7 @@ okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n), .por(por
 | Parameter | Default | Datasheet range | Unit |
 |---|---|---|---|
 | RISE_TRIP | 0.9023 | 0.8271 to 0.9757 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
-| HYSTERESIS | 0.04763 | 0.04046 to 0.05188 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
+| HYSTERESIS | 0.04763 | 0.04046 to 0.05190 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
 | RELEASE_DELAY | 3.73 | 2.85 to 5.16 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
 | FLOOR | 0.1825 | | V |
 | BOD_RISE | 0.9885 | 0.9053 to 1.0649 (BOD_RISE_MIN, BOD_RISE_MAX) | V |
