@@ -4,9 +4,11 @@ okepor power-on reset
 okepor holds RESET_N low while the 1.2 V core supply of an IHP SG13G2 chip
 rises, and releases it when VDD crosses a rising trip near 0.90 V. The trip
 moves by about 5 mV from -40 to 105 C at each locked process corner, with no
-reference, no bias input and no trim, and the macro draws 1.9 uA at 1.2 V.
-RESET_N is asserted again when VDD falls about 40 to 51 mV under the rising
-trip.
+reference, no bias input and no trim. RESET_N is asserted again when VDD
+falls about 40 to 51 mV under the rising trip. A second output, bod_n, is
+asserted while VDD lies under a brown-out threshold between the rising trip
+and the rated range, and por is RESET_N inverted. The whole macro draws
+2.7 uA at 1.2 V.
 
 Two dividers set the trip. The NMOS divider's tap vn is VDD less the drop of
 M1's drain current in the rppd load R3, so it falls as VDD rises, and the
@@ -22,6 +24,18 @@ squares its slow edge into rst, and an inverter drives RESET_N. While rst is
 low (reset released) a PMOS switch shorts a segment of the NMOS gate divider,
 which lowers the crossing by the hysteresis.
 
+bod_n tells the system that VDD has left its rated range while its logic
+still runs. A third divider, okepor_bdiv, is built as the NMOS one, and a
+second comparator compares its tap vb with vp. Its gate ratio puts the
+crossing, the brown-out threshold, above the rising trip and under the
+rated minimum of 1.08 V. A second Schmitt trigger squares the comparator's
+edge into bod, and while bod is low a switch MB shorts the segment RB of
+the brown-out gate divider, which gives the threshold a hysteresis of its
+own. A NOR of bod and rst drives bod_n, so bod_n is held low while RESET_N
+is asserted. On a rising supply bod_n therefore rises after RESET_N, and on
+a falling one it falls before it. por is driven by a second inverter from
+RESET_N, for logic that takes an active-high reset.
+
 Pins
 ----
 
@@ -36,24 +50,37 @@ Pins
    * - vdd
      - supply
      - Metal2
-     - 118.74, 0 to 119.04, 0.3
+     - 250.52, 0 to 250.82, 0.3
      - core supply, 1.08 to 1.32 V in operation
    * - vss
      - ground
      - Metal2
-     - 118.14, 0 to 118.44, 0.3
+     - 249.92, 0 to 250.22, 0.3
      - ground and substrate
    * - reset_n
      - output
      - Metal2
-     - 119.34, 0 to 119.64, 0.3
+     - 251.12, 0 to 251.42, 0.3
      - reset, active low, CMOS from an inverter of 1/0.13 um PMOS and
-       0.5/0.13 um NMOS; characterised with 1 pF
+       0.5/0.13 um NMOS
+   * - por
+     - output
+     - Metal2
+     - 251.72, 0 to 252.02, 0.3
+     - reset, active high, RESET_N inverted by an inverter of the same
+       size
+   * - bod_n
+     - output
+     - Metal2
+     - 66.8, 0 to 67.1, 0.3
+     - brown-out, active low, CMOS from a NOR of bod and rst with two
+       2/0.13 um PMOS in series and two 0.5/0.13 um NMOS
 
 Each pin is one rectangle at the bottom edge of the core, given by its lower
 left and upper right corners from the core's lower left corner, as
-lef/okepor.lef states them (``make lef`` of 2026-12-25, judged against the
-GDS by ``signoff run signoff/okepor_layout.toml`` of the same day).
+lef/okepor.lef states them (run views, judged against the GDS by run CI
+layout). bod_n leaves the core under the brown-out path, 182.82 um left of
+vss, and the other four pins lie side by side.
 
 Operating conditions
 --------------------
@@ -77,7 +104,7 @@ Operating conditions
      - -40
      - 105
      - C
-   * - Load on reset_n
+   * - Load on each of reset_n, por and bod_n
      -
      - 1
      - pF
@@ -109,12 +136,45 @@ above the trip by the ramp rate times their delay (Trip model). On a 10 us
 ramp the release comes near the top of the ramp, and at slow and at -40 C
 at typical after the ramp has reached 1.32 V.
 
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - bod_n
+     - por
+   * - under 0.6 V
+     - not characterised
+     - not characterised
+   * - from 0.6 V up to the rising trip
+     - asserted, held low by the NOR while rst is high
+     - high
+   * - from the rising trip up to the brown-out rising threshold
+     - asserted
+     - low
+   * - rising through the brown-out rising threshold
+     - one rising edge
+     - low
+   * - 1.08 to 1.32 V
+     - released, high
+     - low
+   * - falling through the brown-out falling threshold
+     - one falling edge
+     - low
+   * - falling through the falling trip
+     - asserted
+     - one rising edge, with RESET_N's falling edge
+
+por is the inverse of RESET_N at every supply from 0.6 V, delayed by the
+inverter at each edge. The brown-out thresholds and the response are given
+under Brown-out output.
+
 Runs
 ----
 
 Every figure below names one of these runs. Simulated figures come from the
 netlist extracted from the drawn core (capacitance only), with VDD fed
-through 10 ohm and 100 pF of decoupling at the pin and 1 pF on RESET_N. The
+through 10 ohm and 100 pF of decoupling at the pin and 1 pF on each of
+reset_n, por and bod_n. The
 locked corners are typical (tt, typical resistors, 27 C), slow (ss, high
 resistance, 1.08 V, -40 C) and fast (ff, low resistance, 1.32 V, 105 C). The
 crossings are slow_rlow (ss, low resistance) and fast_rhigh (ff, high
@@ -147,9 +207,13 @@ resistance), both at 1.08 V.
 Electrical characteristics
 --------------------------
 
-Trips are taken on the 1 ms ramp from 0 to 1.32 V where RESET_N crosses
-VDD/2, and 3-sigma figures are the mean and 3 sigma of 30 mismatch samples
-at -40, 27 and 105 C.
+Trips are taken where RESET_N crosses VDD/2 on a supply that rises at
+1.32 V/ms, the slope of the 1 ms ramp from 0 to 1.32 V, and brown-out
+thresholds where bod_n does. The trip, drift and hyst benches bring the
+supply to 0.7 V in 10 us and ramp it from there, under every trip, which
+gives the trips of the whole ramp from 0 V (design notes, Supply ramp of the
+trip bench). 3-sigma figures are the mean and 3 sigma of 30 mismatch
+samples at -40, 27 and 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -686,8 +750,29 @@ predicted trip for each draw against the trip bench's sample, both on the
 .. image:: trip_ramp.png
    :alt: rising trip against ramp time from 10 us to 10 ms
 
-Brown-out
----------
+Brown-out output
+----------------
+
+bod_n is high wherever VDD lies in the rated range and goes low on a sag
+before RESET_N does. Its rising threshold must lie under 1.08 V, less the
+3 sigma of mismatch and the lag of a 1.32 V/ms ramp, and its falling
+threshold must lie at least 30 mV over the rising trip of the same part, so
+that bod_n falls while the logic still runs. The margin below is that
+falling threshold less the rising trip, taken sample by sample.
+
+The trip bench gives the thresholds. Its ramp turns 10 us after bod_n rises
+and falls at the same rate until bod_n falls, so each of its 30 mismatch
+samples gives the rising trip and both brown-out thresholds on the
+1.32 V/ms slope.
+
+The brownout bench (run CI) dips VDD to 15 mV over the rising trip of its
+own first run, under every brown-out falling threshold, where bod_n falls
+and rises once and RESET_N stays high. Its dip to 1.0 V lies under the
+brown-out falling threshold at slow and over it at typical and fast, and
+leaves RESET_N high with at most one bod_n edge each way.
+
+RESET_N in supply dips
+----------------------
 
 .. image:: brownout.png
    :alt: RESET_N on a supply ramp with a deep and a shallow dip, typical
@@ -739,35 +824,39 @@ Layout
    :alt: layout of the okepor core
 
 The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
-15546 um² (bounding box), with the comparator pair in common centroid, the
-gate dividers above the transistors and the load resistors at either side.
-It passes the kit's DRC deck and LVS (run CI layout). The project's own GDS
+29519 um² (bounding box, run CI layout). The reset path takes the right half
+and the brown-out path the left half, drawn as its mirror image. Each
+comparator's input pair is in common centroid, the gate dividers lie along
+the top over their transistors, and the load resistors R7 and R3 run the
+full height side by side in the middle, with R6 at the right edge. The core
+passes the kit's DRC deck and LVS (run CI layout). The project's own GDS
 checks (run CI) find no N+ active point over 20 um from a substrate tie
-(LU.b), no violation of the wide-line spacing rules, and the centroids of
-the input pair's two sides 0.000 um apart, with a dummy at each end and one
-rotation. The kit's antenna deck finds no violation on the core (run views).
-The kit's density deck, run on the core alone (run views), finds every
-minimum missed, because the core has no fill and the density rules bind the
-filled chip. Density is therefore checked on the chip after fill. Views:
-circuits/okepor.spice (schematic netlist, pins vdd vss reset_n),
-build/gds/okepor.gds from ``make layout`` (not committed), and the netlist
-that signoff extracts from it.
+(LU.b) and no violation of the wide-line spacing rules. They find the
+centroids of each input pair's two sides 0.000 um apart, with a dummy at
+each end and one rotation. The kit's antenna deck finds no violation on the
+core (run views). The kit's density deck, run on the core alone (run
+views), finds every minimum missed, because the core has no fill and the
+density rules bind the filled chip. Density is therefore checked on the
+chip after fill. Views: circuits/okepor.spice (schematic netlist, pins vdd
+vss reset_n por bod_n), build/gds/okepor.gds from ``make layout`` (not
+committed), and the netlist that signoff extracts from it.
 
 Integration
 -----------
 
-okepor is a hard macro of 150.84 x 103.06 um. It uses Metal1 and Metal2
+okepor is a hard macro of 283.13 x 104.26 um. It uses Metal1 and Metal2
 only, and its abstract blocks both metals over the whole core except the
-three pins.
+five pins.
 
 Every figure in this datasheet was taken with vdd fed through 10 ohm and
 100 pF of decoupling at the pin. The core domain is therefore expected to
 give the macro at least 100 pF of decoupling close to its vdd pin. A supply
 with less decoupling or more series resistance has not been simulated.
 
-reset_n was characterised with a load of 1 pF, which is also the largest
-load allowed (Operating conditions). A larger reset tree must be driven
-through a buffer of its own. A lighter load has not been simulated.
+reset_n, por and bod_n were each characterised with a load of 1 pF, which
+is also the largest load allowed (Operating conditions). A larger tree must
+be driven through a buffer of its own. A lighter load has not been
+simulated.
 
 The gate dividers hold nodes of several megohms over the substrate along
 the top of the core. The macro must be placed away from switching logic and
@@ -777,8 +866,8 @@ may cross the core on Metal3 and above. Coupling from such wires into the
 divider nodes was not simulated, and a routing blockage over the core
 avoids it.
 
-reset_n swings between vss and the core supply (1.08 to 1.32 V in
-operation). It must pass through a level shifter to reach any other
+The three outputs swing between vss and the core supply (1.08 to 1.32 V in
+operation). They must pass through a level shifter to reach any other
 voltage domain.
 
 .. list-table:: Views
@@ -795,12 +884,49 @@ voltage domain.
      - written by hand; its testbench model/okepor_tb.sv runs in Icarus
        Verilog with ``make sv``
 
-The behavioural model drives reset_n from a real-valued supply with this
-datasheet's typical rising trip, hysteresis and release delay, and with the
-lowest VDD with RESET_N valid as its floor, under which reset_n is X. Its
-parameters take the other corners. It leaves out supply current, the lag of
-the dividers on fast ramps beyond one fixed delay, mismatch, temperature and
-the output's edges and drive.
+The behavioural model has the ports of the layout, with vdd and vss as real
+inputs in volts and reset_n, por and bod_n as logic outputs. It releases
+reset_n a fixed delay after the supply rises through the rising trip and
+asserts it at once under the falling trip, and por is reset_n inverted.
+bod_n follows a brown-out threshold with a hysteresis and a release delay of
+its own in the same way, and is held low while reset_n is low. Under the
+floor every output is X. The parameters below are the model's defaults.
+Other corners are given by setting them, and the model warns at time zero
+when one lies outside its range at the locked corners.
+
+.. list-table:: Behavioural model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Unit
+   * - RISE_TRIP
+     - 0.9023
+     - V
+   * - HYSTERESIS
+     - 0.04763
+     - V
+   * - RELEASE_DELAY
+     - 3.73
+     - us
+   * - FLOOR
+     - 0.1825
+     - V
+   * - BOD_RISE
+     - 0.9885
+     - V
+   * - BOD_HYSTERESIS
+     - 0.02508
+     - V
+   * - BOD_RELEASE_DELAY
+     - 3.73
+     - us
+
+The brown-out path's release delay was not measured. BOD_RELEASE_DELAY is
+taken as the reset path's release delay, because the brown-out path copies
+its comparator and Schmitt trigger. The model leaves out supply current,
+the lag of the dividers on fast ramps beyond one fixed delay, any delay of
+an assertion, mismatch, temperature and the outputs' edges and drive.
 
 Deviations and open items
 -------------------------
@@ -818,6 +944,24 @@ Deviations and open items
        the drift is 36.95 and 32.98 mV (run CI crossings). The hand budget in
        the design notes (Trip spread at the crossings) and three recorded
        attempts (doc/attempts) show these out of reach without trim.
+   * - Brown-out rising threshold at slow_rlow
+     - the threshold follows the rising trip's corner shift and reaches
+       1.164 V with 3 sigma at slow_rlow (run CI crossings), over the
+       1.07 V limit but inside the rated range. The design notes (Brown-out
+       divider) and three recorded attempts (doc/attempts) show it out of
+       reach without a reference that does not follow the MOS corners.
+   * - Brown-out margin at the crossings
+     - printed, not rated. At fast_rhigh, 105 C the falling threshold lies
+       22.4 mV over the rising trip with 3 sigma (run CI crossings), against
+       30 mV. At the crossings the threshold cannot keep both its ceiling and
+       its margin, and the ceiling is kept, because bod_n asserted inside the
+       rated range would stop a working system. bod_n is still held low while
+       RESET_N is asserted, so it never rises before RESET_N.
+   * - Supply current, 2.5 uA stretch
+     - the whole macro draws 2.708 uA at 1.2 V, 27 C, typical (run CI). The
+       brown-out divider and its comparator add about 0.8 uA to the reset
+       path's 1.9 uA (design notes, Brown-out divider). The row of 3.0 uA for
+       the whole macro is met.
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows. The slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met
