@@ -5,7 +5,7 @@ okepor holds RESET_N low while the 1.2 V core supply of an IHP SG13G2 chip
 rises, and releases it when VDD crosses a rising trip near 0.90 V. The trip
 moves by about 5 mV from -40 to 105 C at each locked process corner, with no
 reference, no bias input and no trim. RESET_N is asserted again when VDD
-falls about 40 to 51 mV under the rising trip. A second output, bod_n, is
+falls about 40 to 52 mV under the rising trip. A second output, bod_n, is
 asserted while VDD lies under a brown-out threshold between the rising trip
 and the rated range, and por is RESET_N inverted. The whole macro draws
 2.7 uA at 1.2 V.
@@ -117,24 +117,24 @@ Operation
 
    * - VDD
      - RESET_N
-   * - under 0.213 V
-     - not defined; it can follow VDD at 105 C on a slow ramp, and is under
-       0.2 VDD from 0 V at -40 C
-   * - from 0.213 V up to the rising trip
+   * - under 0.228 V
+     - not defined. It can follow VDD at 105 C, and is under 0.2 VDD from
+       0 V at -40 C
+   * - from 0.228 V up to the rising trip
      - asserted, under 0.2 VDD (under 5.3e-5 VDD from 0.6 V to 30 mV under
        the trip)
    * - rising through the trip
-     - one rising edge, 2.8 to 5.1 us after VDD passes the trip on a 100 us
-       ramp
+     - one rising edge, one release delay after VDD passes the trip (but
+       see Deviations and open items for the 10 ms ramp at 105 C)
    * - 1.08 to 1.32 V
      - released, high
    * - falling through the falling trip
-     - one falling edge, RESET_N under 0.2 VDD about 3.4 us later
+     - one falling edge, RESET_N under 0.2 VDD one dip delay later
 
 On a fast ramp the dividers and the comparator lag, so RESET_N is released
 above the trip by the ramp rate times their delay (Trip model). On a 10 us
-ramp the release comes near the top of the ramp, and at slow and at -40 C
-at typical after the ramp has reached 1.32 V.
+ramp the release comes near the top of the ramp, and at slow, and at -40
+and 0 C at typical, after the ramp has reached 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ at typical after the ramp has reached 1.32 V.
      - released, high
      - low
    * - falling through the brown-out falling threshold
-     - one falling edge
+     - one falling edge, bod_n under 0.2 VDD one response time later
      - low
    * - falling through the falling trip
      - asserted
@@ -174,11 +174,10 @@ Runs
 Every figure below names one of these runs. Simulated figures come from the
 netlist extracted from the drawn core (capacitance only), with VDD fed
 through 10 ohm and 100 pF of decoupling at the pin and 1 pF on each of
-reset_n, por and bod_n. The
-locked corners are typical (tt, typical resistors, 27 C), slow (ss, high
-resistance, 1.08 V, -40 C) and fast (ff, low resistance, 1.32 V, 105 C). The
-crossings are slow_rlow (ss, low resistance) and fast_rhigh (ff, high
-resistance), both at 1.08 V.
+reset_n, por and bod_n. The locked corners are typical (tt, typical
+resistors, 27 C), slow (ss, high resistance, 1.08 V, -40 C) and fast (ff,
+low resistance, 1.32 V, 105 C). The crossings are slow_rlow (ss, low
+resistance) and fast_rhigh (ff, high resistance), both at 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +196,8 @@ resistance), both at 1.08 V.
      - ``signoff run signoff/okepor_layout.toml``, same CI run
      - 2026-12-25
    * - characterise
-     - ``make characterise`` (the ``signoff sim`` commands of the design
-       notes, Datasheet characterisation), nominal
+     - the ``signoff sim`` commands of ``make characterise`` (design notes,
+       Datasheet characterisation), nominal
      - 2026-12-25
    * - views
      - ``make lef``, ``make antenna``, ``make density`` and ``make sv``
@@ -227,150 +226,231 @@ samples at -40, 27 and 105 C.
      - Run
    * - Rising trip
      - locked corners, -40 to 105 C, nominal (drift bench)
-     - 0.8323
-     - 0.9021
-     - 0.9693
+     - 0.8325
+     - 0.9023
+     - 0.9696
      - V
      - CI
    * - Rising trip, 3 sigma mismatch
      - locked corners (trip bench)
      - 0.8271
      -
-     - 0.9749
+     - 0.9757
      - V
      - CI
    * - Rising trip, 3 sigma mismatch
      - crossings (trip bench)
-     - 0.7468
+     - 0.7470
      -
-     - 1.0608
+     - 1.0616
      - V
      - CI crossings
    * - Trip sigma from mismatch
      - locked corners, -40, 27 and 105 C, 30 samples
-     - 1.711
-     - 1.846
-     - 1.956
+     - 1.825
+     - 1.976
+     - 2.064
      - mV
      - CI
    * - Falling trip
-     - typical 27 C, slow -40 C, fast 105 C, 1 ms ramp down (hyst bench)
-     - 0.7949
-     - 0.8549
-     - 0.9148
+     - typical 27 C, slow -40 C, fast 105 C, 1.32 V/ms down (hyst bench)
+     - 0.7945
+     - 0.8547
+     - 0.9146
      - V
      - CI
    * - Falling trip
      - crossings, -40 and 105 C (hyst bench)
-     - 0.7111
+     - 0.7107
      -
-     - 1.0063
+     - 1.0061
      - V
      - CI crossings
    * - Hysteresis
      - rising minus falling trip, locked corners (hyst bench)
-     - 39.82
-     - 47.18
-     - 51.46
+     - 40.46
+     - 47.63
+     - 51.90
      - mV
      - CI
    * - Hysteresis
      - crossings, -40 and 105 C (hyst bench)
-     - 41.24
+     - 41.93
      -
-     - 48.19
+     - 48.71
      - mV
      - CI crossings
    * - Drift
      - highest minus lowest rising trip, -40 to 105 C, locked corners
-     - 4.07
-     - 4.07
-     - 5.09
+     - 4.03
+     - 4.03
+     - 5.06
      - mV
      - CI
    * - Drift
      - crossings
-     - 32.98
+     - 33.00
      -
-     - 36.95
+     - 37.00
      - mV
      - CI crossings
    * - Release delay
      - after VDD crosses the rising trip, 100 us ramp, locked corners
-     - 2.79
-     - 3.68
-     - 5.10
+     - 2.85
+     - 3.73
+     - 5.16
      - us
      - CI
    * - Release delay
      - crossings, -40 and 105 C
-     - 2.70
+     - 2.75
      -
-     - 5.00
+     - 5.05
      - us
      - CI crossings
    * - Lowest VDD with RESET_N under 0.2 VDD
-     - every corner and crossing, -40 and 105 C, ramps of 10 ms, 1 ms and
-       100 us from 0 V
+     - every corner and crossing, -40 and 105 C, ramps of 1 ms and 100 us
+       from 0 V, and of 10 ms where given (table below)
      - 0
-     - 0.1825
-     - 0.2129
+     - 0.1918
+     - 0.2274
      - V
      - characterise
    * - Lowest VDD with RESET_N under 0.1 V
      - as above
      - 0
-     - 0.1257
-     - 0.1496
+     - 0
+     - 0.1554
      - V
      - characterise
-   * - Supply current, released
-     - 1.2 V, 27 C, typical
+   * - Brown-out rising threshold
+     - locked corners, -40 to 105 C, nominal (drift bench)
+     - 0.9102
+     - 0.9885
+     - 1.0606
+     - V
+     - CI
+   * - Brown-out rising threshold, 3 sigma mismatch
+     - locked corners (trip bench)
+     - 0.9053
      -
-     - 1.894
+     - 1.0649
+     - V
+     - CI
+   * - Brown-out rising threshold, 3 sigma mismatch
+     - crossings (trip bench)
+     - 0.8155
+     -
+     - 1.1643
+     - V
+     - CI crossings
+   * - Brown-out falling threshold, 3 sigma mismatch
+     - locked corners, 1.32 V/ms down (trip bench)
+     - 0.8699
+     -
+     - 1.0222
+     - V
+     - CI
+   * - Brown-out falling threshold, 3 sigma mismatch
+     - crossings (trip bench)
+     - 0.7765
+     -
+     - 1.1236
+     - V
+     - CI crossings
+   * - Brown-out margin
+     - falling threshold minus the rising trip of the same sample, 3 sigma
+       mismatch, locked corners (trip bench)
+     - 35.13
+     -
+     -
+     - mV
+     - CI
+   * - Brown-out margin
+     - crossings (trip bench)
+     - 22.28
+     -
+     -
+     - mV
+     - CI crossings
+   * - Brown-out drift
+     - highest minus lowest brown-out rising threshold, -40 to 105 C, locked
+       corners
+     - 7.20
+     - 7.20
+     - 8.07
+     - mV
+     - CI
+   * - Brown-out drift
+     - crossings
+     - 35.34
+     -
+     - 47.40
+     - mV
+     - CI crossings
+   * - Brown-out hysteresis
+     - rising minus falling threshold on the slope of the 10 ms ramp, locked
+       corners (bod_hyst bench)
+     - 24.40
+     - 25.07
+     - 25.07
+     - mV
+     - CI
+   * - Brown-out response
+     - VDD falling through the brown-out falling threshold to bod_n under
+       0.2 VDD, 100 us ramp, locked corners
+     - 3.42
+     - 4.36
+     - 5.19
+     - us
+     - CI
+   * - Supply current, released
+     - whole macro, 1.2 V, 27 C, typical
+     -
+     - 2.708
      -
      - uA
      - CI
    * - Supply current, released
      - 1.08 to 1.32 V, -40 to 105 C, locked corners
-     - 1.268
+     - 1.709
      -
-     - 2.811
+     - 4.164
      - uA
      - characterise
    * - Supply current, asserted
      - VDD 0.7 V, -40 to 105 C, locked corners
-     - 0.296
-     - 0.514
-     - 0.884
+     - 0.418
+     - 0.736
+     - 1.300
      - uA
      - characterise
    * - RESET_N rise time
      - 10 to 90 % into 1 pF, at the release, locked corners
-     - 27.8
-     - 32.2
-     - 42.8
+     - 33.9
+     - 41.4
+     - 57.9
      - ns
      - CI
    * - RESET_N rise time
      - crossings, -40 and 105 C
-     - 24.4
+     - 30.3
      -
-     - 52.5
+     - 69.7
      - ns
      - CI crossings
    * - RESET_N fall time
      - 90 to 10 % into 1 pF, at the assertion, locked corners
-     - 39.5
-     - 43.8
-     - 49.7
+     - 51.5
+     - 60.3
+     - 72.5
      - ns
      - CI
    * - RESET_N fall time
      - crossings, -40 and 105 C
-     - 32.6
+     - 43.3
      -
-     - 64.6
+     - 90.9
      - ns
      - CI crossings
    * - RESET_N sink current
@@ -387,24 +467,23 @@ samples at -40, 27 and 105 C.
      - 95.9
      - uA
      - characterise
-   * - Brown-out delay
-     - VDD falling through the falling trip to RESET_N under 0.2 VDD, dip
-       to 0.65 V with 0.55 V/us edges, locked corners
-     - 3.33
-     - 3.33
+   * - RESET_N dip delay
+     - VDD falling through the falling trip to RESET_N under 0.2 VDD, dip to
+       0.65 V with 0.55 V/us edges, locked corners
      - 3.52
+     - 3.61
+     - 3.80
      - us
      - characterise
    * - Shortest dip that asserts RESET_N
      - flat bottom at 0.65 V, 0.55 V/us edges, locked corners
      - 1.33
-     - 1.84
-     - 2.23
+     - 1.95
+     - 2.30
      - us
      - characterise
    * - Comparator start-up
-     - ramp to VDD 0.75 V, 10 mV input, output swing over VDD, locked
-       corners
+     - ramp to VDD 0.75 V, 10 mV input, output swing over VDD, locked corners
      - 0.880
      - 0.950
      - 0.976
@@ -422,10 +501,14 @@ The typical column is the typical corner at 27 C, or at 105 C where the
 figure is worst hot (the lowest valid VDD). The start-up bench drives the
 comparator inside the extracted core, with its taps forced through 100 ohm
 and the drawn Schmitt trigger as its load. The lowest valid VDD is the
-highest of the three ramps at each condition. The 10 ms ramp gives the
-highest figure at slow, because the buffer's leakage needs that long to
-charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
--40 C RESET_N is valid from 0 V at every corner.
+highest of the ramps at each condition. At -40 C RESET_N is valid from 0 V
+at every corner and on every ramp. At 105 C the 100 us ramp gives the
+highest figure at fast and fast_rhigh, where rst lags VDD. On the 10 ms ramp
+at 105 C the valid bench gives no figure at typical, slow, fast and
+slow_rlow, because RESET_N rises twice there (Deviations and open items).
+At slow and slow_rlow, 105 C, where the faster ramps give 0, that ramp is
+the one that can show the buffer's leakage charging the 1 pF line (design
+notes, Lowest supply with RESET_N valid).
 
 .. list-table:: Lowest VDD with RESET_N under 0.2 VDD / under 0.1 V (V), nominal (valid, held and release benches, run characterise)
    :header-rows: 1
@@ -442,8 +525,8 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 0 / 0
    * - typical
      - 105
-     - 0.1470 / 0.1257
-     - 0.1825 / 0
+     - not given
+     - 0.1918 / 0
      - 0 / 0
    * - slow
      - -40
@@ -452,7 +535,7 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 0 / 0
    * - slow
      - 105
-     - 0.1674 / 0
+     - not given
      - 0 / 0
      - 0 / 0
    * - fast
@@ -462,9 +545,9 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 0 / 0
    * - fast
      - 105
-     - 0.1437 / 0.1273
-     - 0.1625 / 0.1425
-     - 0.2076 / 0
+     - not given
+     - 0.1663 / 0.1484
+     - 0.2228 / 0
    * - slow_rlow
      - -40
      - 0 / 0
@@ -472,7 +555,7 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 0 / 0
    * - slow_rlow
      - 105
-     - 0.1665 / 0
+     - not given
      - 0 / 0
      - 0 / 0
    * - fast_rhigh
@@ -482,11 +565,11 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 0 / 0
    * - fast_rhigh
      - 105
-     - 0.1466 / 0.1339
-     - 0.1659 / 0.1496
-     - 0.2129 / 0
+     - 0.1470 / 0.1350
+     - 0.1701 / 0.1554
+     - 0.2274 / 0
 
-.. list-table:: Rising trip at each corner, nominal, 1 ms ramp (drift bench, run CI)
+.. list-table:: Rising trip at each corner, nominal, 1.32 V/ms ramp (drift bench, run CI)
    :header-rows: 1
 
    * - Corner
@@ -497,31 +580,31 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - 105 C
      - Drift
    * - typical
-     - 0.8988
-     - 0.9013
-     - 0.9021
-     - 0.9013
-     - 0.8980
-     - 4.07 mV
+     - 0.8991
+     - 0.9015
+     - 0.9023
+     - 0.9015
+     - 0.8983
+     - 4.03 mV
    * - slow
-     - 0.9663
-     - 0.9686
-     - 0.9693
-     - 0.9681
-     - 0.9642
-     - 5.09 mV
+     - 0.9665
+     - 0.9689
+     - 0.9696
+     - 0.9683
+     - 0.9645
+     - 5.06 mV
    * - fast
-     - 0.8323
-     - 0.8353
-     - 0.8366
-     - 0.8370
-     - 0.8347
-     - 4.73 mV
+     - 0.8325
+     - 0.8355
+     - 0.8369
+     - 0.8373
+     - 0.8349
+     - 4.74 mV
 
 .. image:: trip_temperature.png
    :alt: rising trip against temperature at the locked corners
 
-.. list-table:: Supply current (uA), nominal (idd bench, run characterise)
+.. list-table:: Supply current of the whole macro (uA), nominal (idd bench, run characterise)
    :header-rows: 1
 
    * - Corner
@@ -532,58 +615,58 @@ charge the 1 pF line, and the 100 us ramp at fast, where rst lags VDD. At
      - Released, 1.32 V
    * - typical
      - -40
-     - 0.424
-     - 1.546
-     - 1.885
-     - 2.169
+     - 0.593
+     - 2.180
+     - 2.653
+     - 3.052
    * - typical
      - 27
-     - 0.514
-     - 1.554
-     - 1.894
-     - 2.197
+     - 0.736
+     - 2.222
+     - 2.708
+     - 3.139
    * - typical
      - 105
-     - 0.644
-     - 1.639
-     - 1.969
-     - 2.282
+     - 0.945
+     - 2.376
+     - 2.862
+     - 3.316
    * - slow
      - -40
-     - 0.296
-     - 1.268
-     - 1.606
+     - 0.418
+     - 1.709
+     - 2.231
+     - 2.611
+   * - slow
+     - 27
+     - 0.539
+     - 1.749
+     - 2.240
+     - 2.654
+   * - slow
+     - 105
+     - 0.713
      - 1.880
-   * - slow
-     - 27
-     - 0.374
-     - 1.268
-     - 1.585
-     - 1.882
-   * - slow
-     - 105
-     - 0.486
-     - 1.332
-     - 1.633
-     - 1.929
+     - 2.341
+     - 2.764
    * - fast
      - -40
-     - 0.618
-     - 1.923
-     - 2.271
-     - 2.588
+     - 0.860
+     - 2.753
+     - 3.248
+     - 3.704
    * - fast
      - 27
-     - 0.719
-     - 1.955
-     - 2.320
-     - 2.659
+     - 1.029
+     - 2.841
+     - 3.370
+     - 3.863
    * - fast
      - 105
-     - 0.884
-     - 2.081
-     - 2.453
-     - 2.811
+     - 1.300
+     - 3.078
+     - 3.630
+     - 4.164
 
 The asserted current is taken in a hold at 0.7 V, under every rising and
 falling trip, and the released current at least 100 us after the release,
@@ -609,7 +692,7 @@ ramps. The points at 0 and 70 C, and every point of the 30 us ramp, are not
 fitted and test the model between its points. Where either side releases
 after the ramp has reached 1.32 V, both trips read 1.32 V, so the release
 times are compared instead, converted to millivolts at the ramp's rate.
-This applies to the 10 us ramp at slow and at -40 C at typical.
+This applies to the 10 us ramp at slow, and at -40 and 0 C at typical.
 
 .. list-table:: Model against the extracted detector, worst error (model bench, run CI)
    :header-rows: 1
@@ -622,51 +705,51 @@ This applies to the 10 us ramp at slow and at -40 C at typical.
      - Limit
    * - 1 ms
      - fitted, -40, 27, 105 C
-     - 0.27 mV
      - 0.28 mV
      - 0.31 mV
+     - 0.26 mV
      - 8 mV
    * - 1 ms
      - not fitted, 0 and 70 C
-     - 0.53 mV
+     - 0.47 mV
      - 0.55 mV
-     - 0.57 mV
+     - 0.51 mV
      - 8 mV
    * - 100 us
      - fitted
-     - 0.66 mV
-     - 0.65 mV
-     - 0.52 mV
+     - 0.60 mV
+     - 0.59 mV
+     - 0.47 mV
      - 8 mV
    * - 100 us
      - not fitted, 0 and 70 C
-     - 0.29 mV
-     - 0.90 mV
-     - 0.64 mV
+     - 0.26 mV
+     - 0.86 mV
+     - 0.60 mV
      -
    * - 30 us
      - not fitted, five temperatures
-     - 4.66 mV
-     - 3.87 mV
-     - 3.65 mV
+     - 4.78 mV
+     - 4.15 mV
+     - 3.75 mV
      - 8 mV
    * - 10 us
      - fitted
      - 0.87 mV
-     - 1.19 mV
-     - 0.56 mV
+     - 1.15 mV
+     - 0.57 mV
      - 8 mV
    * - 10 us
      - not fitted, 0 and 70 C
-     - 1.68 mV
-     - 1.69 mV
-     - 1.45 mV
+     - 1.00 mV
+     - 1.56 mV
+     - 1.41 mV
      -
    * - Drift predicted on the 1 ms ramp
      -
-     - 4.13 mV
-     - 5.15 mV
-     - 4.49 mV
+     - 4.09 mV
+     - 5.12 mV
+     - 4.52 mV
      -
    * - Trip noise at 27 C, rms, estimate from .noise
      -
@@ -698,49 +781,49 @@ true sigma at 95 % confidence (chi-square, 29 degrees of freedom), about
      - Seed by seed, model minus transistors, mean / worst (mV)
    * - typical
      - -40
-     - 1.742
-     - 1.753
-     - +0.17 / +0.32
+     - 1.877
+     - 1.852
+     - +0.05 / +0.27
    * - typical
      - 27
-     - 1.880
-     - 1.846
-     - +0.24 / +0.40
+     - 2.031
+     - 1.976
+     - +0.18 / +0.34
    * - typical
      - 105
-     - 1.921
-     - 1.915
-     - +0.16 / +0.28
+     - 2.028
+     - 2.008
+     - +0.11 / +0.21
    * - slow
      - -40
-     - 1.776
-     - 1.797
-     - +0.00 / -0.23
-   * - slow
-     - 27
-     - 1.904
      - 1.894
-     - +0.24 / +0.36
+     - 1.877
+     - -0.11 / -0.29
+   * - slow
+     - 27
+     - 2.054
+     - 2.016
+     - +0.17 / +0.34
    * - slow
      - 105
-     - 1.972
-     - 1.956
-     - +0.18 / +0.28
+     - 2.095
+     - 2.064
+     - +0.13 / +0.25
    * - fast
      - -40
-     - 1.723
-     - 1.711
-     - +0.29 / +0.41
+     - 1.861
+     - 1.825
+     - +0.19 / +0.34
    * - fast
      - 27
-     - 1.822
-     - 1.793
-     - +0.23 / +0.39
+     - 1.960
+     - 1.919
+     - +0.18 / +0.32
    * - fast
      - 105
-     - 1.920
-     - 1.914
-     - +0.16 / +0.22
+     - 2.006
+     - 1.995
+     - +0.09 / +0.20
 
 ``python3 doc/sigma_table.py`` prints this table from the spec folder of a
 signoff run. The seed-by-seed differences are those of the model's
@@ -754,16 +837,240 @@ Brown-out output
 ----------------
 
 bod_n is high wherever VDD lies in the rated range and goes low on a sag
-before RESET_N does. Its rising threshold must lie under 1.08 V, less the
-3 sigma of mismatch and the lag of a 1.32 V/ms ramp, and its falling
-threshold must lie at least 30 mV over the rising trip of the same part, so
-that bod_n falls while the logic still runs. The margin below is that
-falling threshold less the rising trip, taken sample by sample.
+before RESET_N does. Its rising threshold, with 3 sigma of mismatch, is
+rated at 1.07 V at most, 10 mV under the rated range. Its falling
+threshold, less 3 sigma, is rated at least 30 mV over the rising trip of the
+same sample, so that bod_n falls while the logic still runs. Both are met
+at the locked corners.
 
 The trip bench gives the thresholds. Its ramp turns 10 us after bod_n rises
 and falls at the same rate until bod_n falls, so each of its 30 mismatch
 samples gives the rising trip and both brown-out thresholds on the
-1.32 V/ms slope.
+1.32 V/ms slope. The margin is that sample's falling threshold less its
+rising trip.
+
+.. list-table:: Brown-out thresholds on the 1.32 V/ms ramp, 30 mismatch samples (trip bench, runs CI and CI crossings)
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Rising, mean (V)
+     - Rising, mean + 3 sigma (V)
+     - Falling, mean (V)
+     - Margin, mean (mV)
+     - Margin, mean - 3 sigma (mV)
+   * - typical
+     - -40
+     - 0.9813
+     - 0.9860
+     - 0.9416
+     - 42.47
+     - 36.05
+   * - typical
+     - 27
+     - 0.9883
+     - 0.9934
+     - 0.9488
+     - 46.45
+     - 39.57
+   * - typical
+     - 105
+     - 0.9843
+     - 0.9900
+     - 0.9444
+     - 46.12
+     - 38.93
+   * - slow
+     - -40
+     - 1.0528
+     - 1.0575
+     - 1.0089
+     - 42.33
+     - 35.87
+   * - slow
+     - 27
+     - 1.0599
+     - 1.0649
+     - 1.0174
+     - 47.75
+     - 40.80
+   * - slow
+     - 105
+     - 1.0569
+     - 1.0624
+     - 1.0143
+     - 49.77
+     - 42.50
+   * - fast
+     - -40
+     - 0.9100
+     - 0.9148
+     - 0.8744
+     - 41.75
+     - 35.38
+   * - fast
+     - 27
+     - 0.9177
+     - 0.9229
+     - 0.8815
+     - 44.55
+     - 37.76
+   * - fast
+     - 105
+     - 0.9140
+     - 0.9198
+     - 0.8773
+     - 42.34
+     - 35.13
+   * - slow_rlow
+     - -40
+     - 1.1111
+     - 1.1160
+     - 1.0723
+     - 54.49
+     - 47.56
+   * - slow_rlow
+     - 27
+     - 1.1364
+     - 1.1419
+     - 1.0971
+     - 59.63
+     - 52.12
+   * - slow_rlow
+     - 105
+     - 1.1583
+     - 1.1643
+     - 1.1179
+     - 63.14
+     - 55.21
+   * - fast_rhigh
+     - -40
+     - 0.8565
+     - 0.8610
+     - 0.8162
+     - 30.45
+     - 24.51
+   * - fast_rhigh
+     - 27
+     - 0.8479
+     - 0.8527
+     - 0.8083
+     - 33.10
+     - 26.80
+   * - fast_rhigh
+     - 105
+     - 0.8210
+     - 0.8264
+     - 0.7817
+     - 29.09
+     - 22.28
+
+At slow_rlow the rising threshold lies over 1.07 V, inside the rated
+range, because it follows the rising trip's corner shift (Deviations and
+open items). At fast_rhigh the margin is printed, not rated.
+
+.. list-table:: Brown-out rising threshold at each corner, nominal, 1.32 V/ms ramp (drift bench, runs CI and CI crossings)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 105 C
+     - Drift
+   * - typical
+     - 0.9815
+     - 0.9864
+     - 0.9885
+     - 0.9887
+     - 0.9847
+     - 7.20 mV
+   * - slow
+     - 1.0530
+     - 1.0579
+     - 1.0601
+     - 1.0606
+     - 1.0572
+     - 7.67 mV
+   * - fast
+     - 0.9102
+     - 0.9156
+     - 0.9179
+     - 0.9183
+     - 0.9143
+     - 8.07 mV
+   * - slow_rlow
+     - 1.1113
+     - 1.1267
+     - 1.1367
+     - 1.1504
+     - 1.1587
+     - 47.40 mV
+   * - fast_rhigh
+     - 0.8567
+     - 0.8526
+     - 0.8481
+     - 0.8362
+     - 0.8213
+     - 35.34 mV
+
+On the 1.32 V/ms slope the rising and falling thresholds lie about 40 mV
+apart, because the lag of the comparator and the Schmitt trigger adds to
+each edge. The hysteresis is therefore rated on the slope of the 10 ms ramp,
+where the bod_hyst bench ramps the supply at 1.32 V/ms to 0.88 V and then at
+0.132 V/ms, turning 100 us after bod_n rises. The bod_ripple bench adds
+5 mV of seeded ripple, new every 10 us, to that ramp, turns 150 us after
+bod_n rises and ends 150 us after it falls. The bod_response bench takes the
+falling threshold on a 1.32 V/ms ramp down from the corner's supply and then
+times bod_n on a ramp down at 13.2 mV/us (the 100 us ramp). The function
+bench checks the order of the outputs from VDD 0.6 V up to vdd and back.
+The brown-out path's supply current is included in the whole macro's
+(Electrical characteristics).
+
+.. list-table:: Brown-out figures at each locked corner, nominal (bod_hyst, bod_ripple, bod_response and function benches, run CI)
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 105 C
+   * - Rising threshold, 10 ms slope
+     - 0.9816 V
+     - 1.0432 V
+     - 0.9085 V
+   * - Falling threshold, 10 ms slope
+     - 0.9565 V
+     - 1.0182 V
+     - 0.8841 V
+   * - Hysteresis, 10 ms slope
+     - 25.07 mV
+     - 24.99 mV
+     - 24.40 mV
+   * - bod_n edges with 5 mV of ripple, rising / falling
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - Falling threshold, 1.32 V/ms down from vdd
+     - 0.9492 V
+     - 1.0093 V
+     - 0.8777 V
+   * - Response, falling threshold to bod_n under 0.2 VDD, 100 us ramp
+     - 4.36 us
+     - 5.19 us
+     - 3.42 us
+   * - bod_n high while RESET_N is low, 0.6 V to vdd and back
+     - never
+     - never
+     - never
+   * - bod_n edges, 0.6 V to vdd and back, rising / falling
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - por on the wrong side of VDD/2 against RESET_N, both edges together
+     - 45.2 ns
+     - 45.0 ns
+     - 42.1 ns
 
 The brownout bench (run CI) dips VDD to 15 mV over the rising trip of its
 own first run, under every brown-out falling threshold, where bod_n falls
@@ -780,11 +1087,11 @@ RESET_N in supply dips
 A dip under the falling trip asserts RESET_N, and it is released again once
 VDD rises through the rising trip. A dip that stays above the rising trip
 leaves RESET_N high. The brownout bench (run CI) checks both at the locked
-corners with dips to 0.65 and 1.0 V. At the crossing fast_rhigh the falling
-trip is 0.711 V at 105 C, so a dip must go under that level to be seen at
-every corner.
+corners with dips to 0.65 and 1.0 V. The lowest falling trip, at
+fast_rhigh, 105 C (Electrical characteristics), is the level under which a
+dip is seen at every corner.
 
-.. list-table:: Brown-out response, dips to 0.65 V with 0.55 V/us edges (dip bench, run characterise)
+.. list-table:: RESET_N in dips to 0.65 V with 0.55 V/us edges (dip bench, run characterise)
    :header-rows: 1
 
    * - Figure
@@ -792,25 +1099,25 @@ every corner.
      - Slow, -40 C
      - Fast, 105 C
    * - Falling trip, 1.32 V/ms
-     - 0.8549 V
-     - 0.9148 V
-     - 0.7949 V
+     - 0.8547 V
+     - 0.9146 V
+     - 0.7945 V
    * - Delay from the falling trip to RESET_N under 0.2 VDD
-     - 3.33 us
+     - 3.61 us
+     - 3.80 us
      - 3.52 us
-     - 3.34 us
    * - Shortest flat bottom that asserts
-     - 1.84 us
+     - 1.95 us
      - 1.33 us
-     - 2.23 us
+     - 2.30 us
    * - That dip's time under the falling trip
-     - 2.58 us
+     - 2.70 us
      - 2.29 us
-     - 2.75 us
+     - 2.83 us
    * - RESET_N under 0.2 VDD in that dip
-     - 0.20 us
-     - 0.70 us
-     - 0.29 us
+     - 0.16 us
+     - 0.30 us
+     - 0.24 us
 
 The shortest flat bottom is found to 39 ns. A dip that short still asserts
 RESET_N, but only briefly, because the comparator finishes the assertion
@@ -940,28 +1247,39 @@ Deviations and open items
      - rhigh's -2300 ppm/K and wide corner spread break the tap compensation,
        and with rhigh loads the drift is 105 to 204 mV (design review, case 1)
    * - Rising trip and drift at the crossings
-     - slow_rlow reaches 1.0608 V and fast_rhigh 0.7468 V with 3 sigma, and
-       the drift is 36.95 and 32.98 mV (run CI crossings). The hand budget in
+     - with 3 sigma the rising trip leaves the 0.78 to 1.02 V window at
+       slow_rlow and at fast_rhigh, and the drift exceeds 25 mV at both
+       (Electrical characteristics, run CI crossings). The hand budget in
        the design notes (Trip spread at the crossings) and three recorded
        attempts (doc/attempts) show these out of reach without trim.
    * - Brown-out rising threshold at slow_rlow
-     - the threshold follows the rising trip's corner shift and reaches
-       1.164 V with 3 sigma at slow_rlow (run CI crossings), over the
-       1.07 V limit but inside the rated range. The design notes (Brown-out
+     - the threshold follows the rising trip's corner shift and lies over
+       the 1.07 V limit at every temperature (Brown-out output, run CI
+       crossings), but inside the rated range. The design notes (Brown-out
        divider) and three recorded attempts (doc/attempts) show it out of
        reach without a reference that does not follow the MOS corners.
    * - Brown-out margin at the crossings
-     - printed, not rated. At fast_rhigh, 105 C the falling threshold lies
-       22.4 mV over the rising trip with 3 sigma (run CI crossings), against
-       30 mV. At the crossings the threshold cannot keep both its ceiling and
-       its margin, and the ceiling is kept, because bod_n asserted inside the
-       rated range would stop a working system. bod_n is still held low while
-       RESET_N is asserted, so it never rises before RESET_N.
+     - printed, not rated. At fast_rhigh the margin, mean less 3 sigma,
+       lies under 30 mV at every temperature (Brown-out output, run CI
+       crossings). At the crossings the threshold cannot keep both its
+       ceiling and its margin, and the ceiling is kept, because bod_n
+       asserted inside the rated range would stop a working system. bod_n is
+       still held low while RESET_N is asserted, so it never rises before
+       RESET_N.
    * - Supply current, 2.5 uA stretch
-     - the whole macro draws 2.708 uA at 1.2 V, 27 C, typical (run CI). The
-       brown-out divider and its comparator add about 0.8 uA to the reset
-       path's 1.9 uA (design notes, Brown-out divider). The row of 3.0 uA for
-       the whole macro is met.
+     - the whole macro draws more than 2.5 uA at 1.2 V, 27 C, typical
+       (Electrical characteristics, run CI). The brown-out divider and its
+       comparator add about 0.8 uA to the reset path's 1.9 uA (design notes,
+       Brown-out divider). The row of 3.0 uA for the whole macro is met.
+   * - RESET_N at the release, 10 ms ramp, 105 C
+     - at typical, slow, fast and slow_rlow the valid bench finds RESET_N
+       over 0.2 VDD and over 0.1 V when VDD is 0.2 mV past its crossing of
+       VDD/2, and then a later rising crossing of both bounds (run
+       characterise). RESET_N therefore falls back under 0.1 V after its
+       first rise and rises again. The 1 ms and 100 us ramps, the 10 ms ramp
+       at -40 C and fast_rhigh at 105 C show one edge. The cause has not been
+       found, and the lowest valid VDD on that ramp is not given at those
+       four conditions.
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows. The slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met
