@@ -1217,7 +1217,7 @@ when one lies outside its range at the locked corners.
      - 3.73
      - us
    * - FLOOR
-     - 0.1825
+     - 0.1918
      - V
    * - BOD_RISE
      - 0.9885
