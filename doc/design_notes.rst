@@ -1597,6 +1597,13 @@ Whole CI run over 30 minutes
    drift bench stops each run at bod_n's rise, and the bod_hyst and
    bod_ripple runs are shorter. The CI time in the README guards it.
 
+Second release on the 10 ms ramp at 105 C
+   The valid bench finds RESET_N released, back under 0.1 V 1.4 us later
+   and released again at typical, slow, fast and slow_rlow, 105 C. rst is
+   high again 1 us after the first edge. Suspected cause: por's falling edge
+   couples 0.79 fF of wiring into vp while the comparator's overdrive is
+   tiny. Not fixed; signoff/pending holds it, and no row guards it yet.
+
 Two edges each way on the ripple bench
    The first bod_ripple with a turn gave two rises and two falls at every
    corner. Its timer counted only while bod_n was high, so after bod_n fell
