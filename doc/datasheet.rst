@@ -1277,9 +1277,11 @@ Deviations and open items
        VDD/2, and then a later rising crossing of both bounds (run
        characterise). RESET_N therefore falls back under 0.1 V after its
        first rise and rises again. The 1 ms and 100 us ramps, the 10 ms ramp
-       at -40 C and fast_rhigh at 105 C show one edge. The cause has not been
-       found, and the lowest valid VDD on that ramp is not given at those
-       four conditions.
+       at -40 C and fast_rhigh at 105 C show one edge. A rerun at typical
+       shows the comparator output pulled from 0.48 to 0.27 V as rst falls,
+       under the Schmitt trigger's falling threshold, so that rst rises again
+       for about 0.7 us. It is not fixed, and the lowest valid VDD on that
+       ramp is not given at those four conditions.
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows. The slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met

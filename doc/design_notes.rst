@@ -1599,10 +1599,10 @@ Whole CI run over 30 minutes
 
 Second release on the 10 ms ramp at 105 C
    The valid bench finds RESET_N released, back under 0.1 V 1.4 us later
-   and released again at typical, slow, fast and slow_rlow, 105 C. rst is
-   high again 1 us after the first edge. Suspected cause: por's falling edge
-   couples 0.79 fF of wiring into vp while the comparator's overdrive is
-   tiny. Not fixed; signoff/pending holds it, and no row guards it yet.
+   and released again at typical, slow, fast and slow_rlow, 105 C. As rst
+   falls, the slow comparator output out is pulled from 0.48 to 0.27 V,
+   under the Schmitt trigger's falling threshold, and rst rises again. Not
+   fixed; signoff/pending holds it, and no row guards it yet.
 
 Two edges each way on the ripple bench
    The first bod_ripple with a turn gave two rises and two falls at every
