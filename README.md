@@ -77,7 +77,7 @@ The figures below come from the whole CI run of 2026-12-25 (`bash .ci/run` on a 
 
 The model is fitted to block runs at -40, 27 and 105 C on the 10 us, 100 us and 1 ms ramps. Its 1 ms row also holds 0 and 70 C, which are not fitted, and the 30 us ramp is fitted at no temperature. The datasheet gives the fitted and unfitted errors apart, and the model's trip sigma beside that of the trip bench's samples, and the design notes (Trip model) give its parts and the five recorded attempts against the 10 us ramp.
 
-The whole macro's current includes the brown-out divider (0.47 uA at typical) and the second comparator, so the specification's 2.5 uA stretch row is missed, while its 6 uA row and the own 3.0 uA row are met. The reset path alone draws about 1.9 uA (design notes, Brown-out divider). signoff/pending lists the stretch with its figure.
+The whole macro's current includes the brown-out divider (0.47 uA at 1.2 V, 27 C, typical, `make bdiv` of 2026-12-25, schematic) and the second comparator, so the specification's 2.5 uA stretch row is missed, while its 6 uA row and the own 3.0 uA row are met. The reset path alone drew 1.894 uA in the whole CI run of the core before the brown-out path (extracted). signoff/pending lists the stretch with its figure.
 
 At the crossings of transistor and resistor corners the rising trip and the drift miss their rows. The hand budget of the spread is in the design notes (Trip spread at the crossings), each of the three recorded attempts has its own record in doc/attempts, and both rows stand in signoff/pending as out of reach with their best figures. The brown-out threshold follows the rising trip's corner shift, so at slow_rlow it lies over 1.07 V, inside the rated range, and bod_rise misses there too; three more recorded attempts (doc/attempts, design notes Brown-out divider) show it out of reach with a divider of this kind. bod_margin is printed only at the crossings. Every other row of that configuration is met there.
 
