@@ -14,7 +14,7 @@ CONFIG := signoff/okepor.toml
 BENCHES := trip drift held release hyst idd function startup bod_hyst bod_ripple bod_response
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching char resistors devices divider divider-loads bdiv schmitt steps crossings budget size characterise datasheet clean
+.PHONY: all test pytest signoff pending layout layout-png layout-doc lef antenna density sv lu wide matching coupling char resistors devices divider divider-loads bdiv schmitt steps crossings budget size characterise datasheet clean
 
 # every bench once at the typical corner
 all:
@@ -89,6 +89,13 @@ wide: layout
 # input pair's common centroid, dummies and rotation, and the gate dividers' centroids
 matching: layout
 	$(PYTHON) layout/matching_check.py build/gds/okepor.gds okepor
+
+# wiring capacitance from the switching nets into the high-impedance taps of the extracted core
+TAPS := vp,vn,vb,xndiv_g1,xpdiv_g2,xbdiv_g3,xndiv_rh,xbdiv_rb
+SWINGING := rst,bod,out,bout,reset_n,por,bod_n,xschmitt_pm,xschmitt_nm,xbschmitt_pm,xbschmitt_nm,xbodbuf_pm
+coupling: layout
+	$(SIGNOFF) extract signoff/okepor_layout.toml okepor
+	$(PYTHON) design/coupling.py build/extracted/okepor.spice --taps $(TAPS) --swinging $(SWINGING)
 
 # characterisation runs, recorded in doc/design_notes.rst
 char: resistors devices divider divider-loads bdiv schmitt
