@@ -125,9 +125,9 @@ def um(value):
 # horizontal Metal1 buses fed by Metal2 drops from above and below
 
 class Channel:
-    def __init__(self, name, first, step, leading):
+    def __init__(self, name, first, step, leading, taps=(), rails=("vss", "vdd")):
         self.name, self.first, self.step = name, first, step
-        self.leading = leading
+        self.leading, self.taps, self.rails = list(leading), list(taps), list(rails)
         self.drops = []
         self.y = {}
 
@@ -146,22 +146,28 @@ class Channel:
         return spans
 
     def assign(self, tracks):
-        # nets that pass under the resistor rows take the first tracks, the
-        # rest share tracks wherever their buses leave a bus pitch between them
+        # the leading nets take the first tracks, the rest share tracks
+        # wherever their buses leave a bus pitch between them; a net that is
+        # neither tap nor rail never takes a tap's track or the one beside it
         spans = self.spans()
+        quiet = self.taps + self.rails
         order = [net for net in self.leading if net in spans]
         order += sorted((net for net in spans if net not in order), key=lambda net: spans[net])
         used = []
+        floor = 0
         for net in order:
             left, right = spans[net]
-            for index, others in enumerate(used):
-                if all(right + BUS_GAP <= low or left >= high + BUS_GAP for low, high in others):
-                    others.append((left, right))
+            start = 0 if net in quiet else floor
+            for index in range(start, len(used)):
+                if all(right + BUS_GAP <= low or left >= high + BUS_GAP for low, high in used[index]):
+                    used[index].append((left, right))
                     break
             else:
                 index = len(used)
                 used.append([(left, right)])
             self.y[net] = self.first + index * self.step
+            if net in self.taps:
+                floor = max(floor, index + 2)
         if len(used) > tracks:
             raise RuntimeError(f"{self.name} needs {len(used)} tracks, {tracks} are reserved")
         return spans
@@ -176,9 +182,28 @@ class Channel:
                 if other != net and abs(x - other_x) < 0.55 and low < other_high + 0.55 and other_low < high + 0.55:
                     raise RuntimeError(f"{self.name}: drops of {net} and {other} meet at x = {x:.2f}")
 
+    def shielded(self, spans):
+        # the extraction couples facing edges up to 8 um apart, so a free
+        # track is no screen; a rail's bus must run between a tap's bus and
+        # every switching bus along it
+        quiet = self.taps + self.rails
+        for tap in self.taps:
+            if tap not in spans:
+                continue
+            for net, (left, right) in spans.items():
+                low, high = max(left, spans[tap][0]), min(right, spans[tap][1])
+                if net in quiet or low >= high:
+                    continue
+                below, above = sorted((self.track(tap), self.track(net)))
+                if not any(below < self.track(rail) < above and spans[rail][0] <= low and spans[rail][1] >= high
+                           for rail in self.rails if rail in spans):
+                    raise RuntimeError(f"{self.name}: bus {net} runs beside tap {tap} from x = {low:.2f} "
+                                       f"to {high:.2f} without a rail between them")
+
     def draw(self, tracks):
         spans = self.assign(tracks)
         self.check()
+        self.shielded(spans)
         for net, x, y in self.drops:
             vwire(METAL2, x, self.y[net], y, M2_WIDTH)
             via1(x, self.y[net])
@@ -364,15 +389,17 @@ class Group:
 
 # local_nets keep a track with no drop, jumpers join diffusions on Metal1
 # beside the devices, spines join the gates of a stack on Metal2 over their
-# contacts and rise to the band, and rising nets take their track up to the
-# band as well as down to the channel
+# contacts and rise to the band, rising nets take their track up to the band
+# as well as down to the channel, and the nets in order take a side's first
+# tracks in that order, the rest following by first use
 class Column:
-    def __init__(self, groups, local_nets=(), jumpers=(), spines=(), rising=()):
+    def __init__(self, groups, local_nets=(), jumpers=(), spines=(), rising=(), order=()):
         self.groups = groups
         self.local_nets = set(local_nets)
         self.jumpers = set(jumpers)
         self.spines = set(spines)
         self.rising = set(rising)
+        self.order = list(order)
         self.tracks = {"left": {}, "right": {}}
         self.joins = {}
         self.gates = {}
@@ -397,7 +424,8 @@ class Column:
                     if net in self.jumpers or net in self.spines:
                         continue
                     found.append(net)
-        return found
+        first = [net for net in self.order if net in found]
+        return first + [net for net in found if net not in first]
 
     def footprint(self):
         left = len(self.nets("left")) * TRACK_PITCH + 1.0
@@ -534,22 +562,25 @@ def ndiv_column():
 
 # the NOR stands on M3 and shares xmb's NWell; its series node takes a track
 # of its own, as a jumper beside its short devices would pass within M1.b of
-# their gate contacts
+# their gate contacts. vb's track runs between vss and vdd, the upper tie
+# puts vss between the g3 spine and bod_n's track, and xmb stands above the
+# NOR so that rb rises clear of the nor track; each keeps a switching net off
+# a high-impedance one.
 def bdiv_column():
     devices, joints = stack("m3", "nmos", M3_STACK, "vb", "vss", "g3")
     return Column([
         Group(None, [Tap("ptap1", "vss", "left")] + devices + [
-            Tap("ptap1", "vss", "left"),
+            Tap("ptap1", "vss", "right"),
             Mos("xmna", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="bod"),
             Mos("xmnb", "nmos", 0.5, 0.13, a="vss", b="bod_n", gate="rst"),
         ]),
         Group("vdd", [
-            Mos("xmb", "pmos", 2.0, 0.5, a="vdd", b="rb", gate="bod"),
             Mos("xmpa", "pmos", 2.0, 0.13, a="vdd", b="nor", gate="bod"),
             Mos("xmpb", "pmos", 2.0, 0.13, a="bod_n", b="nor", gate="rst"),
+            Mos("xmb", "pmos", 2.0, 0.5, a="vdd", b="rb", gate="bod"),
             Tap("ntap1", "vdd", "left"),
         ]),
-    ], local_nets=["rb", "nor"], jumpers=joints, spines=["g3"], rising=["rb"])
+    ], local_nets=["rb", "nor"], jumpers=joints, spines=["g3"], rising=["rb"], order=["vss", "vb", "vdd"])
 
 
 def pair_group(nets, row):
@@ -620,7 +651,8 @@ def inverter(name, source, output, gate_side):
 
 # M2 sits on top of the Schmitt trigger and the buffers. The short devices
 # stay outside the spans of the pm and nm jumpers, whose Metal1 would cross
-# their drain stubs.
+# their drain stubs. vp drops between the vss and vdd tracks, away from out
+# and from the comparator's mirror track beside the column.
 def schmitt_column():
     m2, joints = pdiv_group()
     nmos, pmos = schmitt("out", "rst", "pm", "nm")
@@ -631,7 +663,7 @@ def schmitt_column():
         Group(None, [Tap("ptap1", "vss", "left"), por[0], buf[0]] + nmos),
         Group("vdd", pmos + [buf[1], por[1], Tap("ntap1", "vdd", "left")]),
         m2,
-    ], jumpers=["pm", "nm"] + joints, spines=["g2"])
+    ], jumpers=["pm", "nm"] + joints, spines=["g2"], order=["rst", "out", "vss", "vp", "vdd"])
 
 
 # the brown-out Schmitt trigger stands on the brown-out pair
@@ -656,7 +688,9 @@ def lane_room(units):
 
 
 def build():
-    channel = Channel("channel", CHANNEL_Y, BUS_PITCH, ["vss", "vdd", "vn", "vb", "vp", "rst"])
+    # the dividers' taps run along the bottom edge, vss keeps rst off them
+    # and vdd keeps it off the heads of R7 and R3
+    channel = Channel("channel", CHANNEL_Y, BUS_PITCH, ["vn", "vb", "vp", "vss", "rst", "vdd"], ["vn", "vb", "vp"])
     base = CHANNEL_Y + (CHANNEL_TRACKS - 1) * BUS_PITCH + 1.0
 
     # the rppd rows stand on the channel's first tracks; the gate dividers'
