@@ -45,7 +45,7 @@ def read(path):
     pairs = Counter()
     with open(path) as netlist:
         lines = statements(netlist)
-    for number, line in enumerate(lines, 1):
+    for line in lines:
         fields = [field for field in line.split() if "=" not in field]
         kind = fields[0][0].lower()
         if fields[0].lower() == ".subckt":
@@ -59,8 +59,12 @@ def read(path):
         if len(fields) < 4:
             raise NetlistError(f"{path}: capacitor without a value: {line}")
         first, second = fields[1], fields[2]
-        if first != second:
+        if first == second:
+            continue
+        try:
             pairs[frozenset((first, second))] += farads(fields[3]) * 1e15
+        except NetlistError as error:
+            raise NetlistError(f"{path}: {error} in {fields[0]}") from error
     return nets, pairs
 
 
