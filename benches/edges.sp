@@ -6,8 +6,8 @@
 * The second pass crosses each trip at 0.132 V/ms, the slope of the 10 ms ramp
 * from 0 to 1.32 V, from 40 mV on the near side of the first pass's trip to
 * 10 mV past it, and moves at 13.2 V/ms elsewhere. The first pass's trips lag
-* the slow ones by under 10 mV, so each slow stretch begins at least 20 mV
-* short of its trip, and the deck checks that it did.
+* the slow ones by under 10 mV, so each slow stretch begins some 30 mV short
+* of its trip, and a run fails whose first edge comes less than 20 mV into it.
 .param pass=1 rise_at=0.9 fall_at=0.85
 .param rate=1320 fast=13200 slow=132 rest=10u hold=20u top=1.32 start=0.6 bottom=0.55
 .param rise_from={rise_at - 0.04} rise_to={rise_at + 0.01}

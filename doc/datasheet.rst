@@ -50,23 +50,23 @@ Pins
    * - vdd
      - supply
      - Metal2
-     - 250.52, 0 to 250.82, 0.3
+     - 251.12, 0 to 251.42, 0.3
      - core supply, 1.08 to 1.32 V in operation
    * - vss
      - ground
      - Metal2
-     - 249.92, 0 to 250.22, 0.3
+     - 250.52, 0 to 250.82, 0.3
      - ground and substrate
    * - reset_n
      - output
      - Metal2
-     - 251.12, 0 to 251.42, 0.3
+     - 251.72, 0 to 252.02, 0.3
      - reset, active low, CMOS from an inverter of 1/0.13 um PMOS and
        0.5/0.13 um NMOS
    * - por
      - output
      - Metal2
-     - 251.72, 0 to 252.02, 0.3
+     - 252.32, 0 to 252.62, 0.3
      - reset, active high, RESET_N inverted by an inverter of the same
        size
    * - bod_n
@@ -79,7 +79,7 @@ Pins
 Each pin is one rectangle at the bottom edge of the core, given by its lower
 left and upper right corners from the core's lower left corner, as
 lef/okepor.lef states them (run views, judged against the GDS by run CI
-layout). bod_n leaves the core under the brown-out path, 182.82 um left of
+layout). bod_n leaves the core under the brown-out path, 183.42 um left of
 vss, and the other four pins lie side by side.
 
 Operating conditions
@@ -124,14 +124,16 @@ Operation
      - asserted, under 0.2 VDD (under 5.3e-5 VDD from 0.6 V to 30 mV under
        the trip)
    * - rising through the trip
-     - one rising edge, one release delay after VDD passes the trip (but
-       see Deviations and open items for the 10 ms ramp at 105 C)
+     - one rising edge, one release delay after VDD passes the trip
    * - 1.08 to 1.32 V
      - released, high
    * - falling through the falling trip
      - one falling edge, RESET_N under 0.2 VDD one dip delay later
 
-On a fast ramp the dividers and the comparator lag, so RESET_N is released
+RESET_N has exactly one edge each way also where VDD crosses a trip at
+0.132 V/ms, the slope of the 10 ms ramp, at every corner and crossing from
+-40 to 105 C (edges bench, runs CI and CI crossings). On a fast ramp the
+dividers and the comparator lag, so RESET_N is released
 above the trip by the ramp rate times their delay (Trip model). On a 10 us
 ramp the release comes near the top of the ramp, and at slow, and at -40
 and 0 C at typical, after the ramp has reached 1.32 V.
@@ -307,6 +309,21 @@ samples at -40, 27 and 105 C.
      -
      - 5.05
      - us
+     - CI crossings
+   * - Edges of RESET_N each way
+     - trips crossed at 0.132 V/ms, locked corners, -40, 0, 27, 70 and
+       105 C (edges bench)
+     - 1
+     - 1
+     - 1
+     -
+     - CI
+   * - Edges of RESET_N each way
+     - as above, crossings
+     - 1
+     -
+     - 1
+     -
      - CI crossings
    * - Lowest VDD with RESET_N under 0.2 VDD
      - every corner and crossing, -40 and 105 C, ramps of 1 ms and 100 us
@@ -1131,11 +1148,16 @@ Layout
    :alt: layout of the okepor core
 
 The core is one cell drawn from the kit's PCells by layout/okepor_layout.py,
-29519 um² (bounding box, run CI layout). The reset path takes the right half
+29582 um² (bounding box, run CI layout). The reset path takes the right half
 and the brown-out path the left half, drawn as its mirror image. Each
 comparator's input pair is in common centroid, the gate dividers lie along
 the top over their transistors, and the load resistors R7 and R3 run the
-full height side by side in the middle, with R6 at the right edge. The core
+full height side by side in the middle, with R6 at the right edge. The
+taps vn, vb and vp run on the lowest tracks of the bottom bus channel with
+a vss bus above them, so no net that swings rail to rail runs beside a
+tap. The largest wiring capacitance from such a net into a tap or a gate
+divider node is 0.12 fF, from bod_n into M3's gate (``make coupling``,
+2026-12-25). The core
 passes the kit's DRC deck and LVS (run CI layout). The project's own GDS
 checks (run CI) find no N+ active point over 20 um from a substrate tie
 (LU.b) and no violation of the wide-line spacing rules. They find the
@@ -1151,7 +1173,7 @@ committed), and the netlist that signoff extracts from it.
 Integration
 -----------
 
-okepor is a hard macro of 283.13 x 104.26 um. It uses Metal1 and Metal2
+okepor is a hard macro of 283.73 x 104.26 um. It uses Metal1 and Metal2
 only, and its abstract blocks both metals over the whole core except the
 five pins.
 
@@ -1271,17 +1293,6 @@ Deviations and open items
        (Electrical characteristics, run CI). The brown-out divider and its
        comparator add about 0.8 uA to the reset path's 1.9 uA (design notes,
        Brown-out divider). The row of 3.0 uA for the whole macro is met.
-   * - RESET_N at the release, 10 ms ramp, 105 C
-     - at typical, slow, fast and slow_rlow the valid bench finds RESET_N
-       over 0.2 VDD and over 0.1 V when VDD is 0.2 mV past its crossing of
-       VDD/2, and then a later rising crossing of both bounds (run
-       characterise). RESET_N therefore falls back under 0.1 V after its
-       first rise and rises again. The 1 ms and 100 us ramps, the 10 ms ramp
-       at -40 C and fast_rhigh at 105 C show one edge. A rerun at typical
-       shows the comparator output pulled from 0.48 to 0.27 V as rst falls,
-       under the Schmitt trigger's falling threshold, so that rst rises again
-       for about 0.7 us. It is not fixed, and the lowest valid VDD on that
-       ramp is not given at those four conditions.
    * - Divider slope and M1 saturation at fast, 105 C
      - design targets, not rows. The slope is 1.47 V/V (1.43 V/V at fs) and
        M1 is 81 mV out of saturation (108 mV at fs), while every row is met

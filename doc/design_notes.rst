@@ -1597,13 +1597,6 @@ Whole CI run over 30 minutes
    drift bench stops each run at bod_n's rise, and the bod_hyst and
    bod_ripple runs are shorter. The CI time in the README guards it.
 
-Second release on the 10 ms ramp at 105 C
-   The valid bench finds RESET_N released, back under 0.1 V 1.4 us later
-   and released again at typical, slow, fast and slow_rlow, 105 C. As rst
-   falls, the slow comparator output out is pulled from 0.48 to 0.27 V,
-   under the Schmitt trigger's falling threshold, and rst rises again. Not
-   fixed; signoff/pending holds it, and no row guards it yet.
-
 Two edges each way on the ripple bench
    The first bod_ripple with a turn gave two rises and two falls at every
    corner. Its timer counted only while bod_n was high, so after bod_n fell
@@ -1627,6 +1620,54 @@ Noise deck's operating point
    Schmitt trigger's asserted state as a first guess it takes 23 s and gives
    the same noise to seven digits. The model rows, which must finish inside
    the CI run, guard it.
+
+Edges on a slow supply
+----------------------
+
+The edges bench (benches/edges.sp) counts RESET_N's crossings of VDD/2
+while VDD rises from 0.6 to 1.32 V and while it falls back to 0.6 V. A
+first pass at 1.32 V/ms finds both trips, as the trip bench does. A second
+pass crosses each trip at 0.132 V/ms, the slope of the 10 ms ramp, from
+40 mV short of the first pass's trip to 10 mV past it, and moves at
+13.2 V/ms elsewhere. The first pass's trips lie 5.1 to 8.3 mV beyond the
+slow ones, so each slow stretch begins at least 31 mV short of its trip,
+and a run whose first edge comes less than 20 mV into the stretch fails. The rows
+release_edges and assert_edges (exactly 1) are met at every corner of both
+configurations at -40, 0, 27, 70 and 105 C (``signoff sim`` of the edges
+bench in each configuration, 2026-12-25, nominal), and each run takes 40 to
+55 s. With 12 mismatch samples at typical, slow and fast, 27 and 105 C,
+every one of the 72 runs gives one edge each way (``signoff sim`` of a
+scratch copy of the rows with samples = 12, 2026-12-25). CI runs the rows
+nominal only.
+
+A slow crossing leaves the comparator a few millivolts of overdrive, so any
+charge that the switching nets couple into the megohm taps can flip it
+back. ``make coupling`` (design/coupling.py on the netlist that signoff
+extracts) sums the wiring capacitance from rst, bod, out, bout, reset_n,
+por, bod_n and the Schmitt triggers' and the NOR's inner nodes into vp, vn,
+vb, g1, g2, g3, rh and rb. On the present core the largest pairs are:
+
+.. list-table:: Largest couplings into the taps, ``make coupling``, 2026-12-25
+   :header-rows: 1
+
+   * - From
+     - Into
+     - fF
+   * - bod_n
+     - g3
+     - 0.118
+   * - pm, the NOR's series node
+     - rb
+     - 0.107
+   * - pm
+     - g3
+     - 0.101
+   * - rst
+     - vn
+     - 0.096
+   * - rst
+     - vp
+     - 0.081
 
 Blocks at the crossings of the corners
 --------------------------------------
@@ -1816,15 +1857,20 @@ tracks under the rows, which carries vss, vdd, rh, g1 and g2 (rh and g2
 share a track). The transistor columns reach the band from below, so g1,
 g2 and rh never go down to the bottom edge.
 
-A channel of seven Metal1 tracks runs along the bottom and carries the nets
+A channel of nine Metal1 tracks runs along the bottom and carries the nets
 between the columns and the rppd rows. A track holds several nets wherever
-their buses leave 0.5 um between them. vss, vdd, vn and vp take the first
-three tracks (vn and vp share one), and only these pass under R3 and R6, so
-the two rows stand on three tracks. Seven is the number of buses that
-overlap at the load column's outputs. ``make layout`` stops when a bus under
-an rppd row would need a higher track, when the columns would reach the
-band, or when two Metal2 drops of different nets come within 0.55 um of
-each other along a common height.
+their buses leave 0.5 um between them. The taps take the lowest tracks, vn
+and vb sharing the first and vp the second, with vss, rst and vdd above
+them, and only these pass under R7, R3 and R6, so the rows stand on five
+tracks. vss lies between the taps and every switching bus, and rst runs
+between vss and vdd, clear of the taps and of the rppd rows' heads. A net
+that is neither a tap nor a supply never takes a tap's track or the one
+next to it. ``make layout`` stops when a bus under an rppd row would need a
+higher track, when a switching bus would run along a tap's without a supply
+bus between them (Magic couples facing edges up to 8 um apart, so a free
+track alone is no screen), when the columns would reach the band, or when
+two Metal2 drops of different nets come within 0.55 um of each other along
+a common height.
 
 Inside the columns the joints of the M1 and M2 stacks and the Schmitt
 trigger's nodes pm and nm are joined on Metal1 beside the devices instead
@@ -1832,7 +1878,11 @@ of by Metal2 tracks, which made the M1 column 4.8 um narrower. The gates of
 each stack are joined by a Metal2 spine over their contacts that rises to
 the band. The load column's net mirror keeps a track of its own and never
 leaves the column, and the load column's vss and vdd tracks also rise to the
-band, which ties the band's supplies to the channel's.
+band, which ties the band's supplies to the channel's. A column can fix the
+order of its first tracks. In the M3 column vb's track runs between vss and
+vdd, and in the Schmitt column vp's does, away from out, so that no
+switching net's track runs beside a tap's. The M1 column gives vss, vn, vdd
+and rst in the order of first use.
 
 Rows of rppd bars are 0.5 um from their neighbours, which clears EXTB.b and
 EXTB.c between the rppd and rhigh rows.
@@ -2001,6 +2051,13 @@ Two pairs on one net
    The matching check took both pairs' fingers for one pair, since both
    share vp. Each vp finger belongs to the nearest pair, and the other
    pair's fingers are no dummies. The bod_pair rows guard it.
+
+rst beside vp
+   Crossing a trip at 0.132 V/ms, RESET_N was released, asserted and
+   released again, or asserted twice, at 8 of the 15 locked points and at
+   slow_rlow and fast_rhigh. rst's channel bus ran beside vp's, 15.2 fF into
+   a 1 Mohm tap, and kicked the comparator back. The taps now lie under vss.
+   release_edges and assert_edges guard it.
 
 Core off the origin
    The LEF writer refused the core, whose lower left corner lay at

@@ -341,3 +341,10 @@ part-way up R3, was dropped. No limit was eased.
        high, so the order of the outputs holds at every corner.
      - bod_rise and bod_margin in okepor_crossings.toml; the three
        recorded attempts (design notes, Brown-out divider)
+   * - 26
+     - Extracted core, 0.132 V/ms: 15.2 fF from rst into vp flips the
+       comparator back, so RESET_N toggles twice.
+     - serious
+     - Taps on the channel's lowest tracks under vss, and no switching
+       track beside a tap.
+     - release_edges, assert_edges, -40 to 105 C

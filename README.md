@@ -74,6 +74,7 @@ The figures below come from the whole CI run of 2026-12-25 (`bash .ci/run` on a 
 | bod_n response, 100 us falling ramp (own row) | 10 us | 4.36 us | 5.19 us | 3.42 us |
 | Order of bod_n, RESET_N and por (own row) | 1 | 1 | 1 | 1 |
 | Whole macro's current, 1.2 V, 27 C (own row) | 3.0 uA | 2.708 uA |  |  |
+| RESET_N edges each way, trips crossed at 0.132 V/ms, -40 to 105 C (own rows) | exactly 1 | 1 | 1 | 1 |
 
 The model is fitted to block runs at -40, 27 and 105 C on the 10 us, 100 us and 1 ms ramps. Its 1 ms row also holds 0 and 70 C, which are not fitted, and the 30 us ramp is fitted at no temperature. The datasheet gives the fitted and unfitted errors apart, and the model's trip sigma beside that of the trip bench's samples, and the design notes (Trip model) give its parts and the five recorded attempts against the 10 us ramp.
 
@@ -90,6 +91,7 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Brown-out rising threshold, mean, -40 / 27 / 105 C (own row) | 1.07 V | 1.1111 / 1.1364 / 1.1583 V | 0.8565 / 0.8479 / 0.8210 V |
 | Brown-out rising threshold, 3 sigma, worst (own row) | 1.07 V | 1.1643 V, missed | 0.8610 V |
 | Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 47.6 mV | 22.3 mV |
+| RESET_N edges each way, trips crossed at 0.132 V/ms, -40 to 105 C (own rows) | exactly 1 | 1 | 1 |
 
 Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-15.99 to -12.10 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.45 to 3.28 mV against 24.4 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.11 to 113.17 mV against 4.03 to 5.06 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.47 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98700 checks failed on a patched copy by hand, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
 
@@ -101,7 +103,7 @@ The open items, with their reasons, are in signoff/pending, which CI prints. The
 
 ![okepor core](doc/okepor_layout.png)
 
-The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds. The reset path takes the right half of the core and the brown-out path the left half, drawn as its mirror image. The load resistors R7 and R3 run the full height of the core side by side in the middle, mirrored about their common edge, and R6 runs it at the right edge. The gate dividers sit along the top, the NMOS and PMOS ones side by side and mirrored about the lanes between them, and the brown-out one at the left. The transistor columns and the two RT strings stand under the gate dividers. The dividers' lower taps drop onto a band of Metal1 tracks under each half's gate-divider rows, and every device reaches a short channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The pins vdd, vss, reset_n and por are Metal2 at the bottom edge under the reset Schmitt trigger, and bod_n under the NOR. The nets vn, vp, vb, out, bout, rst and bod carry Metal2 labels so that the extracted netlist keeps their names.
+The whole detector is drawn by one KLayout script, layout/okepor_layout.py, as one cell okepor that holds nothing but instances of the kit's PCells (library SG13_dev), one for each device of the netlists, and Metal1 and Metal2 wires. `make layout` writes build/gds/okepor.gds. The reset path takes the right half of the core and the brown-out path the left half, drawn as its mirror image. The load resistors R7 and R3 run the full height of the core side by side in the middle, mirrored about their common edge, and R6 runs it at the right edge. The gate dividers sit along the top, the NMOS and PMOS ones side by side and mirrored about the lanes between them, and the brown-out one at the left. The transistor columns and the two RT strings stand under the gate dividers. The dividers' lower taps drop onto a band of Metal1 tracks under each half's gate-divider rows, and every device reaches a short channel of Metal1 buses along the bottom edge through Metal2 tracks and drops. The taps vn, vb and vp take the channel's lowest tracks, with vss over them and rst between vss and vdd, and in the transistor columns no switching net's Metal2 track runs beside a tap's, so no net that swings rail to rail runs beside a tap. `make layout` stops where a switching bus of the channel would run along a tap's without a supply bus between them. `make coupling` prints the extracted wiring capacitance from each such net into each tap and gate-divider node, at most 0.12 fF (2026-12-25). The pins vdd, vss, reset_n and por are Metal2 at the bottom edge under the reset Schmitt trigger, and bod_n under the NOR. The nets vn, vp, vb, out, bout, rst and bod carry Metal2 labels so that the extracted netlist keeps their names.
 
 | Part | Drawn as |
 |---|---|
@@ -129,10 +131,10 @@ The whole CI run of 2026-12-25 (`signoff run signoff/okepor_layout.toml` and the
 |---|---|
 | DRC, the kit's deck | no violation |
 | LVS | every device and the 5 ports match |
-| Area, bounding box of okepor | 29519 um², 283.13 by 104.26 um (the project's own row, at most 31000 um²) |
+| Area, bounding box of okepor | 29582 um², 283.73 by 104.26 um (the project's own row, at most 31000 um²) |
 | Wiring capacitance, extracted | 3158 fF |
 | Picture against the GDS (rebuilt) | equal |
-| LEF abstract (lef) | 283.13 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
+| LEF abstract (lef) | 283.73 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
 | LEF against the GDS (rebuilt) | equal |
 | LU.b, layout/lu_check.py | 0 violations |
 | Wide-line spacing, layout/wide_spacing.py | 0 violations (21 wide Metal1 shapes, all tap pads, and no wide line on the other metals) |
