@@ -520,11 +520,9 @@ comparator inside the extracted core, with its taps forced through 100 ohm
 and the drawn Schmitt trigger as its load. The lowest valid VDD is the
 highest of the ramps at each condition. At -40 C RESET_N is valid from 0 V
 at every corner and on every ramp. At 105 C the 100 us ramp gives the
-highest figure at fast and fast_rhigh, where rst lags VDD. On the 10 ms ramp
-at 105 C the valid bench gives no figure at typical, slow, fast and
-slow_rlow, because RESET_N rises twice there (Deviations and open items).
-At slow and slow_rlow, 105 C, where the faster ramps give 0, that ramp is
-the one that can show the buffer's leakage charging the 1 pF line (design
+highest figure at fast and fast_rhigh, where rst lags VDD. At slow and
+slow_rlow, 105 C, where the faster ramps give 0, the 10 ms ramp is the one
+that can show the buffer's leakage charging the 1 pF line (design
 notes, Lowest supply with RESET_N valid).
 
 .. list-table:: Lowest VDD with RESET_N under 0.2 VDD / under 0.1 V (V), nominal (valid, held and release benches, run characterise)
@@ -542,7 +540,7 @@ notes, Lowest supply with RESET_N valid).
      - 0 / 0
    * - typical
      - 105
-     - not given
+     - 0.1491 / 0.1295
      - 0.1918 / 0
      - 0 / 0
    * - slow
@@ -552,7 +550,7 @@ notes, Lowest supply with RESET_N valid).
      - 0 / 0
    * - slow
      - 105
-     - not given
+     - 0.1722 / 0
      - 0 / 0
      - 0 / 0
    * - fast
@@ -562,7 +560,7 @@ notes, Lowest supply with RESET_N valid).
      - 0 / 0
    * - fast
      - 105
-     - not given
+     - 0.1441 / 0.1286
      - 0.1663 / 0.1484
      - 0.2228 / 0
    * - slow_rlow
@@ -572,7 +570,7 @@ notes, Lowest supply with RESET_N valid).
      - 0 / 0
    * - slow_rlow
      - 105
-     - not given
+     - 0.1712 / 0
      - 0 / 0
      - 0 / 0
    * - fast_rhigh
@@ -582,7 +580,7 @@ notes, Lowest supply with RESET_N valid).
      - 0 / 0
    * - fast_rhigh
      - 105
-     - 0.1470 / 0.1350
+     - 0.1470 / 0.1352
      - 0.1701 / 0.1554
      - 0.2274 / 0
 

@@ -191,7 +191,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
-`make lu`, `make wide` and `make matching` run the project's own checks of the GDS (latch-up rule LU.b, wide-line spacing and drawn matching, see Layout) outside signoff. Each prints its figures as "name = number" and stops with an error on a missing or unreadable GDS or a missing top cell.
+`make lu`, `make wide` and `make matching` run the project's own checks of the GDS (latch-up rule LU.b, wide-line spacing and drawn matching, see Layout) outside signoff. Each prints its figures as "name = number" and stops with an error on a missing or unreadable GDS or a missing top cell. `make coupling` extracts the core with `signoff extract` and prints, with design/coupling.py, the wiring capacitance from each net that swings rail to rail into each tap and gate-divider node. It gates nothing, and stops with an error on a missing netlist, an unparsable capacitor or a named net that the netlist lacks.
 
 ## Tools
 
