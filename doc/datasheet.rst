@@ -1237,7 +1237,7 @@ when one lies outside its range at the locked corners.
      - 3.73
      - us
    * - FLOOR
-     - 0.1918
+     - 0.1910
      - V
    * - BOD_RISE
      - 0.9885

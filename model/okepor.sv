@@ -3,7 +3,7 @@ module okepor #(
   parameter real RISE_TRIP = 0.9023,
   parameter real HYSTERESIS = 0.04763,
   parameter real RELEASE_DELAY = 3.73,
-  parameter real FLOOR = 0.1918,
+  parameter real FLOOR = 0.1910,
   parameter real BOD_RISE = 0.9885,
   parameter real BOD_HYSTERESIS = 0.02508,
   parameter real BOD_RELEASE_DELAY = 3.73,
