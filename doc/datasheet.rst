@@ -117,11 +117,11 @@ Operation
 
    * - VDD
      - RESET_N
-   * - under 0.228 V
+   * - under 0.225 V
      - not defined. It can follow VDD at 105 C, and is under 0.2 VDD from
        0 V at -40 C
-   * - from 0.228 V up to the rising trip
-     - asserted, under 0.2 VDD (under 5.3e-5 VDD from 0.6 V to 30 mV under
+   * - from 0.225 V up to the rising trip
+     - asserted, under 0.2 VDD (under 5.4e-5 VDD from 0.6 V to 30 mV under
        the trip)
    * - rising through the trip
      - one rising edge, one release delay after VDD passes the trip
@@ -326,17 +326,17 @@ samples at -40, 27 and 105 C.
      -
      - CI crossings
    * - Lowest VDD with RESET_N under 0.2 VDD
-     - every corner and crossing, -40 and 105 C, ramps of 1 ms and 100 us
-       from 0 V, and of 10 ms where given (table below)
+     - every corner and crossing, -40 and 105 C, ramps of 10 ms, 1 ms and
+       100 us from 0 V (table below)
      - 0
-     - 0.1918
-     - 0.2274
+     - 0.1910
+     - 0.2247
      - V
      - characterise
    * - Lowest VDD with RESET_N under 0.1 V
      - as above
      - 0
-     - 0
+     - 0.1295
      - 0.1554
      - V
      - characterise
@@ -487,16 +487,16 @@ samples at -40, 27 and 105 C.
    * - RESET_N dip delay
      - VDD falling through the falling trip to RESET_N under 0.2 VDD, dip to
        0.65 V with 0.55 V/us edges, locked corners
-     - 3.52
+     - 3.51
      - 3.61
-     - 3.80
+     - 3.81
      - us
      - characterise
    * - Shortest dip that asserts RESET_N
      - flat bottom at 0.65 V, 0.55 V/us edges, locked corners
      - 1.33
-     - 1.95
-     - 2.30
+     - 1.91
+     - 2.27
      - us
      - characterise
    * - Comparator start-up
@@ -541,7 +541,7 @@ notes, Lowest supply with RESET_N valid).
    * - typical
      - 105
      - 0.1491 / 0.1295
-     - 0.1918 / 0
+     - 0.1910 / 0
      - 0 / 0
    * - slow
      - -40
@@ -561,8 +561,8 @@ notes, Lowest supply with RESET_N valid).
    * - fast
      - 105
      - 0.1441 / 0.1286
-     - 0.1663 / 0.1484
-     - 0.2228 / 0
+     - 0.1665 / 0.1484
+     - 0.2201 / 0
    * - slow_rlow
      - -40
      - 0 / 0
@@ -581,8 +581,8 @@ notes, Lowest supply with RESET_N valid).
    * - fast_rhigh
      - 105
      - 0.1470 / 0.1352
-     - 0.1701 / 0.1554
-     - 0.2274 / 0
+     - 0.1702 / 0.1554
+     - 0.2247 / 0
 
 .. list-table:: Rising trip at each corner, nominal, 1.32 V/ms ramp (drift bench, run CI)
    :header-rows: 1
@@ -1115,28 +1115,28 @@ dip is seen at every corner.
      - Fast, 105 C
    * - Falling trip, 1.32 V/ms
      - 0.8547 V
-     - 0.9146 V
-     - 0.7945 V
+     - 0.9147 V
+     - 0.7946 V
    * - Delay from the falling trip to RESET_N under 0.2 VDD
      - 3.61 us
-     - 3.80 us
-     - 3.52 us
+     - 3.81 us
+     - 3.51 us
    * - Shortest flat bottom that asserts
-     - 1.95 us
+     - 1.91 us
      - 1.33 us
-     - 2.30 us
+     - 2.27 us
    * - That dip's time under the falling trip
-     - 2.70 us
+     - 2.66 us
      - 2.29 us
-     - 2.83 us
+     - 2.79 us
    * - RESET_N under 0.2 VDD in that dip
-     - 0.16 us
-     - 0.30 us
-     - 0.24 us
+     - 0.12 us
+     - 0.56 us
+     - 0.31 us
 
 The shortest flat bottom is found to 39 ns. A dip that short still asserts
 RESET_N, but only briefly, because the comparator finishes the assertion
-after VDD has come back. A dip 39 ns shorter leaves RESET_N at 0.99 VDD or
+after VDD has come back. A dip 39 ns shorter leaves RESET_N at 0.97 VDD or
 more.
 
 Layout
