@@ -2507,11 +2507,15 @@ at -40 and 105 C.
        kept_ratio
      - no
 
-The figures below are from ``make characterise`` of 2026-12-25 on the
-extracted core, which runs these commands (``--samples 0 -j 3`` and
-``--out build/characterise/NAME`` left out) and writes each log to
-build/characterise/NAME.log. It took 14 minutes on three cores, 9 of them
-for the ten runs of the 10 ms ramp (about 2 minutes each).
+``make characterise`` runs these commands on the extracted core
+(``--samples 0 -j 3`` and ``--out build/characterise/NAME`` left out) and
+writes each log to build/characterise/NAME.log. The figures below are from
+the same commands, run one after another on 2026-12-25 on the present core
+with ``-j 4`` (``-j 3`` for the two valid runs). Their run times were not
+recorded. The idd run ends non-zero, because ``signoff sim`` also judges
+the supply_current_total row (3.0 uA) at the supplies and temperatures
+where no row holds it, and ten of its 27 figures lie over 3.0 uA. Its log
+holds every figure.
 
 .. code-block:: text
 
@@ -2566,7 +2570,7 @@ The figures at each corner, temperature and ramp are in the datasheet
 
 Over the three rated ramps the highest figures, both under 0.2 VDD and
 under 0.1 V, come at fast_rhigh, 105 C, and RESET_N is valid from 0 V at
--40 C. On the 10 ms ramp RESET_N stays under 5.3e-5 VDD
+-40 C. On the 10 ms ramp RESET_N stays under 5.4e-5 VDD
 from 0.6 V to 30 mV under the trip (ratio_max, fast and fast_rhigh at
 105 C), as the reset_held row asks on the 1 ms ramp.
 
@@ -2589,9 +2593,11 @@ three runs at each corner and temperature give the same figure.
 
 The figures are in the datasheet (Electrical characteristics).
 
-The released current at typical, 1.2 V, 27 C is that of the supply_current
-row (1.894 uA). The supply_current_stretch row (2.5 uA) is rated at typical
-only, and fast exceeds 2.5 uA at 1.32 V at every temperature.
+The released current at typical, 1.2 V, 27 C (2.708 uA) is the figure that
+the supply_current, supply_current_stretch and supply_current_total rows
+judge. The stretch (2.5 uA) and the total (3.0 uA) are rated at that point
+alone. Fast exceeds 2.5 uA at every supply and temperature, and typical
+exceeds 3.0 uA at 1.32 V at every temperature.
 
 RESET_N edges and drive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -2610,8 +2616,9 @@ sign of its state. The supply at the pin sits 1 mV under the 1.08 V setting
 while the pull-up drives.
 
 The figures are in the datasheet (Electrical characteristics), where the
-rise and fall times come from the CI run's hyst bench, which gave the same
-figures as make characterise.
+rise and fall times come from the CI run's hyst bench. The hyst run above,
+on the present core, gave rise times of 40.3, 33.5 and 52.9 ns and fall
+times of 57.3, 50.0 and 63.5 ns at typical, slow and fast.
 
 At the crossings the edges are slowest at fast_rhigh, 105 C, and fastest at
 slow_rlow, -40 C (``signoff sim signoff/okepor_crossings.toml hyst
@@ -2620,7 +2627,7 @@ slow_rlow, -40 C (``signoff sim signoff/okepor_crossings.toml hyst
 The pull-down at 0.6 V is weakest at slow, -40 C (388 kohm of slope
 resistance), because the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive,
 little more than its threshold when cold (0.45 V at typical, 27 C,
-Transistors). It still holds RESET_N under 1.6e-7 VDD in the held window there
+Transistors). It still holds RESET_N under 7.7e-7 VDD in the held window there
 (held bench, slow, -40 C), since only leakage pulls against it.
 
 Brown-out response
@@ -2641,13 +2648,13 @@ prints that width, the time the dip spends under the falling trip, how long
 it holds RESET_N under 0.2 VDD, and the lowest RESET_N over VDD in the widest
 dip that did not assert.
 
-The figures are in the datasheet (Brown-out).
+The figures are in the datasheet (RESET_N in supply dips).
 
 The falling trips equal those of the hyst bench. The shortest asserting dip
 spends less time under the falling trip than the delay, because the
 comparator, once tipped, finishes the assertion after VDD has come back. That
 dip gives only a short reset pulse, while a dip 39 ns shorter leaves RESET_N
-at 0.99 VDD or more, so no partial pulse was seen. The
+at 0.97 VDD or more, so no partial pulse was seen. The
 brownout bench's stimulus (the 1 ms ramp from 0 and two fixed dips with
 10 us edges) serves neither the falling trip nor the search, so the dip
 bench is a deck of its own and brownout keeps its row.
@@ -2663,12 +2670,13 @@ signoff/okepor_crossings.toml, at -40 and 105 C. Their limit, 0.25 V, lies
 under the threshold of the kit's minimum-length lv devices (0.40 to 0.45 V
 at typical, 27 C, Transistors), so RESET_N is valid before the core's logic
 can switch. Both read the runs that reset_held and release already make, so
-CI gains no run, and both are met (highest 0.1659 and 0.2129 V, at
-fast_rhigh, 105 C). The idd run of the supply_current row now simulates
-450 us in place of 300 us (12 s, ``signoff sim signoff/okepor.toml idd
---corner typical`` of 2026-12-25, 1.8937 uA as before). The other figures
-have no limit in the specification and no row. The edges and the asserted
-current print in every CI log. Nothing is pending.
+CI gains no run, and both are met (highest 0.1702 and 0.2247 V, at
+fast_rhigh, 105 C, in the runs above). The idd run of the supply_current
+row now simulates 450 us in place of 300 us (12 s, ``signoff sim
+signoff/okepor.toml idd --corner typical`` of 2026-12-25, 1.8937 uA as
+before). The other figures have no limit in the specification and no row.
+The edges and the asserted current print in every CI log. Of the rows that
+these benches feed, only supply_current_stretch is pending.
 
 Simulation of the extracted core
 --------------------------------
