@@ -187,7 +187,7 @@ make test     # the unit tests, signoff run on each configuration in signoff/, t
 
 `make datasheet RUN="..."` draws doc/trip_temperature.png, doc/trip_ramp.png and doc/brownout.png with doc/plots.py from the model and brownout records of the last `signoff run signoff/okepor.toml` (build/signoff/okepor/spec), and prints RUN under each plot, which must name that run. The trip curves come from model/trip_model.py. Other folders can be given with the script's --models and --brownout options.
 
-`make characterise` runs the datasheet's benches on the extracted core with `signoff sim` at each corner (lowest VDD with RESET_N valid on ramps of 10 ms, 1 ms and 100 us, supply current over supply and temperature, RESET_N's drive and the brown-out dip search), writes their logs to build/characterise, and takes about 14 minutes on three cores. Its figures are in the design notes (Datasheet characterisation) and the datasheet. `python3 doc/sigma_table.py` prints the model's trip sigma beside that of the trip bench's samples from the spec folder of the last `signoff run signoff/okepor.toml`.
+`make characterise` runs the datasheet's benches on the extracted core with `signoff sim` at each corner (lowest VDD with RESET_N valid on ramps of 10 ms, 1 ms and 100 us, supply current over supply and temperature, RESET_N's drive and the brown-out dip search) and writes their logs to build/characterise. Its figures are in the design notes (Datasheet characterisation) and the datasheet. `python3 doc/sigma_table.py` prints the model's trip sigma beside that of the trip bench's samples from the spec folder of the last `signoff run signoff/okepor.toml`.
 
 The trip model, model/trip_model.py, is fitted at each corner by the model bench of signoff/okepor.toml (model/bench.py), which runs the block sweeps and transients on the extracted core and compares the model with the whole detector. `signoff sim signoff/okepor.toml model --corner typical` runs it alone in about four minutes, and the model_static bench runs only its static part.
 
