@@ -93,7 +93,7 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 47.6 mV | 22.3 mV |
 | RESET_N edges each way, trips crossed at 0.132 V/ms, -40 to 105 C (own rows) | exactly 1 | 1 | 1 |
 
-Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-15.99 to -12.10 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.45 to 3.28 mV against 24.4 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.11 to 113.17 mV against 4.03 to 5.06 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.47 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98700 checks failed on a patched copy by hand, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
+Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-15.99 to -12.10 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.45 to 3.28 mV against 24.4 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.11 to 113.17 mV against 4.03 to 5.06 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.47 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98754 checks failed on a patched copy outside CI, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
