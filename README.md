@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.976 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws 2.7 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run). A brown-out output bod_n is released at a second threshold, 0.905 to 1.065 V with 3 sigma, at least 35 mV over the rising trip of the same sample and 24 to 25 mV above its own falling threshold, and it drifts by less than 9 mV (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.747 to 1.062 V with 3 sigma and drifts by 33 to 37 mV, and the brown-out threshold reaches 1.164 V (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV and the project's own 1.07 V. Those three rows stand as out of reach without a reference or trim, with their analysis and three recorded attempts each (Results).
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws 2.7 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run). A brown-out output bod_n is released at a second threshold, 0.906 to 1.065 V with 3 sigma, at least 36 mV over the rising trip of the same sample and 24 to 25 mV above its own falling threshold, and it drifts by less than 9 mV (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.746 to 1.061 V with 3 sigma and drifts by 33 to 37 mV, and the brown-out threshold reaches 1.164 V (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV and the project's own 1.07 V. Those three rows stand as out of reach without a reference or trim, with their analysis and three recorded attempts each (Results).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -50,26 +50,26 @@ The figures below come from the whole CI run of 2026-12-25 (`bash .ci/run` on a 
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8922 to 0.9083 V | 0.9583 to 0.9757 V | 0.8271 to 0.8427 V |
-| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.03 mV | 5.06 mV | 4.74 mV |
-| Release after the trip, 100 us ramp | 10 us | 3.73 us | 5.16 us | 2.85 us |
-| Hysteresis | 15 to 60 mV | 47.6 mV | 51.9 mV | 40.5 mV |
-| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 8.2e-07 | 7.5e-07 | 5.3e-05 |
+| Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8920 to 0.9074 V | 0.9582 to 0.9748 V | 0.8274 to 0.8419 V |
+| Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.04 mV | 5.07 mV | 4.73 mV |
+| Release after the trip, 100 us ramp | 10 us | 3.73 us | 5.16 us | 2.86 us |
+| Hysteresis | 15 to 60 mV | 47.6 mV | 51.9 mV | 40.3 mV |
+| RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 8.2e-07 | 7.7e-07 | 5.3e-05 |
 | Supply current, 1.2 V, 27 C, whole macro | 6 uA (2.5 uA stretch, missed) | 2.708 uA |  |  |
 | Function, ramp up and down | 1 | 1 | 1 | 1 |
 | Comparator start-up, 0.75 V, 10 mV | 0.8 | 0.950 | 0.976 | 0.880 |
-| Model trip against the extracted transistors, 1 ms ramp | 8 mV | 0.47 mV | 0.55 mV | 0.51 mV |
-| Model, 100 us ramp (own row) | 8 mV | 0.60 mV | 0.59 mV | 0.47 mV |
-| Model, 10 us ramp (own row) | 8 mV | 0.87 mV | 1.15 mV | 0.57 mV |
-| Model, 30 us ramp, not fitted (own row) | 8 mV | 4.79 mV | 4.15 mV | 3.75 mV |
-| Model drift, 1 ms ramp (own row) | 25 mV | 4.09 mV | 5.12 mV | 4.52 mV |
+| Model trip against the extracted transistors, 1 ms ramp | 8 mV | 0.47 mV | 0.56 mV | 0.52 mV |
+| Model, 100 us ramp (own row) | 8 mV | 0.61 mV | 0.59 mV | 0.47 mV |
+| Model, 10 us ramp (own row) | 8 mV | 0.79 mV | 0.88 mV | 0.51 mV |
+| Model, 30 us ramp, not fitted (own row) | 8 mV | 4.85 mV | 4.16 mV | 3.81 mV |
+| Model drift, 1 ms ramp (own row) | 25 mV | 4.09 mV | 5.11 mV | 4.53 mV |
 | Brown-out dips to 0.65 V, over the trip and to 1.0 V (own row) | 1 | 1 | 1 | 1 |
 | Lowest VDD with RESET_N under 0.2 VDD, 1 ms ramp (own row) | 0.25 V | 0 | 0 | 0.166 V |
-| Same, 100 us ramp (own row) | 0.25 V | 0 | 0 | 0.223 V |
-| Brown-out rising threshold, 3 sigma (own row) | 1.07 V | 0.9766 to 0.9934 V | 1.0481 to 1.0649 V | 0.9053 to 0.9229 V |
-| Brown-out margin over the rising trip, mean less 3 sigma (own row) | 30 mV | 36.0 mV | 35.9 mV | 35.1 mV |
+| Same, 100 us ramp (own row) | 0.25 V | 0 | 0 | 0.220 V |
+| Brown-out rising threshold, 3 sigma (own row) | 1.07 V | 0.9771 to 0.9929 V | 1.0486 to 1.0646 V | 0.9059 to 0.9223 V |
+| Brown-out margin over the rising trip, mean less 3 sigma (own row) | 30 mV | 37.7 mV | 37.5 mV | 36.7 mV |
 | Brown-out drift (own row) | 25 mV | 7.20 mV | 7.67 mV | 8.07 mV |
-| Brown-out hysteresis, 10 ms slope (own row) | 15 to 40 mV | 25.1 mV | 25.0 mV | 24.4 mV |
+| Brown-out hysteresis, 10 ms slope (own row) | 15 to 40 mV | 25.1 mV | 25.0 mV | 24.5 mV |
 | bod_n edges each way with 5 mV of ripple (own row) | exactly 1 | 1 | 1 | 1 |
 | bod_n response, 100 us falling ramp (own row) | 10 us | 4.36 us | 5.19 us | 3.42 us |
 | Order of bod_n, RESET_N and por (own row) | 1 | 1 | 1 | 1 |
@@ -84,20 +84,20 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 
 | Row | Limit | slow_rlow | fast_rhigh |
 |---|---|---|---|
-| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0178 / 1.0374 / 1.0547 V | 0.7858 / 0.7752 / 0.7527 V |
-| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0616 V, missed | 0.7470 V, missed |
+| Rising trip, mean, -40 / 27 / 105 C | 0.78 to 1.02 V | 1.0175 / 1.0371 / 1.0544 V | 0.7854 / 0.7748 / 0.7523 V |
+| Rising trip, 3 sigma, worst | 0.78 to 1.02 V | 1.0609 V, missed | 0.7464 V, missed |
 | Drift | 25 mV | 37.0 mV, missed | 33.0 mV, missed |
 | Comparator start-up, -40 / 105 C | 0.8 | 0.975 / 0.909 | 0.975 / 0.867 |
-| Brown-out rising threshold, mean, -40 / 27 / 105 C (own row) | 1.07 V | 1.1111 / 1.1364 / 1.1583 V | 0.8565 / 0.8479 / 0.8210 V |
-| Brown-out rising threshold, 3 sigma, worst (own row) | 1.07 V | 1.1643 V, missed | 0.8610 V |
-| Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 47.6 mV | 22.3 mV |
+| Brown-out rising threshold, mean, -40 / 27 / 105 C (own row) | 1.07 V | 1.1111 / 1.1365 / 1.1584 V | 0.8566 / 0.8479 / 0.8211 V |
+| Brown-out rising threshold, 3 sigma, worst (own row) | 1.07 V | 1.1639 V, missed | 0.8604 V |
+| Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 49.4 mV | 23.5 mV |
 | RESET_N edges each way, trips crossed at 0.132 V/ms, -40 to 105 C (own rows) | exactly 1 | 1 | 1 |
 
-Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-15.99 to -12.10 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.45 to 3.28 mV against 24.4 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.11 to 113.17 mV against 4.03 to 5.06 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.47 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98754 checks failed on a patched copy outside CI, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
+Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.07 to -12.29 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.52 to 3.27 mV against 24.5 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.10 to 113.17 mV against 4.04 to 5.07 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.42 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98754 checks failed on a patched copy outside CI, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The whole CI run (`bash .ci/run` in a clean clone beside the project with an empty HOME, 2026-12-25) took 1609 s on 8 cores and ended SIGNOFF PASS on okepor.toml and okepor_layout.toml and SIGNOFF OPEN on okepor_crossings.toml, where only the three pending rows (rise_trip, drift and bod_rise) are open. Its trip bench ran 270 samples at 12.74 s a run on average.
+The open items, with their reasons, are in signoff/pending, which CI prints. The whole CI run (`bash .ci/run` in a clean clone beside the project with an empty HOME, 2026-12-25) took 1660 s on 8 cores and ended SIGNOFF PASS on okepor.toml and okepor_layout.toml and SIGNOFF OPEN on okepor_crossings.toml, where only the three pending rows (rise_trip, drift and bod_rise) are open. Its trip bench ran 270 samples at 11.54 s a run on average, 18.34 s the longest and 3116 s in all.
 
 ## Layout
 
@@ -132,7 +132,7 @@ The whole CI run of 2026-12-25 (`signoff run signoff/okepor_layout.toml` and the
 | DRC, the kit's deck | no violation |
 | LVS | every device and the 5 ports match |
 | Area, bounding box of okepor | 29582 um², 283.73 by 104.26 um (the project's own row, at most 31000 um²) |
-| Wiring capacitance, extracted | 3158 fF |
+| Wiring capacitance, extracted | 3170 fF |
 | Picture against the GDS (rebuilt) | equal |
 | LEF abstract (lef) | 283.73 by 104.26 um, 5 pins, no metal outside a PIN or OBS |
 | LEF against the GDS (rebuilt) | equal |
