@@ -235,70 +235,70 @@ samples at -40, 27 and 105 C.
      - CI
    * - Rising trip, 3 sigma mismatch
      - locked corners (trip bench)
-     - 0.8271
+     - 0.8274
      -
-     - 0.9757
+     - 0.9748
      - V
      - CI
    * - Rising trip, 3 sigma mismatch
      - crossings (trip bench)
-     - 0.7470
+     - 0.7464
      -
-     - 1.0616
+     - 1.0609
      - V
      - CI crossings
    * - Trip sigma from mismatch
      - locked corners, -40, 27 and 105 C, 30 samples
-     - 1.825
-     - 1.976
-     - 2.064
+     - 1.631
+     - 1.800
+     - 2.047
      - mV
      - CI
    * - Falling trip
      - typical 27 C, slow -40 C, fast 105 C, 1.32 V/ms down (hyst bench)
-     - 0.7945
+     - 0.7946
      - 0.8547
-     - 0.9146
+     - 0.9147
      - V
      - CI
    * - Falling trip
      - crossings, -40 and 105 C (hyst bench)
-     - 0.7107
+     - 0.7108
      -
      - 1.0061
      - V
      - CI crossings
    * - Hysteresis
      - rising minus falling trip, locked corners (hyst bench)
-     - 40.46
-     - 47.63
-     - 51.90
+     - 40.29
+     - 47.58
+     - 51.86
      - mV
      - CI
    * - Hysteresis
      - crossings, -40 and 105 C (hyst bench)
-     - 41.93
+     - 41.80
      -
-     - 48.71
+     - 48.63
      - mV
      - CI crossings
    * - Drift
      - highest minus lowest rising trip, -40 to 105 C, locked corners
-     - 4.03
-     - 4.03
-     - 5.06
+     - 4.04
+     - 4.04
+     - 5.07
      - mV
      - CI
    * - Drift
      - crossings
-     - 33.00
+     - 33.03
      -
-     - 37.00
+     - 36.98
      - mV
      - CI crossings
    * - Release delay
      - after VDD crosses the rising trip, 100 us ramp, locked corners
-     - 2.85
+     - 2.86
      - 3.73
      - 5.16
      - us
@@ -349,43 +349,43 @@ samples at -40, 27 and 105 C.
      - CI
    * - Brown-out rising threshold, 3 sigma mismatch
      - locked corners (trip bench)
-     - 0.9053
+     - 0.9059
      -
-     - 1.0649
+     - 1.0646
      - V
      - CI
    * - Brown-out rising threshold, 3 sigma mismatch
      - crossings (trip bench)
-     - 0.8155
+     - 0.8168
      -
-     - 1.1643
+     - 1.1639
      - V
      - CI crossings
    * - Brown-out falling threshold, 3 sigma mismatch
      - locked corners, 1.32 V/ms down (trip bench)
-     - 0.8699
+     - 0.8702
      -
-     - 1.0222
+     - 1.0223
      - V
      - CI
    * - Brown-out falling threshold, 3 sigma mismatch
      - crossings (trip bench)
-     - 0.7765
+     - 0.7776
      -
-     - 1.1236
+     - 1.1235
      - V
      - CI crossings
    * - Brown-out margin
      - falling threshold minus the rising trip of the same sample, 3 sigma
        mismatch, locked corners (trip bench)
-     - 35.13
+     - 36.68
      -
      -
      - mV
      - CI
    * - Brown-out margin
      - crossings (trip bench)
-     - 22.28
+     - 23.53
      -
      -
      - mV
@@ -400,7 +400,7 @@ samples at -40, 27 and 105 C.
      - CI
    * - Brown-out drift
      - crossings
-     - 35.34
+     - 35.33
      -
      - 47.40
      - mV
@@ -408,9 +408,9 @@ samples at -40, 27 and 105 C.
    * - Brown-out hysteresis
      - rising minus falling threshold on the slope of the 10 ms ramp, locked
        corners (bod_hyst bench)
-     - 24.40
-     - 25.07
-     - 25.07
+     - 24.48
+     - 25.08
+     - 25.08
      - mV
      - CI
    * - Brown-out response
@@ -444,30 +444,30 @@ samples at -40, 27 and 105 C.
      - characterise
    * - RESET_N rise time
      - 10 to 90 % into 1 pF, at the release, locked corners
-     - 33.9
-     - 41.4
-     - 57.9
+     - 33.5
+     - 40.3
+     - 52.9
      - ns
      - CI
    * - RESET_N rise time
      - crossings, -40 and 105 C
-     - 30.3
+     - 29.7
      -
-     - 69.7
+     - 65.5
      - ns
      - CI crossings
    * - RESET_N fall time
      - 90 to 10 % into 1 pF, at the assertion, locked corners
-     - 51.5
-     - 60.3
-     - 72.5
+     - 50.0
+     - 57.3
+     - 63.5
      - ns
      - CI
    * - RESET_N fall time
      - crossings, -40 and 105 C
-     - 43.3
+     - 41.6
      -
-     - 90.9
+     - 83.4
      - ns
      - CI crossings
    * - RESET_N sink current
@@ -599,22 +599,22 @@ notes, Lowest supply with RESET_N valid).
      - 0.9015
      - 0.9023
      - 0.9015
-     - 0.8983
-     - 4.03 mV
+     - 0.8982
+     - 4.04 mV
    * - slow
      - 0.9665
      - 0.9689
      - 0.9696
      - 0.9683
      - 0.9645
-     - 5.06 mV
+     - 5.07 mV
    * - fast
      - 0.8325
      - 0.8355
-     - 0.8369
-     - 0.8373
+     - 0.8368
+     - 0.8372
      - 0.8349
-     - 4.74 mV
+     - 4.73 mV
 
 .. image:: trip_temperature.png
    :alt: rising trip against temperature at the locked corners
@@ -721,55 +721,55 @@ This applies to the 10 us ramp at slow, and at -40 and 0 C at typical.
    * - 1 ms
      - fitted, -40, 27, 105 C
      - 0.28 mV
-     - 0.31 mV
+     - 0.32 mV
      - 0.26 mV
      - 8 mV
    * - 1 ms
      - not fitted, 0 and 70 C
      - 0.47 mV
-     - 0.55 mV
-     - 0.51 mV
+     - 0.56 mV
+     - 0.52 mV
      - 8 mV
    * - 100 us
      - fitted
-     - 0.60 mV
+     - 0.61 mV
      - 0.59 mV
      - 0.47 mV
      - 8 mV
    * - 100 us
      - not fitted, 0 and 70 C
      - 0.26 mV
-     - 0.86 mV
-     - 0.60 mV
+     - 0.87 mV
+     - 0.58 mV
      -
    * - 30 us
      - not fitted, five temperatures
-     - 4.78 mV
-     - 4.15 mV
-     - 3.75 mV
+     - 4.85 mV
+     - 4.16 mV
+     - 3.81 mV
      - 8 mV
    * - 10 us
      - fitted
-     - 0.87 mV
-     - 1.15 mV
-     - 0.57 mV
+     - 0.79 mV
+     - 0.88 mV
+     - 0.51 mV
      - 8 mV
    * - 10 us
      - not fitted, 0 and 70 C
-     - 1.00 mV
-     - 1.56 mV
-     - 1.41 mV
+     - 0.92 mV
+     - 1.46 mV
+     - 1.42 mV
      -
    * - Drift predicted on the 1 ms ramp
      -
      - 4.09 mV
-     - 5.12 mV
-     - 4.52 mV
+     - 5.11 mV
+     - 4.53 mV
      -
    * - Trip noise at 27 C, rms, estimate from .noise
      -
      - 91 uV
-     - 85 uV
+     - 84 uV
      - 83 uV
      -
 
@@ -796,49 +796,49 @@ true sigma at 95 % confidence (chi-square, 29 degrees of freedom), about
      - Seed by seed, model minus transistors, mean / worst (mV)
    * - typical
      - -40
-     - 1.877
-     - 1.852
-     - +0.05 / +0.27
+     - 1.679
+     - 1.655
+     - +0.08 / +0.23
    * - typical
      - 27
-     - 2.031
-     - 1.976
+     - 1.851
+     - 1.800
      - +0.18 / +0.34
    * - typical
      - 105
-     - 2.028
      - 2.008
-     - +0.11 / +0.21
+     - 1.994
+     - +0.12 / +0.22
    * - slow
      - -40
-     - 1.894
-     - 1.877
-     - -0.11 / -0.29
+     - 1.704
+     - 1.688
+     - -0.07 / -0.29
    * - slow
      - 27
-     - 2.054
-     - 2.016
-     - +0.17 / +0.34
-   * - slow
-     - 105
-     - 2.095
-     - 2.064
-     - +0.13 / +0.25
-   * - fast
-     - -40
      - 1.861
-     - 1.825
-     - +0.19 / +0.34
+     - 1.828
+     - +0.17 / +0.33
+   * - slow
+     - 105
+     - 2.010
+     - 1.986
+     - +0.13 / +0.24
+   * - fast
+     - -40
+     - 1.666
+     - 1.631
+     - +0.20 / +0.33
    * - fast
      - 27
-     - 1.960
-     - 1.919
-     - +0.18 / +0.32
+     - 1.818
+     - 1.779
+     - +0.17 / +0.29
    * - fast
      - 105
-     - 2.006
-     - 1.995
-     - +0.09 / +0.20
+     - 2.058
+     - 2.047
+     - +0.13 / +0.20
 
 ``python3 doc/sigma_table.py`` prints this table from the spec folder of a
 signoff run. The seed-by-seed differences are those of the model's
@@ -876,109 +876,109 @@ rising trip.
      - Margin, mean - 3 sigma (mV)
    * - typical
      - -40
-     - 0.9813
-     - 0.9860
-     - 0.9416
-     - 42.47
-     - 36.05
+     - 0.9814
+     - 0.9856
+     - 0.9418
+     - 42.95
+     - 37.70
    * - typical
      - 27
-     - 0.9883
-     - 0.9934
-     - 0.9488
-     - 46.45
-     - 39.57
+     - 0.9884
+     - 0.9929
+     - 0.9489
+     - 46.92
+     - 41.36
    * - typical
      - 105
-     - 0.9843
-     - 0.9900
-     - 0.9444
-     - 46.12
-     - 38.93
+     - 0.9844
+     - 0.9893
+     - 0.9445
+     - 46.59
+     - 40.61
    * - slow
      - -40
-     - 1.0528
-     - 1.0575
-     - 1.0089
-     - 42.33
-     - 35.87
+     - 1.0529
+     - 1.0571
+     - 1.0091
+     - 42.83
+     - 37.54
    * - slow
      - 27
-     - 1.0599
-     - 1.0649
-     - 1.0174
-     - 47.75
-     - 40.80
+     - 1.0600
+     - 1.0646
+     - 1.0175
+     - 48.24
+     - 42.65
    * - slow
      - 105
-     - 1.0569
-     - 1.0624
-     - 1.0143
-     - 49.77
-     - 42.50
+     - 1.0570
+     - 1.0619
+     - 1.0144
+     - 50.24
+     - 44.34
    * - fast
      - -40
-     - 0.9100
-     - 0.9148
-     - 0.8744
-     - 41.75
-     - 35.38
+     - 0.9101
+     - 0.9143
+     - 0.8745
+     - 42.21
+     - 37.00
    * - fast
      - 27
-     - 0.9177
-     - 0.9229
-     - 0.8815
-     - 44.55
-     - 37.76
+     - 0.9178
+     - 0.9223
+     - 0.8816
+     - 45.00
+     - 39.43
    * - fast
      - 105
-     - 0.9140
-     - 0.9198
-     - 0.8773
-     - 42.34
-     - 35.13
+     - 0.9141
+     - 0.9189
+     - 0.8774
+     - 42.84
+     - 36.68
    * - slow_rlow
      - -40
      - 1.1111
-     - 1.1160
-     - 1.0723
-     - 54.49
-     - 47.56
+     - 1.1158
+     - 1.0725
+     - 54.98
+     - 49.36
    * - slow_rlow
      - 27
-     - 1.1364
-     - 1.1419
-     - 1.0971
-     - 59.63
-     - 52.12
+     - 1.1365
+     - 1.1416
+     - 1.0972
+     - 60.12
+     - 54.12
    * - slow_rlow
      - 105
-     - 1.1583
-     - 1.1643
-     - 1.1179
-     - 63.14
-     - 55.21
+     - 1.1584
+     - 1.1639
+     - 1.1180
+     - 63.62
+     - 57.26
    * - fast_rhigh
      - -40
-     - 0.8565
-     - 0.8610
-     - 0.8162
-     - 30.45
-     - 24.51
+     - 0.8566
+     - 0.8604
+     - 0.8163
+     - 30.92
+     - 26.01
    * - fast_rhigh
      - 27
      - 0.8479
-     - 0.8527
-     - 0.8083
-     - 33.10
-     - 26.80
+     - 0.8520
+     - 0.8084
+     - 33.54
+     - 28.31
    * - fast_rhigh
      - 105
-     - 0.8210
-     - 0.8264
-     - 0.7817
-     - 29.09
-     - 22.28
+     - 0.8211
+     - 0.8255
+     - 0.7819
+     - 29.61
+     - 23.53
 
 At slow_rlow the rising threshold lies over 1.07 V, inside the rated
 range, because it follows the rising trip's corner shift (Deviations and
@@ -1023,12 +1023,12 @@ open items). At fast_rhigh the margin is printed, not rated.
      - 1.1587
      - 47.40 mV
    * - fast_rhigh
-     - 0.8567
+     - 0.8566
      - 0.8526
      - 0.8481
      - 0.8362
      - 0.8213
-     - 35.34 mV
+     - 35.33 mV
 
 On the 1.32 V/ms slope the rising and falling thresholds lie about 40 mV
 apart, because the lag of the comparator and the Schmitt trigger adds to
@@ -1057,11 +1057,11 @@ The brown-out path's supply current is included in the whole macro's
    * - Falling threshold, 10 ms slope
      - 0.9565 V
      - 1.0182 V
-     - 0.8841 V
+     - 0.8840 V
    * - Hysteresis, 10 ms slope
-     - 25.07 mV
-     - 24.99 mV
-     - 24.40 mV
+     - 25.08 mV
+     - 24.98 mV
+     - 24.48 mV
    * - bod_n edges with 5 mV of ripple, rising / falling
      - 1 / 1
      - 1 / 1
@@ -1083,9 +1083,9 @@ The brown-out path's supply current is included in the whole macro's
      - 1 / 1
      - 1 / 1
    * - por on the wrong side of VDD/2 against RESET_N, both edges together
-     - 45.2 ns
-     - 45.0 ns
-     - 42.1 ns
+     - 42.9 ns
+     - 46.3 ns
+     - 38.6 ns
 
 The brownout bench (run CI) dips VDD to 15 mV over the rising trip of its
 own first run, under every brown-out falling threshold, where bod_n falls
