@@ -1231,7 +1231,7 @@ when one lies outside its range at the locked corners.
      - 0.9023
      - V
    * - HYSTERESIS
-     - 0.04763
+     - 0.04758
      - V
    * - RELEASE_DELAY
      - 3.73

@@ -1,7 +1,7 @@
 module okepor #(
   // typical figures: volts, microseconds
   parameter real RISE_TRIP = 0.9023,
-  parameter real HYSTERESIS = 0.04763,
+  parameter real HYSTERESIS = 0.04758,
   parameter real RELEASE_DELAY = 3.73,
   parameter real FLOOR = 0.1910,
   parameter real BOD_RISE = 0.9885,
@@ -11,17 +11,17 @@ module okepor #(
   // datasheet range at the locked corners, the thresholds with 3 sigma of mismatch; the
   // brown-out release delay is taken as the reset path's, whose comparator and Schmitt
   // trigger it copies
-  parameter real RISE_TRIP_MIN = 0.8271,
-  parameter real RISE_TRIP_MAX = 0.9757,
-  parameter real HYSTERESIS_MIN = 0.04046,
-  parameter real HYSTERESIS_MAX = 0.05190,
-  parameter real RELEASE_DELAY_MIN = 2.85,
+  parameter real RISE_TRIP_MIN = 0.8274,
+  parameter real RISE_TRIP_MAX = 0.9748,
+  parameter real HYSTERESIS_MIN = 0.04029,
+  parameter real HYSTERESIS_MAX = 0.05186,
+  parameter real RELEASE_DELAY_MIN = 2.86,
   parameter real RELEASE_DELAY_MAX = 5.16,
-  parameter real BOD_RISE_MIN = 0.9053,
-  parameter real BOD_RISE_MAX = 1.0649,
-  parameter real BOD_HYSTERESIS_MIN = 0.02441,
+  parameter real BOD_RISE_MIN = 0.9059,
+  parameter real BOD_RISE_MAX = 1.0646,
+  parameter real BOD_HYSTERESIS_MIN = 0.02448,
   parameter real BOD_HYSTERESIS_MAX = 0.02508,
-  parameter real BOD_RELEASE_DELAY_MIN = 2.85,
+  parameter real BOD_RELEASE_DELAY_MIN = 2.86,
   parameter real BOD_RELEASE_DELAY_MAX = 5.16
 ) (
   input real vdd,

@@ -3,7 +3,7 @@ module okepor_case #(
   parameter bit DEFAULTS = 1,
   // expected figures, volts and microseconds, typed apart from the model's defaults
   parameter real RISE_TRIP = 0.9023,
-  parameter real HYSTERESIS = 0.04763,
+  parameter real HYSTERESIS = 0.04758,
   parameter real RELEASE_DELAY = 3.73,
   parameter real FLOOR = 0.1910,
   parameter real BOD_RISE = 0.9885,
@@ -340,11 +340,11 @@ module okepor_tb;
   okepor_case #(
     .NAME("late"),
     .DEFAULTS(0),
-    .RISE_TRIP(0.9757),
-    .HYSTERESIS(0.04046),
+    .RISE_TRIP(0.9748),
+    .HYSTERESIS(0.04029),
     .RELEASE_DELAY(5.16),
-    .BOD_RISE(1.0649),
-    .BOD_HYSTERESIS(0.02441),
+    .BOD_RISE(1.0646),
+    .BOD_HYSTERESIS(0.02448),
     .BOD_RELEASE_DELAY(5.16)
   ) late ();
 

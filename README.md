@@ -93,7 +93,7 @@ At the crossings of transistor and resistor corners the rising trip and the drif
 | Brown-out margin, mean less 3 sigma, worst (printed) | 30 mV | 49.4 mV | 23.5 mV |
 | RESET_N edges each way, trips crossed at 0.132 V/ms, -40 to 105 C (own rows) | exactly 1 | 1 | 1 |
 
-Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.07 to -12.29 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.52 to 3.27 mV against 24.5 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.10 to 113.17 mV against 4.04 to 5.07 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.42 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98754 checks failed on a patched copy outside CI, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
+Six planted faults guard okepor.toml and one guards okepor_layout.toml, and signoff's faults check applies each to a copy of the project. tests/faults/hysteresis_switch.patch drives the hysteresis switch from reset_n instead of rst in the schematic and the layout script alike, and fails the hysteresis row on the extracted netlist (-16.07 to -12.29 mV). tests/faults/bod_switch_from_reset.patch drives the brown-out switch MB from rst instead of bod in both views, so that MB closes at the reset release and the brown-out path loses its hysteresis, and fails the bod_hyst row (2.52 to 3.27 mV against 24.5 to 25.1 mV without it). tests/faults/r3_rhigh.patch draws the load R3 as rhigh of the same resistance at 27 C in place of rppd, in both views, and fails the drift row (64.10 to 113.17 mV against 4.04 to 5.07 mV without it) and, in a second entry, the drift of the model's static crossing (model_static_drift, 65.42 to 113.53 mV). tests/faults/pair_aabb.patch stacks the reset path's input pair A A B B in the layout script alone, which LVS passes, and fails the pair_centroid row (6.76 um against 0.1 um). tests/faults/pair_finger_rewired.patch wires one finger of that pair to the other side in the layout script alone, and fails LVS. tests/faults/model_hysteresis_sign.patch adds the hysteresis to the rising trip in the behavioural model instead of taking it away, and its entry runs `make sv`, whose testbench must print okepor_tb: FAIL (19 of 98732 checks failed on a patched copy outside CI, 2026-12-25). In the whole CI run of 2026-12-25 signoff's faults check caught 6 of 6 faults of okepor.toml and the one of okepor_layout.toml.
 
 okepor has no digital logic, so there is no logic bench, flow or logic fault.
 
@@ -154,19 +154,19 @@ okepor power_on_reset (.vdd(core_supply), .vss(0.0), .reset_n(reset_n), .por(por
 
 | Parameter | Default | Datasheet range | Unit |
 |---|---|---|---|
-| RISE_TRIP | 0.9023 | 0.8271 to 0.9757 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
-| HYSTERESIS | 0.04763 | 0.04046 to 0.05190 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
-| RELEASE_DELAY | 3.73 | 2.85 to 5.16 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
+| RISE_TRIP | 0.9023 | 0.8274 to 0.9748 (RISE_TRIP_MIN, RISE_TRIP_MAX) | V |
+| HYSTERESIS | 0.04758 | 0.04029 to 0.05186 (HYSTERESIS_MIN, HYSTERESIS_MAX) | V |
+| RELEASE_DELAY | 3.73 | 2.86 to 5.16 (RELEASE_DELAY_MIN, RELEASE_DELAY_MAX) | us |
 | FLOOR | 0.1910 | | V |
-| BOD_RISE | 0.9885 | 0.9053 to 1.0649 (BOD_RISE_MIN, BOD_RISE_MAX) | V |
-| BOD_HYSTERESIS | 0.02508 | 0.02441 to 0.02508 (BOD_HYSTERESIS_MIN, BOD_HYSTERESIS_MAX) | V |
-| BOD_RELEASE_DELAY | 3.73 | 2.85 to 5.16 (BOD_RELEASE_DELAY_MIN, BOD_RELEASE_DELAY_MAX) | us |
+| BOD_RISE | 0.9885 | 0.9059 to 1.0646 (BOD_RISE_MIN, BOD_RISE_MAX) | V |
+| BOD_HYSTERESIS | 0.02508 | 0.02448 to 0.02508 (BOD_HYSTERESIS_MIN, BOD_HYSTERESIS_MAX) | V |
+| BOD_RELEASE_DELAY | 3.73 | 2.86 to 5.16 (BOD_RELEASE_DELAY_MIN, BOD_RELEASE_DELAY_MAX) | us |
 
 The defaults are the datasheet's typical figures at 27 C on the extracted core (the rising trip and the brown-out rising threshold from the drift bench, the hysteresis from the hyst bench on the 1 ms ramp, the brown-out hysteresis from the bod_hyst bench on the slope of the 10 ms ramp, the release delay on the 100 us ramp), from the whole CI run of 2026-12-25. The brown-out release delay was not measured; it is taken as the reset path's, whose comparator and Schmitt trigger the brown-out path copies. The floor is the datasheet's typical lowest VDD with RESET_N under 0.2 VDD, the highest at the typical corner over the 10 ms, 1 ms and 100 us ramps at -40 and 105 C (0.1910 V, 1 ms ramp at 105 C, the `signoff sim` commands of `make characterise` run on the present core on 2026-12-25). The ranges are the datasheet's minimum and maximum at the locked corners, the thresholds with 3 sigma of mismatch, and the model warns at time zero when a figure is set outside its range. The crossings reach further (datasheet, Deviations and open items), and a simulation of them must set RISE_TRIP and BOD_RISE itself, which the model accepts with a warning.
 
 The model leaves out the supply current, the lag of the dividers and the comparators, which changes with the ramp rate and which the model replaces by one delay taken on the 100 us ramp, mismatch, temperature, noise, the outputs' edges and drive strength, and any delay of an assertion (bod_n falls up to a few us after VDD crosses the brown-out falling threshold, datasheet). A logic net on vdd is converted to a real silently, with X and Z bits read as 0, and an unconnected vdd reads 0 V, so reset_n stays X (design notes, Views for integration).
 
-model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a dip under the brown-out threshold and over the rising trip, a slow sag and rise through the brown-out thresholds with 5 mV of ripple, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It checks at every change that por is reset_n inverted and that bod_n is low whenever reset_n is low, fails on any X or Z on an output above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 98444 checks, 2026-12-25, Icarus Verilog 13.0), and `make test` calls it.
+model/okepor_tb.sv checks the model as delivered and at the ends of its ranges, on ramps of 1 ms, 100 us and 10 us, a dip under the falling trip, a dip between the two trips, a dip under the brown-out threshold and over the rising trip, a slow sag and rise through the brown-out thresholds with 5 mV of ripple, a supply held 30 mV under the trip, a spike over the trip far shorter than the delay, a supply under the floor, and a supply that is up at time zero. It checks at every change that por is reset_n inverted and that bod_n is low whenever reset_n is low, fails on any X or Z on an output above the floor and ends with a line okepor_tb: PASS or okepor_tb: FAIL. `make sv` runs it (okepor_tb: PASS, 98431 checks, 2026-12-25, Icarus Verilog 13.0), and `make test` calls it.
 
 ## Commands
 
