@@ -1571,8 +1571,9 @@ whole ramp from 0 V on the extracted core (scratch copies of the ``signoff
 sim`` trip runs of 2026-12-25, nominal), the rising trip moved by at most
 18 uV and the brown-out thresholds by at most 22 uV at typical, slow, fast,
 slow_rlow and fast_rhigh, each at its own temperature. The hyst bench gave the
-rising and falling trips of the whole CI run's hyst bench to seven digits, and
-the drift bench the same drift within 6 uV. The trip bench also turns 10 us
+rising and falling trips of the hyst bench of the whole CI run on the same
+core, before the taps were re-routed (Routing), to seven digits, and the
+drift bench the same drift within 6 uV. The trip bench also turns 10 us
 after bod_n rises rather than at a fixed top, which keeps its run short where
 the brown-out threshold is low and still reaches it at slow_rlow, and the
 drift bench ends each temperature's run once bod_n has risen (a stop in
@@ -2585,11 +2586,12 @@ Supply current
 The idd bench averages the current of the supply source over 100 us twice:
 from 100 to 200 us, in the hold at 0.7 V, and from 350 to 450 us, at vdd,
 at least 100 us after the release. 0.7 V lies under every rising trip (the
-lowest, fast_rhigh at 105 C, is 0.747 V with 3 sigma) and every falling trip
-(0.711 V there), so RESET_N is asserted in the hold on any path. The bench
-fails unless RESET_N stays under 0.2 VDD through the first window and over
-0.8 VDD through the second. The held current does not depend on vdd, and the
-three runs at each corner and temperature give the same figure.
+lowest, fast_rhigh at 105 C, is 0.746 V with 3 sigma in the whole CI run of
+2026-12-25) and every falling trip (0.711 V there), so RESET_N is asserted
+in the hold on any path. The bench fails unless RESET_N stays under 0.2 VDD
+through the first window and over 0.8 VDD through the second. The held
+current does not depend on vdd, and the three runs at each corner and
+temperature give the same figure.
 
 The figures are in the datasheet (Electrical characteristics).
 
@@ -2622,7 +2624,8 @@ times of 57.3, 50.0 and 63.5 ns at typical, slow and fast.
 
 At the crossings the edges are slowest at fast_rhigh, 105 C, and fastest at
 slow_rlow, -40 C (``signoff sim signoff/okepor_crossings.toml hyst
---samples 0`` of 2026-12-25, which gave the figures of the CI run).
+--samples 0`` of 2026-12-25 on the core before the brown-out path, and the
+whole CI run of 2026-12-25 on the present core).
 
 The pull-down at 0.6 V is weakest at slow, -40 C (388 kohm of slope
 resistance), because the buffer's 0.5/0.13 um NMOS has 0.6 V of gate drive,
@@ -3007,11 +3010,15 @@ included, took 4 min 58 s.
      - 6.23 / 5.13 / 3.66, 1.17 / 1.15 / 1.16
      - 4.84 / 3.66 / 2.41, 1.10 / 1.10 / 1.18
 
-The model's errors against the whole detector, fitted and unfitted, its sigma
-and its noise are given in the datasheet (Trip model), from the whole CI run
-of 2026-12-25, whose model bench gave the same figures as these runs. The 10
-us ramp's error fell from 8.93 / 1.01 / 9.61 mV to 0.87 / 1.19 / 0.56 mV
-(attempt 5).
+These runs were made on the core before the brown-out path. The model bench
+of the whole CI run of 2026-12-25 on the present core gave the same static
+crossings, offsets and slopes, lags and delays up to 0.09 us longer, crossings
+on the 10 us ramp 3 to 7 mV higher, and spreads over the 30 seeds up to
+0.34 mV smaller for vp - vn and 0.35 to 0.39 mV larger for the offset. The
+model's errors against the whole detector from that run, fitted and
+unfitted, its sigma and its noise are given in the datasheet (Trip model).
+The 10 us ramp's error fell from 8.93 / 1.01 / 9.61 mV to 0.87 / 1.19 /
+0.56 mV (attempt 5).
 
 The static crossing lies 6 to 8 mV under the trip on the 1 ms ramp. The
 divider lag and the comparator delay, 4.8 to 6.2 us together, make up the
@@ -3065,9 +3072,8 @@ samples falls between 0.744 and 1.256 times the true sigma at 95 %
 used ``signoff sim signoff/okepor.toml trip --corner typical --samples 30``
 and the model run above (both of 2026-12-25, extracted, ``python3
 doc/sigma_table.py --trip build/signoff/okepor.sim.trip/spec/trip --model
-build/signoff/okepor.sim.model_typical/spec/model``), and gave the typical
-rows that the whole CI run gave again. The table of every corner is in the
-datasheet (Trip model).
+build/signoff/okepor.sim.model_typical/spec/model``) on the core before the
+brown-out path.
 
 The mean of the seed-by-seed difference is the model's nominal error on the 1
 ms ramp, and its sigma of 0.04 to 0.07 mV is what the linear shift leaves of
@@ -3075,11 +3081,11 @@ each draw. Before, the model drew 4.45 mV of input spread at 27 C alone and
 divided it by S at every temperature, which gives 1.34 mV at -40 C and 2.59
 mV at 105 C (``signoff sim signoff/okepor.toml model --corner typical`` of
 2026-12-25, before the change) against 1.75 and 1.92 mV of the transistors.
-The spread of vp - vn falls when hot by about as much as S does. The whole
-CI run of 2026-12-25 gave the same typical table, and its slow and fast
-tables are in the datasheet (Trip model). Over the nine corners and
-temperatures the model's sigma lies within 0.988 and 1.019 of the
-transistors', and no seed differs by more than 0.41 mV.
+The spread of vp - vn falls when hot by about as much as S does. The
+datasheet gives the table of every corner (Trip model) from the whole CI run
+of 2026-12-25 on the present core. Over its nine corners and temperatures the model's sigma
+lies within 1.005 and 1.028 of the transistors', and no seed differs by more
+than 0.34 mV.
 
 Attempts against the 10 us ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
