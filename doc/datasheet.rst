@@ -1097,14 +1097,14 @@ RESET_N in supply dips
 ----------------------
 
 .. image:: brownout.png
-   :alt: RESET_N on a supply ramp with a deep and a shallow dip, typical
+   :alt: RESET_N on a supply ramp with a deep dip and two shallow ones, typical
 
 A dip under the falling trip asserts RESET_N, and it is released again once
 VDD rises through the rising trip. A dip that stays above the rising trip
 leaves RESET_N high. The brownout bench (run CI) checks both at the locked
-corners with dips to 0.65 and 1.0 V. The lowest falling trip, at
-fast_rhigh, 105 C (Electrical characteristics), is the level under which a
-dip is seen at every corner.
+corners with dips to 0.65 V, to 1.0 V and to 15 mV over the rising trip.
+The lowest falling trip, at fast_rhigh, 105 C (Electrical characteristics),
+is the level under which a dip is seen at every corner.
 
 .. list-table:: RESET_N in dips to 0.65 V with 0.55 V/us edges (dip bench, run characterise)
    :header-rows: 1
