@@ -1872,6 +1872,10 @@ bus between them (Magic couples facing edges up to 8 um apart, so a free
 track alone is no screen), when the columns would reach the band, or when
 two Metal2 drops of different nets come within 0.55 um of each other along
 a common height.
+With rst given the track right over the taps in a scratch copy of the
+script (leading nets vn, vb, vp, rst, vss, vdd), ``make layout`` stopped
+with "bus rst runs beside tap vn from x = 169.82 to 215.46 without a rail
+between them" (2026-12-25).
 
 Inside the columns the joints of the M1 and M2 stacks and the Schmitt
 trigger's nodes pm and nm are joined on Metal1 beside the devices instead
