@@ -5,7 +5,8 @@ okepor holds RESET_N low while the 1.2 V core supply of an IHP SG13G2 chip
 rises, and releases it when VDD crosses a rising trip near 0.90 V. The trip
 moves by about 5 mV from -40 to 105 C at each locked process corner, with no
 reference, no bias input and no trim. RESET_N is asserted again when VDD
-falls about 40 to 52 mV under the rising trip. A second output, bod_n, is
+falls about 40 to 52 mV under the rising trip on a 1.32 V/ms ramp, and
+less far under it on a slower supply. A second output, bod_n, is
 asserted while VDD lies under a brown-out threshold between the rising trip
 and the rated range, and por is RESET_N inverted. The whole macro draws
 2.7 uA at 1.2 V.
@@ -269,7 +270,7 @@ samples at -40, 27 and 105 C.
      - V
      - CI crossings
    * - Hysteresis
-     - rising minus falling trip, locked corners (hyst bench)
+     - rising minus falling trip, 1.32 V/ms, locked corners (hyst bench)
      - 40.29
      - 47.58
      - 51.86
@@ -280,6 +281,21 @@ samples at -40, 27 and 105 C.
      - 41.80
      -
      - 48.63
+     - mV
+     - CI crossings
+   * - Hysteresis, slow supply
+     - release minus assertion where VDD crosses each trip at 0.132 V/ms,
+       locked corners, -40, 0, 27, 70 and 105 C (edges bench)
+     - 28.9
+     - 34.4
+     - 36.9
+     - mV
+     - CI
+   * - Hysteresis, slow supply
+     - crossings, -40, 0, 27, 70 and 105 C (edges bench)
+     - 26.2
+     -
+     - 39.1
      - mV
      - CI crossings
    * - Drift
@@ -297,7 +313,8 @@ samples at -40, 27 and 105 C.
      - mV
      - CI crossings
    * - Release delay
-     - after VDD crosses the rising trip, 100 us ramp, locked corners
+     - after VDD crosses the rising trip of the 1.32 V/ms ramp, 100 us
+       ramp, locked corners
      - 2.86
      - 3.73
      - 5.16
@@ -515,7 +532,10 @@ samples at -40, 27 and 105 C.
      - CI crossings
 
 The typical column is the typical corner at 27 C, or at 105 C where the
-figure is worst hot (the lowest valid VDD). The start-up bench drives the
+figure is worst hot (the lowest valid VDD). On the 1.32 V/ms ramp each trip
+carries the lag of the dividers and the comparator, which lifts the rising
+trip and lowers the falling one, so the hysteresis there is wider than on a
+supply that moves slowly (the slow-supply rows). The start-up bench drives the
 comparator inside the extracted core, with its taps forced through 100 ohm
 and the drawn Schmitt trigger as its load. The lowest valid VDD is the
 highest of the ramps at each condition. At -40 C RESET_N is valid from 0 V

@@ -348,3 +348,10 @@ part-way up R3, was dropped. No limit was eased.
      - Taps on the channel's lowest tracks under vss, and no switching
        track beside a tap.
      - release_edges, assert_edges, -40 to 105 C
+   * - 27
+     - Documents: hysteresis and release delay quoted from the 1.32 V/ms
+       ramp without saying so.
+     - minor
+     - Each quote names the ramp, and the datasheet also gives the
+       hysteresis at 0.132 V/ms.
+     - edges bench, release_v and assert_v

@@ -1,6 +1,6 @@
 # okepor
 
-okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws 2.7 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower (same run). A brown-out output bod_n is released at a second threshold, 0.906 to 1.065 V with 3 sigma, at least 36 mV over the rising trip of the same sample and 24 to 25 mV above its own falling threshold, and it drifts by less than 9 mV (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.746 to 1.061 V with 3 sigma and drifts by 33 to 37 mV, and the brown-out threshold reaches 1.164 V (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV and the project's own 1.07 V. Those three rows stand as out of reach without a reference or trim, with their analysis and three recorded attempts each (Results).
+okepor is a power-on reset macro for the 1.2 V core domain of a sensor-hub chip on IHP SG13G2. RESET_N is held low while the supply rises and is released at a rising trip near 0.90 V. At the locked corners the trip lies between 0.827 and 0.975 V with 3 sigma of mismatch and moves by less than 6 mV from -40 to 105 C on the extracted core, with no reference, no bias input and no trim, and the whole macro draws 2.7 uA at 1.2 V (`signoff run signoff/okepor.toml` in the whole CI run of 2026-12-25, extracted). It asserts RESET_N again at a falling trip 40 to 52 mV lower on a 1.32 V/ms ramp (same run), and less far under it on a slower supply (datasheet, Electrical characteristics). A brown-out output bod_n is released at a second threshold, 0.906 to 1.065 V with 3 sigma, at least 36 mV over the rising trip of the same sample and 24 to 25 mV above its own falling threshold, and it drifts by less than 9 mV (same run). Where the transistor and resistor corners cross (slow transistors with low resistance, fast with high), the trip spreads from 0.746 to 1.061 V with 3 sigma and drifts by 33 to 37 mV, and the brown-out threshold reaches 1.164 V (`signoff run signoff/okepor_crossings.toml`, same CI run, extracted), outside the specification's 0.78 to 1.02 V and 25 mV and the project's own 1.07 V. Those three rows stand as out of reach without a reference or trim, with their analysis and three recorded attempts each (Results).
 
 The trip is the supply at which the taps of two transistor dividers cross. The NMOS divider's tap vn falls as VDD rises and the PMOS divider's tap vp rises. Each divider's key transistor sits near its zero-temperature-coefficient bias when VDD is at the trip, so the crossing stays put over temperature. The principle is that of "Design of Temperature-Compensated Power-Up Detector" (section V), with the load resistors' temperature coefficient added to its equations.
 
@@ -52,8 +52,8 @@ The figures below come from the whole CI run of 2026-12-25 (`bash .ci/run` on a 
 |---|---|---|---|---|
 | Rising trip, 3 sigma | 0.78 to 1.02 V | 0.8920 to 0.9074 V | 0.9582 to 0.9748 V | 0.8274 to 0.8419 V |
 | Drift, -40 to 105 C | 25 mV (10 mV stretch at typical) | 4.04 mV | 5.07 mV | 4.73 mV |
-| Release after the trip, 100 us ramp | 10 us | 3.73 us | 5.16 us | 2.86 us |
-| Hysteresis | 15 to 60 mV | 47.6 mV | 51.9 mV | 40.3 mV |
+| Release after the 1.32 V/ms trip, 100 us ramp | 10 us | 3.73 us | 5.16 us | 2.86 us |
+| Hysteresis, 1.32 V/ms ramp (smaller on a slower supply) | 15 to 60 mV | 47.6 mV | 51.9 mV | 40.3 mV |
 | RESET_N over VDD, 0.6 V to 30 mV under the trip | 0.2 | 8.2e-07 | 7.7e-07 | 5.3e-05 |
 | Supply current, 1.2 V, 27 C, whole macro | 6 uA (2.5 uA stretch, missed) | 2.708 uA |  |  |
 | Function, ramp up and down | 1 | 1 | 1 | 1 |
